@@ -1,0 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. .. layout nand2.tcl]
+
+aglet::nand2::draw NAND2_X1
+aglet::layout::finish build/gds build/lef
+quit -noprompt

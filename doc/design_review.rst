@@ -1,0 +1,148 @@
+Design review
+=============
+
+This table follows each fault found in the reviews of the plan to its fix and to the test or run that
+covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from the second review, whose
+cases were found by reading the plan; each concerns a part that is not built yet, so none has been
+simulated, and each stands on signoff/pending with its rule.
+
+A row's status says whether its test or run exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 20 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R1
+     - high
+     - Isolation on the extracted tile costs about 14 CPU-min a code for 20 ns. At three corners, nine codes
+       would take 195 min on 2 cores, past CI's 60 min.
+     - Isolation runs at tt only, with the reason beside the row. Codes are stepped in sequence after one
+       reset. The CI list is {21, 38, 56, 63}, fixed by count after one code is timed. All 64 codes at three
+       corners run at a release.
+     - a timed one-code run; CI's printed stage times
+     - stage times printed by tests/ci.tcl; the tile is not built
+   * - R2
+     - high
+     - The CI budget assumed 8 cores, and flop constraints alone were estimated at 180 CPU-min.
+     - Every stage has a CPU-minute budget, about 110 in all. ngspice stays loaded through a search, and
+       constraints bisect from a 0.5 ns bracket to 1 ps.
+     - CI prints each stage's CPU-minutes against its budget
+     - exists (tests/ci.tcl); characterisation not built
+   * - R3
+     - high
+     - Built views were written over the committed ones, so [[rebuilt]] compared a file with itself.
+     - Builds write under build/. ``make views`` copies built views over the committed ones, and [[rebuilt]]
+       pairs each committed view with its built twin.
+     - [[rebuilt]] in signoff/aglet.toml pairs cells/*/*.lef with build/lef/*.lef
+     - exists for LEF; Liberty, specify blocks and datasheets come with the characterisation
+   * - R4
+     - high
+     - Under the models' ``.option scale=1.0u``, sa written as 0.29u is scaled twice and gives +82% Idsat.
+     - sa and sb are written as bare microns, as Magic writes w and l.
+     - a test reproducing +13.4%, +6.6% and -4.1% pfet Idsat at sa=sb of 0.29, 0.48 and 3.0 um within 1%,
+       failing on the +82% plateau
+     - not built (annotated mode of the study)
+   * - R5
+     - high
+     - Ring periods at ss were predicted from tt stage delays, so no ring fell within 10%.
+     - Stage delays are measured at tt, ss and ff, and each period is compared with its own corner's.
+     - the period row at three corners
+     - not built
+   * - R6
+     - high
+     - CLK passed a synchroniser, and EN and ADDR were synchronised bit by bit into a combinational
+       decoder, so a ring could start on a partial address.
+     - CLK is not synchronised. ADDR passes SYNC2R_X1 into a register that loads while the synchronised EN
+       is low. RING_EN is registered, one DFFR_X1 a ring.
+     - a bench that changes ADDR while EN is high and sees the running ring unchanged
+     - not built
+   * - R7
+     - high
+     - Under a layout fault signoff probes only nets labelled in the top cell, so reading inner ring nodes
+       voided the address-swap run.
+     - RING_EN[k], RING_OUT[k] and one node of each ring are labelled in the tile's top cell, and the benches
+       read only those.
+     - the address-swap [[fault]] fails spec:isolation
+     - not built
+   * - R8
+     - high
+     - The isolation run ended on the selected divider's toggle, which never comes for code 63 or under the
+       swap fault, so the run was void.
+     - Each code runs for a fixed time and every ring's toggle count is printed. The selected ring needs at
+       least N toggles, the others none.
+     - code 63 in the CI list; the swap fault
+     - not built
+   * - R9
+     - high
+     - Dummy poly in the overlay, cut at the diffusion, left pieces tied to nothing, so the operating point
+       was singular with coupling extracted.
+     - Every dummy poly piece is tied to VGND through licon and li1. study/extract.tcl fails on a net with
+       no DC path.
+     - a test overlay with one untied piece, which must fail
+     - not built
+   * - R10
+     - high
+     - Leakage at tt lies below ngspice's default gmin floor (0.12 pA against 1.92 pA for an off nfet).
+     - Every leakage simulation uses gmin and abstol of at most 1e-15, and signoff's [spice] options carry
+       the same values. Equality bands come from measured repeatability.
+     - a hand check of the off nfet current against the probe; ose1 against ose6
+     - not built (characterisation)
+   * - R11
+     - medium
+     - Flop characterisation at two corners was estimated at 7,560 ngspice runs.
+     - As R2. Each search has a counted bound, and the search count is printed.
+     - CI stage times
+     - not built (characterisation)
+   * - R12
+     - medium
+     - All 64 codes need about 900 CPU-min, more than a session.
+     - As R1. Codes run in sequence after one reset, in decks sized from the timed code.
+     - the release run's report names its run and time
+     - not built
+   * - S1
+     - high
+     - No check ties ring k of the tile to the variant that code k stands for. Swapped or baseline rings
+       pass DRC, LVS, isolation and the period check.
+     - One committed code-to-variant table. geometry.tcl measures every ring stage of the final tile layout,
+       traced from RING_EN[k], and fails a stage that differs from its entry.
+     - pending row tile:variant_map
+     - not built
+   * - S2
+     - high
+     - Nothing shows that the selected ring reaches the output pad. An OR that drops a ring, or a divider
+       held in reset, passes isolation, period and LVS.
+     - The division ratio is stated. A row simulates the final gate netlist for all 57 codes and counts the
+       pad's edges, and isolation runs check the OR output too.
+     - pending row tile:pad_path
+     - not built
+   * - S3
+     - high
+     - Address bits that resolve an edge later than EN can be missed by the register's last load, so a
+       wrong ring runs.
+     - EN passes one more DFFR_X1, whose output gates both the load and RING_EN. ADDR must be steady from
+       EN's rise until a ring runs.
+     - pending row tile:ctrl_en_path
+     - not built
+   * - S4
+     - medium
+     - In the kit mode LOD changes as, ad, ps and pd but no stress term, so the printed list omits LOD
+       although the extraction does not represent it.
+     - distinct.tcl judges each group by the parameters that carry its effect, sa and sb for LOD, and lists
+       LOD stress as not represented in the kit mode.
+     - pending row study:lod_kit_mode
+     - not built
+   * - S5
+     - high
+     - Four whole-tile isolation codes need about 56 CPU-min against a stage budget of 30, and the tile has
+       more transistors than the timed circuit.
+     - CI runs the four codes on the extracted control logic with the rings' extracted input loads, plus one
+       whole ring. Whole-tile runs of all codes stay at each release, and the budget is recomputed from a
+       timed run.
+     - pending row tile:budget
+     - not built

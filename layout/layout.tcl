@@ -1,0 +1,331 @@
+# Magic Tcl shared by the cell generators. Coordinates are microns with the
+# cell's lower left corner at the origin.
+
+namespace eval aglet::layout {
+    variable here [file dirname [file normalize [info script]]]
+    variable cell ""
+    variable width 0
+    variable rects {}
+    variable pins {}
+}
+
+source [file join $aglet::layout::here .. tech template.tcl]
+
+proc aglet::layout::internal {value} {
+    if {![aglet::tech::on_grid $value]} {
+        error "$value um is off the [set aglet::tech::grid] um grid"
+    }
+    expr {int(round($value / $aglet::tech::grid))}
+}
+
+proc aglet::layout::setbox {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc aglet::layout::paint_rect {layer x1 y1 x2 y2} {
+    variable rects
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    lappend rects [list $layer $x1 $y1 $x2 $y2]
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc aglet::layout::round3 {value} {
+    expr {round($value * 1000) / 1000.0}
+}
+
+# cell frame
+
+proc aglet::layout::begin {name sites} {
+    variable cell $name
+    variable width
+    variable rects {}
+    variable pins {}
+    set width [round3 [expr {$sites * $aglet::tech::site_width}]]
+    drc off
+    tech unlock *
+    units internal
+    snap internal
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    load $name -silent
+    set h $aglet::tech::row_height
+    property FIXED_BBOX "0 0 [internal $width] [internal $h]"
+    property LEFsite $aglet::tech::site_name
+    property LEFsymmetry "X Y"
+    property LEFclass CORE
+}
+
+proc aglet::layout::rails {} {
+    variable width
+    set h $aglet::tech::row_height
+    set half [expr {$aglet::tech::rail_width / 2.0}]
+    set li [expr {$aglet::tech::rail_li_width / 2.0}]
+    foreach {net y} [list VGND 0 VPWR $h] {
+        paint_rect metal1 0 [round3 [expr {$y - $half}]] $width [round3 [expr {$y + $half}]]
+        paint_rect locali 0 [round3 [expr {$y - $li}]] $width [round3 [expr {$y + $li}]]
+        for {set i 0} {[aglet::tech::track_x $i] < $width} {incr i} {
+            set x [aglet::tech::track_x $i]
+            paint_rect viali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
+                [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]]
+        }
+    }
+}
+
+# Wells for a logic cell. The N-well overhangs the cell so that it merges with
+# the neighbours' and with the flipped row above.
+proc aglet::layout::wells {nwell_y} {
+    variable width
+    set h $aglet::tech::row_height
+    set over $aglet::tech::nwell_overhang
+    paint_rect nwell [expr {-$over}] $nwell_y [round3 [expr {$width + $over}]] [round3 [expr {$h + $over}]]
+    paint_rect pwell 0 0 $width $nwell_y
+}
+
+# Implants over the whole width, so that abutting cells' implants merge
+# instead of leaving slivers under nsdm.2 and psdm.2.
+proc aglet::layout::implants {lower upper split} {
+    variable width
+    set h $aglet::tech::row_height
+    property MASKHINTS_$lower "0 0 [internal $width] [internal $split]"
+    property MASKHINTS_$upper "0 [internal $split] [internal $width] [internal $h]"
+}
+
+proc aglet::layout::add_port {name layer x1 y1 x2 y2 index class use} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port $name make $index
+    port $name class $class
+    port $name use $use
+}
+
+proc aglet::layout::supply_ports {nwell_y} {
+    variable width
+    set h $aglet::tech::row_height
+    set half [expr {$aglet::tech::rail_width / 2.0}]
+    add_port VGND metal1 0 [expr {-$half}] $width $half 2 bidirectional ground
+    add_port VPWR metal1 0 [round3 [expr {$h - $half}]] $width [round3 [expr {$h + $half}]] 5 bidirectional power
+    add_port VNB pwell 0 0 $width $nwell_y 3 bidirectional ground
+    add_port VPB nwell 0 $nwell_y $width $h 4 bidirectional power
+}
+
+# A signal pin: a 0.17 um li1 square centred on a track crossing. The li1
+# under it must already be drawn.
+proc aglet::layout::pin {name x y index class} {
+    variable pins
+    if {![aglet::tech::on_track_crossing $x $y]} {
+        error "pin $name at $x $y is not on a track crossing"
+    }
+    lappend pins [list $name $x $y]
+    add_port $name locali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
+        [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]] $index $class signal
+}
+
+# devices
+
+# A column of diffusion contacts within a diffusion band, spaced at the licon
+# pitch and centred, with li1 over it. Returns the li1 band's bottom and top.
+proc aglet::layout::contact_column {type x y0 w} {
+    set size $aglet::tech::rule(licon.1)
+    set space $aglet::tech::rule(licon.2)
+    set enclosure $aglet::tech::rule(licon.5c)
+    set count [expr {int(floor(($w - 2 * $enclosure + $space) / ($size + $space) + 1e-9))}]
+    if {$count < 1} {
+        error "diffusion of $w um holds no contact"
+    }
+    set span [expr {$count * $size + ($count - 1) * $space}]
+    set first [round3 [expr {$y0 + ($w - $span) / 2.0}]]
+    if {![aglet::tech::on_grid $first]} {
+        set first [round3 [expr {$first - $aglet::tech::grid / 2.0}]]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set y [round3 [expr {$first + $i * ($size + $space)}]]
+        paint_rect $type $x $y [round3 [expr {$x + $size}]] [round3 [expr {$y + $size}]]
+    }
+    set top [round3 [expr {$first + $span}]]
+    set bottom [round3 [expr {$first - $aglet::tech::rule(li.5)}]]
+    set top [round3 [expr {$top + $aglet::tech::rule(li.5)}]]
+    paint_rect locali $x $bottom [round3 [expr {$x + $size}]] $top
+    list $bottom $top
+}
+
+# A row of fets sharing one diffusion band. gates holds the gate centres,
+# left to right; ext is the diffusion past the outer gate edges.
+proc aglet::layout::fet_row {kind gates y0 w ext} {
+    set l $aglet::tech::gate_length
+    set half [expr {$l / 2.0}]
+    set left [round3 [expr {[lindex $gates 0] - $half - $ext}]]
+    set right [round3 [expr {[lindex $gates end] + $half + $ext}]]
+    set top [round3 [expr {$y0 + $w}]]
+    set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
+    set fet [expr {$kind eq "n" ? "scnfet" : "scpfet"}]
+    paint_rect $diff $left $y0 $right $top
+    foreach g $gates {
+        paint_rect $fet [round3 [expr {$g - $half}]] $y0 [round3 [expr {$g + $half}]] $top
+    }
+    list $left $right
+}
+
+# A gate's poly from the nfet's outer end cap to the pfet's.
+proc aglet::layout::gate_poly {x nfet_y0 nfet_w pfet_y0 pfet_w} {
+    set half [expr {$aglet::tech::gate_length / 2.0}]
+    set cap $aglet::tech::rule(poly.8)
+    set x1 [round3 [expr {$x - $half}]]
+    set x2 [round3 [expr {$x + $half}]]
+    paint_rect poly $x1 [round3 [expr {$nfet_y0 - $cap}]] $x2 $nfet_y0
+    paint_rect poly $x1 [round3 [expr {$nfet_y0 + $nfet_w}]] $x2 $pfet_y0
+    paint_rect poly $x1 [round3 [expr {$pfet_y0 + $pfet_w}]] $x2 [round3 [expr {$pfet_y0 + $pfet_w + $cap}]]
+}
+
+# A poly contact centred at x y, with its poly pad and li1 over it. The li1
+# extends li.5 above and below. Returns the li1 rectangle.
+proc aglet::layout::poly_contact {x y} {
+    set half [expr {$aglet::tech::rule(licon.1) / 2.0}]
+    set side [expr {$half + $aglet::tech::rule(licon.8)}]
+    set end [expr {$half + $aglet::tech::rule(licon.8a)}]
+    set li [expr {$half + $aglet::tech::rule(li.5)}]
+    paint_rect poly [round3 [expr {$x - $side}]] [round3 [expr {$y - $end}]] \
+        [round3 [expr {$x + $side}]] [round3 [expr {$y + $end}]]
+    paint_rect polycont [round3 [expr {$x - $half}]] [round3 [expr {$y - $half}]] \
+        [round3 [expr {$x + $half}]] [round3 [expr {$y + $half}]]
+    set box [list [round3 [expr {$x - $half}]] [round3 [expr {$y - $li}]] \
+        [round3 [expr {$x + $half}]] [round3 [expr {$y + $li}]]]
+    paint_rect locali {*}$box
+    return $box
+}
+
+# views
+
+proc aglet::layout::finish {gds_dir lef_dir} {
+    variable cell
+    file mkdir $gds_dir $lef_dir
+    select top cell
+    gds write [file join $gds_dir $cell.gds]
+    lef write [file join $lef_dir $cell.lef]
+}
+
+# family parameters
+
+# The baseline every family shares: nfet diffusion bottom, pfet diffusion top,
+# N-well edge, and the outer diffusion extension of each fet type.
+proc aglet::layout::baseline {} {
+    dict create nwell_y $aglet::tech::nwell_y nfet_y 0.44 pfet_y 5.00 \
+        nfet_ext 0.315 pfet_ext 0.315
+}
+
+proc aglet::layout::merge_params {defaults overrides} {
+    if {[llength $overrides] % 2} {
+        error "parameters must be name value pairs: $overrides"
+    }
+    dict for {key value} $overrides {
+        if {![dict exists $defaults $key]} {
+            error "unknown parameter $key, expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+proc aglet::layout::require_range {name value low high} {
+    if {![string is double -strict $value]} {
+        error "$name must be a number of microns: $value"
+    }
+    if {![aglet::tech::on_grid $value]} {
+        error "$name of $value um is off the [set aglet::tech::grid] um grid"
+    }
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+        error "$name of $value um is outside its legal range $low to $high um"
+    }
+}
+
+# The li1 between the fet rows holds the input pads, each li.5 above and below
+# a poly contact, li.3 clear of the contact li1 of both rows.
+proc aglet::layout::pad_range {nfet_top pfet_bottom} {
+    set clear [expr {$aglet::tech::rule(li.3) + 0.01}]
+    set half [expr {$aglet::tech::rule(licon.1) / 2.0 + $aglet::tech::rule(li.5)}]
+    list [round3 [expr {$nfet_top + $clear + $half}]] \
+        [round3 [expr {$pfet_bottom - $clear - $half + 0.005}]]
+}
+
+proc aglet::layout::nearest_track {low high} {
+    set best ""
+    set middle [expr {($low + $high) / 2.0}]
+    for {set j 0} {$j < $aglet::tech::track_count} {incr j} {
+        set y [aglet::tech::track_y $j]
+        if {$y < $low - 1e-9 || $y > $high + 1e-9} {
+            continue
+        }
+        if {$best eq "" || abs($y - $middle) < abs($best - $middle) - 1e-9} {
+            set best $y
+        }
+    }
+    if {$best eq ""} {
+        error "no track between $low and $high um"
+    }
+    return $best
+}
+
+# Limits shared by every logic family. Rows from the bottom: the VGND li1
+# rail, the nfet row, the input pads, the pfet row, the VPWR li1 rail.
+proc aglet::layout::check_rows {params} {
+    set h $aglet::tech::row_height
+    set rail [expr {$aglet::tech::rail_li_width / 2.0}]
+    set space $aglet::tech::rule(li.3)
+    set cap $aglet::tech::rule(poly.8)
+    set half_poly [expr {$aglet::tech::rule(poly.2) / 2.0}]
+    foreach key {nwell_y nfet_y pfet_y} {
+        require_range $key [dict get $params $key] 0 $h
+    }
+    set nwell_y [dict get $params nwell_y]
+    set nfet_y [dict get $params nfet_y]
+    set pfet_y [dict get $params pfet_y]
+    set nfet_top [round3 [expr {$nfet_y + $aglet::tech::nfet_width}]]
+    set pfet_bottom [round3 [expr {$pfet_y - $aglet::tech::pfet_width}]]
+
+    # the drain li1 reaches li.5 below a contact that sits 0.07 um above the
+    # diffusion edge, so it clears the rail's li1 by li.3 from 0.265 um up
+    set n_low [round3 [expr {max($half_poly + $cap, $rail + $space + 0.01)}]]
+    set p_high [round3 [expr {min($h - $half_poly - $cap, $h - $rail - $space - 0.005)}]]
+    if {$nfet_y < $n_low - 1e-9} {
+        error "nfet_y of $nfet_y um is below $n_low um, where its end cap meets poly.2 or its li1 meets li.3 across the VGND rail"
+    }
+    if {$pfet_y > $p_high + 1e-9} {
+        error "pfet_y of $pfet_y um is above $p_high um, where its end cap meets poly.2 or its li1 meets li.3 across the VPWR rail"
+    }
+    if {$nfet_top + $aglet::tech::rule(difftap.9) > $nwell_y + 1e-9} {
+        error "nfet diffusion top at $nfet_top um and N-well edge at $nwell_y um break difftap.9 ($aglet::tech::rule(difftap.9) um)"
+    }
+    if {$pfet_bottom - $aglet::tech::rule(difftap.8) < $nwell_y - 1e-9} {
+        error "pfet diffusion bottom at $pfet_bottom um and N-well edge at $nwell_y um break difftap.8 ($aglet::tech::rule(difftap.8) um)"
+    }
+    lassign [pad_range $nfet_top $pfet_bottom] low high
+    if {[catch {nearest_track $low $high}]} {
+        error "nfet_y $nfet_y and pfet_y $pfet_y leave no track for the input pads between the fet rows"
+    }
+}
+
+proc aglet::layout::check_ext {params longest} {
+    set shortest [round3 [expr {$aglet::tech::rule(licon.11) + $aglet::tech::rule(licon.1) \
+        + $aglet::tech::rule(licon.5a)}]]
+    foreach key {nfet_ext pfet_ext} {
+        require_range $key [dict get $params $key] $shortest $longest
+    }
+}
+
+# The longest extension that keeps diffusion half of diff/tap.3 inside the
+# cell, for an outer gate centred at x.
+proc aglet::layout::longest_ext {x} {
+    round3 [expr {$x - $aglet::tech::gate_length / 2.0 - $aglet::tech::rule(difftap.3) / 2.0}]
+}
+
+proc aglet::layout::logic_frame {name sites params} {
+    set nwell_y [dict get $params nwell_y]
+    begin $name $sites
+    rails
+    wells $nwell_y
+    implants NSDM PSDM $aglet::tech::nwell_y
+    supply_ports $nwell_y
+}

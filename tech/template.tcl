@@ -1,0 +1,140 @@
+# Row template and the design rules that the generators use. Every length is
+# in microns on the 0.005 um manufacturing grid. Rule names are those of the
+# SkyWater SKY130 periphery rules, as Magic's sky130A.tech quotes them.
+
+namespace eval aglet::tech {
+    variable grid 0.005
+
+    # template
+    variable row_height 5.44
+    variable site_width 0.46
+    variable site_name aglet_site
+    variable track_pitch 0.34
+    variable track_count 16
+    variable track_x0 0.23
+    variable track_y0 0.17
+    variable rail_width 0.48
+    variable rail_li_width 0.17
+    variable nwell_y 2.72
+    variable nwell_overhang 0.19
+    variable gate_length 0.15
+    variable nfet_width 0.65
+    variable pfet_width 1.00
+
+    variable supply_pins {VPWR VGND VPB VNB}
+
+    # device names in the schematic and in Magic
+    variable nfet_model sky130_fd_pr__nfet_01v8
+    variable pfet_model sky130_fd_pr__pfet_01v8
+
+    variable rule
+    array set rule {
+        nwell.1     0.84
+        nwell.2a    1.27
+        difftap.1   0.15
+        difftap.2   0.42
+        difftap.3   0.27
+        difftap.8   0.18
+        difftap.9   0.34
+        difftap.10  0.18
+        difftap.11  0.13
+        nsd.10b     0.07011
+        nsdm.1      0.38
+        psdm.1      0.38
+        poly.1a     0.15
+        poly.2      0.21
+        poly.4      0.075
+        poly.7      0.25
+        poly.8      0.13
+        licon.1     0.17
+        licon.2     0.17
+        licon.5a    0.04
+        licon.5c    0.06
+        licon.7     0.12
+        licon.8     0.05
+        licon.8a    0.08
+        licon.9     0.235
+        licon.11    0.055
+        licon.14    0.19
+        li.1        0.17
+        li.3        0.17
+        li.5        0.08
+        li.6        0.0561
+        mcon.1      0.17
+        mcon.2      0.19
+        met1.1      0.14
+        met1.2      0.14
+        met1.4      0.03
+        met1.5      0.06
+        LU.2        15.0
+        LU.3        15.0
+    }
+    # licon.9 is quoted with psdm.5a added, as Magic's deck checks a poly
+    # contact against P-diffusion.
+
+    # 60 sites is 27.6 um, so no diffusion lies more than 13.8 um from a tap
+    # contact, inside the 15 um of LU.2 and LU.3
+    variable tap_pitch_sites 60
+}
+
+proc aglet::tech::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    expr {abs($steps - round($steps)) < 1e-6}
+}
+
+proc aglet::tech::track_x {index} {
+    variable track_x0
+    variable site_width
+    expr {round(($track_x0 + $index * $site_width) * 1000) / 1000.0}
+}
+
+proc aglet::tech::track_y {index} {
+    variable track_y0
+    variable track_pitch
+    variable track_count
+    if {$index < 0 || $index >= $track_count} {
+        error "track $index outside 0 to [expr {$track_count - 1}]"
+    }
+    expr {round(($track_y0 + $index * $track_pitch) * 1000) / 1000.0}
+}
+
+proc aglet::tech::on_track_crossing {x y} {
+    variable track_x0
+    variable track_y0
+    variable site_width
+    variable track_pitch
+    variable track_count
+    set i [expr {($x - $track_x0) / $site_width}]
+    set j [expr {($y - $track_y0) / $track_pitch}]
+    if {abs($i - round($i)) > 1e-6 || abs($j - round($j)) > 1e-6} {
+        return 0
+    }
+    expr {round($i) >= 0 && round($j) >= 0 && round($j) < $track_count}
+}
+
+proc aglet::tech::tap_pitch {} {
+    variable tap_pitch_sites
+    variable site_width
+    expr {round($tap_pitch_sites * $site_width * 1000) / 1000.0}
+}
+
+# With a tap every pitch_sites sites, the farthest diffusion lies half a
+# pitch from the nearest tap contact.
+proc aglet::tech::tap_reach {pitch_sites} {
+    variable site_width
+    expr {round($pitch_sites * $site_width / 2.0 * 1000) / 1000.0}
+}
+
+proc aglet::tech::check_tap_pitch {pitch_sites} {
+    variable rule
+    if {![string is integer -strict $pitch_sites] || $pitch_sites < 2} {
+        error "tap pitch must be a whole number of sites, two or more: $pitch_sites"
+    }
+    set limit [expr {min($rule(LU.2), $rule(LU.3))}]
+    set reach [tap_reach $pitch_sites]
+    if {$reach >= $limit} {
+        error "tap pitch of $pitch_sites sites leaves diffusion $reach um from a tap, LU.2 and LU.3 need under $limit"
+    }
+    return $reach
+}

@@ -1,0 +1,5 @@
+MACRO INV_X1
+  CLASS CORE ;
+  SIZE 1.385 BY 5.440 ;
+  SITE aglet_site ;
+END INV_X1
