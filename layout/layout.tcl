@@ -204,7 +204,15 @@ proc aglet::layout::finish {gds_dir lef_dir} {
     file mkdir $gds_dir $lef_dir
     select top cell
     gds write [file join $gds_dir $cell.gds]
-    lef write [file join $lef_dir $cell.lef]
+    set lef [file join $lef_dir $cell.lef]
+    lef write $lef
+    set f [open $lef]
+    set text [read $f]
+    close $f
+    set f [open $lef w]
+    puts $f "# made by cells/$cell/$cell.tcl in Magic (lef write); make views copies it to cells/$cell"
+    puts -nonewline $f $text
+    close $f
 }
 
 # family parameters
