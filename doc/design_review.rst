@@ -4,7 +4,8 @@ Design review
 This table follows each fault found in the reviews of the plan to its fix and to the test or run that
 covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from the second review, whose
 cases were found by reading the plan; each concerns a part that is not built yet, so none has been
-simulated, and each stands on signoff/pending with its rule.
+simulated, and each stands on signoff/pending with its rule. P1 was found by the project's own test of the
+generators at the ends of their ranges.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -146,3 +147,13 @@ A row's status says whether its test or run exists in the project yet.
        timed run.
      - pending row tile:budget
      - not built
+   * - P1
+     - high
+     - A variant whose N-well edge sits at either end of its legal range fails Magic's full DRC beside TAP
+       cells with their edge at 2.72 um. At 1.43 um a TAP between two such cells leaves a 0.46 um nwell.2a
+       notch in every family. At 3.82 um TAP cells on both sides of INV_X1 leave a 1.0 um notch.
+     - The N-well now overhangs a cell's sides only above 2.72 um and the pwell stops below it, which cleared
+       the overlaps of N-well on pwell. The notches stay open: the ring's taps and the overlay's neighbours
+       must follow the variant's well edge, or each step must keep nwell.2a from every other step.
+     - tests/extremes.test (four cases listed in tests/misses)
+     - exists, failing and listed

@@ -75,14 +75,19 @@ proc aglet::layout::rails {} {
     }
 }
 
-# Wells for a logic cell. The N-well overhangs the cell so that it merges with
-# the neighbours' and with the flipped row above.
+# Wells for a logic cell. The N-well overhangs the cell's sides only above
+# the template's edge, where every neighbour's N-well lies too, and the pwell
+# stops below it, so that a neighbour's overhang never lands on this cell's
+# pwell and this cell's never lands on a neighbour's.
 proc aglet::layout::wells {nwell_y} {
     variable width
     set h $aglet::tech::row_height
     set over $aglet::tech::nwell_overhang
-    paint_rect nwell [expr {-$over}] $nwell_y [round3 [expr {$width + $over}]] [round3 [expr {$h + $over}]]
-    paint_rect pwell 0 0 $width $nwell_y
+    set top [round3 [expr {$h + $over}]]
+    set side [expr {max($nwell_y, $aglet::tech::nwell_y)}]
+    paint_rect nwell 0 $nwell_y $width $top
+    paint_rect nwell [expr {-$over}] $side [round3 [expr {$width + $over}]] $top
+    paint_rect pwell 0 0 $width [expr {min($nwell_y, $aglet::tech::nwell_y)}]
 }
 
 # Implants over the whole width, so that abutting cells' implants merge
@@ -108,7 +113,7 @@ proc aglet::layout::supply_ports {nwell_y} {
     set half [expr {$aglet::tech::rail_width / 2.0}]
     add_port VGND metal1 0 [expr {-$half}] $width $half 2 bidirectional ground
     add_port VPWR metal1 0 [round3 [expr {$h - $half}]] $width [round3 [expr {$h + $half}]] 5 bidirectional power
-    add_port VNB pwell 0 0 $width $nwell_y 3 bidirectional ground
+    add_port VNB pwell 0 0 $width [expr {min($nwell_y, $aglet::tech::nwell_y)}] 3 bidirectional ground
     add_port VPB nwell 0 $nwell_y $width $h 4 bidirectional power
 }
 

@@ -73,6 +73,10 @@ proc aglet::views::check_size {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 0} {
+        puts stderr "views: no cells named"
+        exit 1
+    }
     set status 0
     foreach cell $argv {
         if {[catch {

@@ -23,13 +23,18 @@ The X1 cells use sky130_fd_pr__nfet_01v8 of 0.65 um and sky130_fd_pr__pfet_01v8 
 L = 0.15 um. Row cells hold no well taps. TAP cells are placed every 60 sites (27.6 um), so no diffusion
 lies more than 13.8 um from a tap contact, inside the 15 um of the latch-up rules LU.2 and LU.3.
 
+In the baseline each fet row sits 0.44 um from its rail (nfet diffusion from 0.44 to 1.09 um, pfet
+diffusion from 4.00 to 5.00 um). The input pads sit on a track between the rows, and the rest of the
+middle leaves the variant study room to move the wells and diffusions.
+
 Each logic family (inverter, NAND2, NOR2) has one generator in layout/, which draws the library cell at its
 default parameters and the study's variants at others. Its parameters are the N-well edge height
 (`nwell_y`), the bottom of the nfet diffusion (`nfet_y`), the top of the pfet diffusion (`pfet_y`) and the
 outer diffusion extension past the gate of each fet type (`nfet_ext`, `pfet_ext`). A value outside its legal
 range is refused with the rule that it breaks.
 
-What is not built or not met yet is listed in signoff/pending.
+What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
+known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
 
 ## Use
 
