@@ -9,7 +9,7 @@ foreach family {inv nand2 nor2 tap} {
 }
 
 proc extremes_cases {family} {
-    set longest [aglet::layout::longest_ext [expr {$family eq "inv" ? $aglet::inv::gate : [lindex $aglet::nand2::gates 0]}]]
+    set longest [aglet::layout::longest_ext [expr {$family eq "inv" ? $aglet::inv::gate : [lindex $aglet::gate2::gates 0]}]]
     list \
         baseline {} \
         nwell_low {nwell_y 1.43} \

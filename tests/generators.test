@@ -118,6 +118,10 @@ foreach family {nand2 nor2} {
     } -returnCodes error -match glob -result {nfet_ext of 0.375 um is outside its legal range 0.265 to 0.37 um}
 }
 
+test gate2-1.1 {a two-input gate with no known stack fails before drawing} -body {
+    aglet::gate2::draw X_bad diagonal
+} -returnCodes error -result {stack must be series or parallel: diagonal}
+
 test pads-1.1 {the baseline's pads sit on the track nearest the middle} -body {
     lassign [aglet::layout::pad_range 1.09 4.00] low high
     aglet::layout::nearest_track $low $high
