@@ -33,17 +33,8 @@ proc aglet::gate2::draw {name stack {overrides {}}} {
     set r3 aglet::layout::round3
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
-    set nfet_y [dict get $p nfet_y]
-    set pfet_y [$r3 [expr {[dict get $p pfet_y] - $pw}]]
-    set nfet_top [$r3 [expr {$nfet_y + $nw}]]
-
-    aglet::layout::logic_frame $name $sites $p
-
+    lassign [aglet::layout::logic_cell $name $sites $gates $p] nfet_y pfet_y nfet_top
     lassign $gates ga gb
-    aglet::layout::fet_row n $gates $nfet_y $nw [dict get $p nfet_ext]
-    aglet::layout::fet_row p $gates $pfet_y $pw [dict get $p pfet_ext]
-    aglet::layout::gate_poly $ga $nfet_y $nw $pfet_y $pw
-    aglet::layout::gate_poly $gb $nfet_y $nw $pfet_y $pw
 
     # contact columns: outer left, middle, outer right
     set half [expr {$aglet::tech::gate_length / 2.0}]

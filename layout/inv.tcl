@@ -27,16 +27,7 @@ proc aglet::inv::draw {name {overrides {}}} {
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
     set h $aglet::tech::row_height
-    set nfet_y [dict get $p nfet_y]
-    set pfet_y [$r3 [expr {[dict get $p pfet_y] - $pw}]]
-    set nfet_top [$r3 [expr {$nfet_y + $nw}]]
-
-    aglet::layout::logic_frame $name $sites $p
-
-    # devices
-    aglet::layout::fet_row n [list $gate] $nfet_y $nw [dict get $p nfet_ext]
-    aglet::layout::fet_row p [list $gate] $pfet_y $pw [dict get $p pfet_ext]
-    aglet::layout::gate_poly $gate $nfet_y $nw $pfet_y $pw
+    lassign [aglet::layout::logic_cell $name $sites [list $gate] $p] nfet_y pfet_y nfet_top
 
     # contacts beside the gate
     set half [expr {$aglet::tech::gate_length / 2.0}]

@@ -334,11 +334,25 @@ proc aglet::layout::longest_ext {x} {
     round3 [expr {$x - $aglet::tech::gate_length / 2.0 - $aglet::tech::rule(difftap.3) / 2.0}]
 }
 
-proc aglet::layout::logic_frame {name sites params} {
+# The frame, both fet rows and the gate poly of a logic cell. Returns the
+# bottom of the nfet row, the bottom of the pfet row and the top of the nfet
+# row.
+proc aglet::layout::logic_cell {name sites gates params} {
     set nwell_y [dict get $params nwell_y]
     begin $name $sites
     rails
     wells $nwell_y
     implants NSDM PSDM $aglet::tech::nwell_y
     supply_ports $nwell_y
+
+    set nw $aglet::tech::nfet_width
+    set pw $aglet::tech::pfet_width
+    set nfet_y [dict get $params nfet_y]
+    set pfet_y [round3 [expr {[dict get $params pfet_y] - $pw}]]
+    fet_row n $gates $nfet_y $nw [dict get $params nfet_ext]
+    fet_row p $gates $pfet_y $pw [dict get $params pfet_ext]
+    foreach gate $gates {
+        gate_poly $gate $nfet_y $nw $pfet_y $pw
+    }
+    list $nfet_y $pfet_y [round3 [expr {$nfet_y + $nw}]]
 }
