@@ -8,23 +8,27 @@ foreach family {inv nand2 nor2 tap} {
     source [file join $here $family.tcl]
 }
 
+# The ends of each range, taken from the family's own limits.
 proc extremes_cases {family} {
-    set longest [aglet::layout::longest_ext [expr {$family eq "inv" ? $aglet::inv::gate : [lindex $aglet::gate2::gates 0]}]]
+    set limits [aglet::${family}::limits]
+    lassign [dict get $limits nwell_y] nwell_low nwell_high
+    lassign [dict get $limits nfet_y] nfet_low nfet_high
+    lassign [dict get $limits pfet_y] pfet_low pfet_high
+    lassign [dict get $limits ext] shortest longest
     list \
         baseline {} \
-        nwell_low {nwell_y 1.43} \
-        nwell_high {nwell_y 3.82} \
-        nfet_low {nfet_y 0.265} \
-        nfet_high {nfet_y 1.73} \
-        pfet_high {pfet_y 5.18} \
-        pfet_low {pfet_y 3.90} \
-        ext_short {nfet_ext 0.265 pfet_ext 0.265} \
+        nwell_low [list nwell_y $nwell_low] \
+        nwell_high [list nwell_y $nwell_high] \
+        nfet_low [list nfet_y $nfet_low] \
+        nfet_high [list nfet_y $nfet_high] \
+        pfet_high [list pfet_y $pfet_high] \
+        pfet_low [list pfet_y $pfet_low] \
+        ext_short [list nfet_ext $shortest pfet_ext $shortest] \
         ext_long [list nfet_ext $longest pfet_ext $longest] \
-        outermost [list nfet_y 0.265 pfet_y 5.18 nfet_ext $longest pfet_ext $longest]
+        outermost [list nfet_y $nfet_low pfet_y $pfet_high nfet_ext $longest pfet_ext $longest]
 }
 
 proc place {cell x y flipped} {
-    set h $aglet::tech::row_height
     set px [aglet::layout::internal $x]
     if {$flipped} {
         getcell $cell v child 0 0 parent $px [aglet::layout::internal $y]
@@ -37,13 +41,8 @@ proc place_row {cells y flipped} {
     set x 0.0
     foreach cell $cells {
         place $cell $x $y $flipped
-        set x [aglet::layout::round3 [expr {$x + [cell_width $cell]}]]
+        set x [aglet::layout::round3 [expr {$x + $::widths($cell)}]]
     }
-}
-
-proc cell_width {cell} {
-    global widths
-    return $widths($cell)
 }
 
 aglet::tap::draw XTAP

@@ -12,10 +12,14 @@ proc aglet::gate2::defaults {} {
     aglet::layout::baseline
 }
 
-proc aglet::gate2::check {params} {
+proc aglet::gate2::limits {} {
     variable gates
+    aglet::layout::limits [defaults] [aglet::layout::longest_ext [lindex $gates 0]]
+}
+
+proc aglet::gate2::check {params} {
     aglet::layout::check_rows $params
-    aglet::layout::check_ext $params [aglet::layout::longest_ext [lindex $gates 0]]
+    aglet::layout::check_ext $params [lindex [dict get [limits] ext] 1]
 }
 
 # The series row has contacts at its ends and none between the gates; the

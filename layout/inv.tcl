@@ -11,10 +11,14 @@ proc aglet::inv::defaults {} {
     aglet::layout::baseline
 }
 
-proc aglet::inv::check {params} {
+proc aglet::inv::limits {} {
     variable gate
+    aglet::layout::limits [defaults] [aglet::layout::longest_ext $gate]
+}
+
+proc aglet::inv::check {params} {
     aglet::layout::check_rows $params
-    aglet::layout::check_ext $params [aglet::layout::longest_ext $gate]
+    aglet::layout::check_ext $params [lindex [dict get [limits] ext] 1]
 }
 
 proc aglet::inv::draw {name {overrides {}}} {

@@ -284,13 +284,8 @@ proc aglet::layout::nearest_track {low high} {
 # Limits shared by every logic family. Rows from the bottom: the VGND li1
 # rail, the nfet row, the input pads, the pfet row, the VPWR li1 rail.
 proc aglet::layout::check_rows {params} {
-    set h $aglet::tech::row_height
-    set rail [expr {$aglet::tech::rail_li_width / 2.0}]
-    set space $aglet::tech::rule(li.3)
-    set cap $aglet::tech::rule(poly.8)
-    set half_poly [expr {$aglet::tech::rule(poly.2) / 2.0}]
     foreach key {nwell_y nfet_y pfet_y} {
-        require_range $key [dict get $params $key] 0 $h
+        require_range $key [dict get $params $key] 0 $aglet::tech::row_height
     }
     set nwell_y [dict get $params nwell_y]
     set nfet_y [dict get $params nfet_y]
@@ -298,10 +293,7 @@ proc aglet::layout::check_rows {params} {
     set nfet_top [round3 [expr {$nfet_y + $aglet::tech::nfet_width}]]
     set pfet_bottom [round3 [expr {$pfet_y - $aglet::tech::pfet_width}]]
 
-    # the drain li1 reaches li.5 below a contact that sits 0.07 um above the
-    # diffusion edge, so it clears the rail's li1 by li.3 from 0.265 um up
-    set n_low [round3 [expr {max($half_poly + $cap, $rail + $space + 0.01)}]]
-    set p_high [round3 [expr {min($h - $half_poly - $cap, $h - $rail - $space - 0.005)}]]
+    lassign [rail_limits] n_low p_high
     if {$nfet_y < $n_low - 1e-9} {
         error "nfet_y of $nfet_y um is below $n_low um, where its end cap meets poly.2 or its li1 meets li.3 across the VGND rail"
     }
@@ -321,11 +313,41 @@ proc aglet::layout::check_rows {params} {
 }
 
 proc aglet::layout::check_ext {params longest} {
-    set shortest [round3 [expr {$aglet::tech::rule(licon.11) + $aglet::tech::rule(licon.1) \
-        + $aglet::tech::rule(licon.5a)}]]
     foreach key {nfet_ext pfet_ext} {
-        require_range $key [dict get $params $key] $shortest $longest
+        require_range $key [dict get $params $key] [shortest_ext] $longest
     }
+}
+
+# The lowest nfet_y and the highest pfet_y. The drain li1 reaches li.5 below
+# a contact that sits 0.07 um above the diffusion edge, so it clears the
+# rail's li1 by li.3 from 0.265 um up; the end caps keep half of poly.2 from
+# the cell edge.
+proc aglet::layout::rail_limits {} {
+    set h $aglet::tech::row_height
+    set rail [expr {$aglet::tech::rail_li_width / 2.0}]
+    set space $aglet::tech::rule(li.3)
+    set cap $aglet::tech::rule(poly.8)
+    set half_poly [expr {$aglet::tech::rule(poly.2) / 2.0}]
+    list [round3 [expr {max($half_poly + $cap, $rail + $space + 0.01)}]] \
+        [round3 [expr {min($h - $half_poly - $cap, $h - $rail - $space - 0.005)}]]
+}
+
+proc aglet::layout::shortest_ext {} {
+    round3 [expr {$aglet::tech::rule(licon.11) + $aglet::tech::rule(licon.1) + $aglet::tech::rule(licon.5a)}]
+}
+
+# Each parameter's legal range, the others held at their values in params.
+proc aglet::layout::limits {params longest} {
+    set nw $aglet::tech::nfet_width
+    set pw $aglet::tech::pfet_width
+    set nwell_y [dict get $params nwell_y]
+    lassign [rail_limits] n_low p_high
+    dict create \
+        nfet_y [list $n_low [round3 [expr {$nwell_y - $aglet::tech::rule(difftap.9) - $nw}]]] \
+        pfet_y [list [round3 [expr {$nwell_y + $aglet::tech::rule(difftap.8) + $pw}]] $p_high] \
+        nwell_y [list [round3 [expr {[dict get $params nfet_y] + $nw + $aglet::tech::rule(difftap.9)}]] \
+            [round3 [expr {[dict get $params pfet_y] - $pw - $aglet::tech::rule(difftap.8)}]]] \
+        ext [list [shortest_ext] $longest]
 }
 
 # The longest extension that keeps diffusion half of diff/tap.3 inside the

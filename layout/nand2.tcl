@@ -8,6 +8,10 @@ proc aglet::nand2::defaults {} {
     aglet::gate2::defaults
 }
 
+proc aglet::nand2::limits {} {
+    aglet::gate2::limits
+}
+
 proc aglet::nand2::check {params} {
     aglet::gate2::check $params
 }

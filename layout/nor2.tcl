@@ -8,6 +8,10 @@ proc aglet::nor2::defaults {} {
     aglet::gate2::defaults
 }
 
+proc aglet::nor2::limits {} {
+    aglet::gate2::limits
+}
+
 proc aglet::nor2::check {params} {
     aglet::gate2::check $params
 }

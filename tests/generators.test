@@ -122,6 +122,14 @@ test gate2-1.1 {a two-input gate with no known stack fails before drawing} -body
     aglet::gate2::draw X_bad diagonal
 } -returnCodes error -result {stack must be series or parallel: diagonal}
 
+test limits-1.1 {inverter limits at the baseline} -body {
+    aglet::inv::limits
+} -result {nfet_y {0.265 1.73} pfet_y {3.9 5.18} nwell_y {1.43 3.82} ext {0.265 0.48}}
+
+test limits-1.2 {two-input limits at the baseline} -body {
+    list [dict get [aglet::nand2::limits] ext] [dict get [aglet::nor2::limits] ext]
+} -result {{0.265 0.37} {0.265 0.37}}
+
 test pads-1.1 {the baseline's pads sit on the track nearest the middle} -body {
     lassign [aglet::layout::pad_range 1.09 4.00] low high
     aglet::layout::nearest_track $low $high
