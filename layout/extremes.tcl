@@ -1,14 +1,9 @@
-# Draws each logic family at the ends of its legal ranges, places every such
-# variant in three shared-rail rows beside itself and between TAP cells, and
-# runs Magic's full DRC on the rows. Prints one line a case: family, case and
-# error count, then a line "cases N".
-
 set here [file dirname [file normalize [info script]]]
-foreach family {inv nand2 nor2 tap} {
+foreach family {inv gate2 tap} {
     source [file join $here $family.tcl]
 }
 
-# The ends of each range, taken from the family's own limits.
+# the ends of each range, and the study's LOD points
 proc extremes_cases {family} {
     set limits [aglet::${family}::limits]
     lassign [dict get $limits nwell_y] nwell_low nwell_high
@@ -25,7 +20,28 @@ proc extremes_cases {family} {
         pfet_low [list pfet_y $pfet_low] \
         ext_short [list nfet_ext $shortest pfet_ext $shortest] \
         ext_long [list nfet_ext $longest pfet_ext $longest] \
-        outermost [list nfet_y $nfet_low pfet_y $pfet_high nfet_ext $longest pfet_ext $longest]
+        ext_long_nfet [list nfet_ext $longest pfet_ext $shortest] \
+        ext_long_pfet [list nfet_ext $shortest pfet_ext $longest] \
+        outermost [list nfet_y $nfet_low pfet_y $pfet_high nfet_ext $longest pfet_ext $longest] \
+        lod_pS_nS {nfet_ext 0.49 pfet_ext 0.49} \
+        lod_pS_nL {nfet_ext 1.18 pfet_ext 0.49} \
+        lod_pL_nS {nfet_ext 0.49 pfet_ext 1.18} \
+        lod_pL_nL {nfet_ext 1.18 pfet_ext 1.18}
+}
+
+# sites, and each row's diffusion gap to an abutting copy, as drawn
+proc measure {name params} {
+    set width $aglet::layout::width
+    set line [list geometry $name $params [expr {round($width / $aglet::tech::site_width)}]]
+    foreach layer {ndiffusion pdiffusion} {
+        select clear
+        box values 0 0 [aglet::layout::internal $width] [aglet::layout::internal $aglet::tech::row_height]
+        select area $layer
+        lassign [select bbox] x1 - x2
+        lappend line [aglet::layout::round3 [expr {$width - ($x2 - $x1) * $aglet::tech::grid}]]
+    }
+    select clear
+    puts $line
 }
 
 proc place {cell x y flipped} {
@@ -45,38 +61,57 @@ proc place_row {cells y flipped} {
     }
 }
 
-aglet::tap::draw XTAP
-set widths(XTAP) $aglet::layout::width
+proc tap_for {nwell_y} {
+    set name XTAP_[string map {. p} $nwell_y]
+    if {![info exists ::widths($name)]} {
+        aglet::tap::draw $name $nwell_y
+        set ::widths($name) $aglet::layout::width
+    }
+    return $name
+}
+
+# three rows that share rails: the variant beside itself and between taps
+proc check_rows {name cell tap} {
+    load $name -silent
+    box values 0 0 0 0
+    set h $aglet::tech::row_height
+    place_row [list $tap $cell $cell $tap] 0 0
+    place_row [list $cell $tap $cell $tap] [expr {2 * $h}] 1
+    place_row [list $tap $tap $cell $cell] 0 1
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    if {$errors eq ""} {
+        set errors 0
+    }
+    puts "extremes $name $errors"
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "  $why"
+        }
+    }
+    drc off
+}
+
 set count 0
 foreach family {inv nand2 nor2} {
     foreach {case params} [extremes_cases $family] {
         set cell X_${family}_$case
         aglet::${family}::draw $cell $params
         set widths($cell) $aglet::layout::width
-        set row R_$cell
-        load $row -silent
-        box values 0 0 0 0
-        set h $aglet::tech::row_height
-        place_row [list XTAP $cell $cell XTAP] 0 0
-        place_row [list $cell XTAP $cell XTAP] [expr {2 * $h}] 1
-        place_row [list XTAP XTAP $cell $cell] 0 1
-        select top cell
-        drc style drc(full)
-        drc on
-        drc check
-        drc catchup
-        set errors [drc list count total]
-        if {$errors eq ""} {
-            set errors 0
-        }
-        puts "extremes $family $case $errors"
-        if {$errors > 0} {
-            foreach {why boxes} [drc listall why] {
-                puts "  $why"
-            }
-        }
-        drc off
+        measure $family-$case $params
+        set nwell_y [dict get [aglet::layout::merge_params [aglet::${family}::defaults] $params] nwell_y]
+        check_rows $family-$case $cell [tap_for $nwell_y]
         incr count
+
+        # no study layout places a moved edge between template taps
+        if {$case in {nwell_low nwell_high}} {
+            check_rows $family-$case-template_taps $cell [tap_for $aglet::tech::nwell_y]
+            incr count
+        }
     }
 }
 puts "cases $count"

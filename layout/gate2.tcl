@@ -1,51 +1,45 @@
-# Two-input gates (NAND2 and NOR2) on one plan: two gates, a series row and
-# a parallel row.
-
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
-namespace eval aglet::gate2 {
-    variable sites 4
-    variable gates {0.58 1.26}
+namespace eval aglet::gate2 {}
+
+# gates one shared contact apart, each licon.11a from it
+proc aglet::gate2::offsets {} {
+    set pitch [expr {$aglet::tech::gate_length + 2 * $aglet::tech::rule(licon.11a) + $aglet::tech::rule(licon.1)}]
+    set half [aglet::layout::round3 [expr {$pitch / 2.0}]]
+    list -$half $half
 }
 
-proc aglet::gate2::defaults {} {
-    aglet::layout::baseline
+aglet::layout::family aglet::nand2 3 [aglet::gate2::offsets]
+aglet::layout::family aglet::nor2 3 [aglet::gate2::offsets]
+
+proc aglet::nand2::draw {name {overrides {}}} {
+    aglet::gate2::draw aglet::nand2 series $name $overrides
 }
 
-proc aglet::gate2::limits {} {
-    variable gates
-    aglet::layout::limits [defaults] [aglet::layout::longest_ext [lindex $gates 0]]
+proc aglet::nor2::draw {name {overrides {}}} {
+    aglet::gate2::draw aglet::nor2 parallel $name $overrides
 }
 
-proc aglet::gate2::check {params} {
-    aglet::layout::check_rows $params
-    aglet::layout::check_ext $params [lindex [dict get [limits] ext] 1]
-}
-
-# The series row has contacts at its ends and none between the gates; the
-# parallel row has a shared output contact in the middle. stack says whether
-# the nfets are in series (NAND2) or in parallel (NOR2).
-proc aglet::gate2::draw {name stack {overrides {}}} {
-    variable sites
-    variable gates
+# stack: nfets in series (NAND2) or in parallel (NOR2)
+proc aglet::gate2::draw {family stack name overrides} {
     if {$stack ni {series parallel}} {
         error "stack must be series or parallel: $stack"
     }
-    set p [aglet::layout::merge_params [defaults] $overrides]
-    check $p
+    set p [${family}::params $overrides]
+    ${family}::check $p
     namespace upvar ::aglet::tech rule rule
     set r3 aglet::layout::round3
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
-    lassign [aglet::layout::logic_cell $name $sites $gates $p] nfet_y pfet_y nfet_top
+    set frame [aglet::layout::logic_cell $name $p [set ${family}::sites] [set ${family}::offsets]]
+    dict with frame {}
     lassign $gates ga gb
 
     # contact columns: outer left, middle, outer right
-    set half [expr {$aglet::tech::gate_length / 2.0}]
-    set left [$r3 [expr {$ga - $half - $rule(licon.11) - $rule(licon.1)}]]
-    set right [$r3 [expr {$gb + $half + $rule(licon.11)}]]
-    set middle [$r3 [expr {($ga + $gb) / 2.0 - $rule(licon.1) / 2.0}]]
     set size $rule(licon.1)
+    set left [aglet::layout::contact_left_of $ga]
+    set right [aglet::layout::contact_right_of $gb]
+    set middle [$r3 [expr {$centre - $size / 2.0}]]
     set nrow [list ndiffc $nfet_y $nw down]
     set prow [list pdiffc $pfet_y $pw up]
     if {$stack eq "series"} {
@@ -61,24 +55,13 @@ proc aglet::gate2::draw {name stack {overrides {}}} {
     set parallel_middle [aglet::layout::contact_column $parallel_type $middle $parallel_y $parallel_w]
     set parallel_right [aglet::layout::contact_column $parallel_type $right $parallel_y $parallel_w]
 
-    # supplies: the series row's left end, both ends of the parallel row
+    # supplies
     aglet::layout::rail_strap $left $series_left $series_rail
     aglet::layout::rail_strap $left $parallel_left $parallel_rail
     aglet::layout::rail_strap $right $parallel_right $parallel_rail
 
-    # input pads on one track between the rows
-    lassign [aglet::layout::pad_range $nfet_top $pfet_y] low high
-    set y [aglet::layout::nearest_track $low $high]
-    lassign [aglet::layout::poly_contact $ga $y] ax1 ay1 ax2 ay2
-    lassign [aglet::layout::poly_contact $gb $y] bx1 by1 bx2 by2
-    set a_x [aglet::tech::track_x 0]
-    set b_x [aglet::tech::track_x 3]
-    aglet::layout::paint_rect locali [$r3 [expr {$a_x - 0.085}]] $ay1 $ax2 $ay2
-    aglet::layout::paint_rect locali $bx1 $by1 [$r3 [expr {$b_x + 0.085}]] $by2
-
-    # output: up or down the middle from the parallel row's shared contact,
-    # then across the series row to its right contact on a pin track
-    set y_x [aglet::tech::track_x 2]
+    # output strap down the middle, jogging to the series row's right contact
+    set strap_right [$r3 [expr {$middle + $size}]]
     lassign $series_right s_bottom s_top
     set jog [aglet::layout::nearest_track [$r3 [expr {$s_bottom + 0.085}]] [$r3 [expr {$s_top - 0.085}]]]
     set jog_bottom [$r3 [expr {$jog - 0.085}]]
@@ -86,23 +69,27 @@ proc aglet::gate2::draw {name stack {overrides {}}} {
     aglet::layout::paint_rect locali $middle $jog_bottom [$r3 [expr {$right + $size}]] $jog_top
     lassign $parallel_middle m_bottom m_top
     if {$stack eq "series"} {
-        aglet::layout::paint_rect locali $middle $jog_bottom [$r3 [expr {$middle + $size}]] $m_top
+        aglet::layout::paint_rect locali $middle $jog_bottom $strap_right $m_top
     } else {
-        aglet::layout::paint_rect locali $middle $m_bottom [$r3 [expr {$middle + $size}]] $jog_top
+        aglet::layout::paint_rect locali $middle $m_bottom $strap_right $jog_top
     }
+    set y_x [aglet::layout::track_right $centre]
+
+    # The input pads sit outside their gates, one each side of the strap and
+    # li.3 clear of it, so both fit on one track.
+    lassign [aglet::layout::pad_range $nfet_top $pfet_y] low high
+    set y [aglet::layout::nearest_track $low $high]
+    set reach [expr {$size / 2.0 + $rule(li.3)}]
+    set a_pad [$r3 [expr {$middle - $reach}]]
+    set b_pad [$r3 [expr {$strap_right + $reach}]]
+    lassign [aglet::layout::poly_contact $a_pad $y] - ay1 ax2 ay2
+    lassign [aglet::layout::poly_contact $b_pad $y] bx1 by1 - by2
+    set a_x [aglet::layout::track_left [$r3 [expr {$ax2 - 0.085}]]]
+    set b_x [aglet::layout::track_right [$r3 [expr {$bx1 + 0.085}]]]
+    aglet::layout::paint_rect locali [$r3 [expr {$a_x - 0.085}]] $ay1 $ax2 $ay2
+    aglet::layout::paint_rect locali $bx1 $by1 [$r3 [expr {$b_x + 0.085}]] $by2
 
     aglet::layout::pin A $a_x $y 1 input
     aglet::layout::pin B $b_x $y 2 input
     aglet::layout::pin Y $y_x $jog 7 output
-}
-
-# li1 from a contact column's band to the rail above or below it.
-proc aglet::layout::rail_strap {x band direction} {
-    lassign $band bottom top
-    set x2 [round3 [expr {$x + $aglet::tech::rule(licon.1)}]]
-    if {$direction eq "down"} {
-        paint_rect locali $x 0 $x2 $bottom
-    } else {
-        paint_rect locali $x $top $x2 $aglet::tech::row_height
-    }
 }

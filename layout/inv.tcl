@@ -1,42 +1,25 @@
-# Inverter family: one nfet and one pfet on a shared gate.
-
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
-namespace eval aglet::inv {
-    variable sites 3
-    variable gate 0.69
-}
+aglet::layout::family aglet::inv 3 {0}
 
-proc aglet::inv::defaults {} {
-    aglet::layout::baseline
-}
-
-proc aglet::inv::limits {} {
-    variable gate
-    aglet::layout::limits [defaults] [aglet::layout::longest_ext $gate]
-}
-
-proc aglet::inv::check {params} {
-    aglet::layout::check_rows $params
-    aglet::layout::check_ext $params [lindex [dict get [limits] ext] 1]
-}
-
+# one nfet and one pfet on a shared gate
 proc aglet::inv::draw {name {overrides {}}} {
     variable sites
-    variable gate
-    set p [aglet::layout::merge_params [defaults] $overrides]
+    variable offsets
+    set p [params $overrides]
     check $p
     namespace upvar ::aglet::tech rule rule
     set r3 aglet::layout::round3
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
     set h $aglet::tech::row_height
-    lassign [aglet::layout::logic_cell $name $sites [list $gate] $p] nfet_y pfet_y nfet_top
+    set frame [aglet::layout::logic_cell $name $p $sites $offsets]
+    dict with frame {}
+    set gate [lindex $gates 0]
 
-    # contacts beside the gate
-    set half [expr {$aglet::tech::gate_length / 2.0}]
-    set source [$r3 [expr {$gate - $half - $rule(licon.11) - $rule(licon.1)}]]
-    set drain [$r3 [expr {$gate + $half + $rule(licon.11)}]]
+    # source and drain contacts
+    set source [aglet::layout::contact_left_of $gate]
+    set drain [aglet::layout::contact_right_of $gate]
     lassign [aglet::layout::contact_column ndiffc $source $nfet_y $nw] n_bottom
     lassign [aglet::layout::contact_column ndiffc $drain $nfet_y $nw] n_drain_bottom
     lassign [aglet::layout::contact_column pdiffc $source $pfet_y $pw] - p_top
@@ -45,16 +28,16 @@ proc aglet::inv::draw {name {overrides {}}} {
     aglet::layout::paint_rect locali $source 0 $source_right $n_bottom
     aglet::layout::paint_rect locali $source $p_top $source_right $h
 
-    # input pad and the pin track it sits on
+    # input pad, with A one track left of the gate
     lassign [aglet::layout::pad_range $nfet_top $pfet_y] low high
     set y [aglet::layout::nearest_track $low $high]
     lassign [aglet::layout::poly_contact $gate $y] x1 y1 x2 y2
-    set a_x [aglet::tech::track_x 0]
+    set a_x [aglet::layout::track_left [$r3 [expr {$gate - $aglet::tech::site_width}]]]
     aglet::layout::paint_rect locali [$r3 [expr {$a_x - 0.085}]] $y1 $x2 $y2
 
-    # output strap, li.3 clear of the pad
-    set y_x [aglet::tech::track_x 2]
+    # output strap over both drain columns, li.3 clear of the pad
     set strap_left [$r3 [expr {$x2 + $rule(li.3)}]]
+    set y_x [aglet::layout::track_right [$r3 [expr {$strap_left + 0.085}]]]
     aglet::layout::paint_rect locali $strap_left $n_drain_bottom [$r3 [expr {$y_x + 0.085}]] $p_drain_top
 
     aglet::layout::pin A $a_x $y 1 input

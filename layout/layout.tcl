@@ -1,6 +1,3 @@
-# Magic Tcl shared by the cell generators. Coordinates are microns with the
-# cell's lower left corner at the origin.
-
 namespace eval aglet::layout {
     variable here [file dirname [file normalize [info script]]]
     variable cell ""
@@ -11,6 +8,7 @@ namespace eval aglet::layout {
 
 source [file join $aglet::layout::here .. tech template.tcl]
 
+# coordinates are um from the cell's lower left corner
 proc aglet::layout::internal {value} {
     if {![aglet::tech::on_grid $value]} {
         error "$value um is off the [set aglet::tech::grid] um grid"
@@ -75,10 +73,10 @@ proc aglet::layout::rails {} {
     }
 }
 
-# Wells for a logic cell. The N-well overhangs the cell's sides only above
-# the template's edge, where every neighbour's N-well lies too, and the pwell
-# stops below it, so that a neighbour's overhang never lands on this cell's
-# pwell and this cell's never lands on a neighbour's.
+# The N-well overhangs the cell's sides only above the template's edge and
+# the pwell stops below it, so that no overhang lands on a neighbour's pwell.
+# A neighbour whose edge differs from this cell's must carry this cell's
+# edge, as the study's neighbours and TAP cells do.
 proc aglet::layout::wells {nwell_y} {
     variable width
     set h $aglet::tech::row_height
@@ -90,7 +88,7 @@ proc aglet::layout::wells {nwell_y} {
     paint_rect pwell 0 0 $width [expr {min($nwell_y, $aglet::tech::nwell_y)}]
 }
 
-# Implants over the whole width, so that abutting cells' implants merge
+# Implants run the whole width so that abutting cells' implants merge
 # instead of leaving slivers under nsdm.2 and psdm.2.
 proc aglet::layout::implants {lower upper split} {
     variable width
@@ -117,8 +115,7 @@ proc aglet::layout::supply_ports {nwell_y} {
     add_port VPB nwell 0 $nwell_y $width $h 4 bidirectional power
 }
 
-# A signal pin: a 0.17 um li1 square centred on a track crossing. The li1
-# under it must already be drawn.
+# a 0.17 um li1 square on a track crossing, over li1 already drawn
 proc aglet::layout::pin {name x y index class} {
     variable pins
     if {![aglet::tech::on_track_crossing $x $y]} {
@@ -129,10 +126,37 @@ proc aglet::layout::pin {name x y index class} {
         [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]] $index $class signal
 }
 
+# vertical tracks whose pin square stays inside the cell
+
+proc aglet::layout::track_left {limit} {
+    variable width
+    set best ""
+    for {set i 0} {[aglet::tech::track_x $i] < $width} {incr i} {
+        set x [aglet::tech::track_x $i]
+        if {$x <= $limit + 1e-9} {
+            set best $x
+        }
+    }
+    if {$best eq ""} {
+        error "no vertical track at or left of $limit um"
+    }
+    return $best
+}
+
+proc aglet::layout::track_right {limit} {
+    variable width
+    for {set i 0} {[aglet::tech::track_x $i] < $width} {incr i} {
+        set x [aglet::tech::track_x $i]
+        if {$x >= $limit - 1e-9} {
+            return $x
+        }
+    }
+    error "no vertical track at or right of $limit um"
+}
+
 # devices
 
-# A column of diffusion contacts within a diffusion band, spaced at the licon
-# pitch and centred, with li1 over it. Returns the li1 band's bottom and top.
+# contacts centred in a diffusion band, li1 over them; returns the li1 band
 proc aglet::layout::contact_column {type x y0 w} {
     set size $aglet::tech::rule(licon.1)
     set space $aglet::tech::rule(licon.2)
@@ -157,8 +181,16 @@ proc aglet::layout::contact_column {type x y0 w} {
     list $bottom $top
 }
 
-# A row of fets sharing one diffusion band. gates holds the gate centres,
-# left to right; ext is the diffusion past the outer gate edges.
+# left edges of the contact columns beside a gate centred at x
+proc aglet::layout::contact_left_of {x} {
+    round3 [expr {$x - $aglet::tech::gate_length / 2.0 - $aglet::tech::rule(licon.11a) - $aglet::tech::rule(licon.1)}]
+}
+
+proc aglet::layout::contact_right_of {x} {
+    round3 [expr {$x + $aglet::tech::gate_length / 2.0 + $aglet::tech::rule(licon.11a)}]
+}
+
+# one diffusion band under all the gates
 proc aglet::layout::fet_row {kind gates y0 w ext} {
     set l $aglet::tech::gate_length
     set half [expr {$l / 2.0}]
@@ -174,7 +206,7 @@ proc aglet::layout::fet_row {kind gates y0 w ext} {
     list $left $right
 }
 
-# A gate's poly from the nfet's outer end cap to the pfet's.
+# gate poly from the nfet's outer end cap to the pfet's
 proc aglet::layout::gate_poly {x nfet_y0 nfet_w pfet_y0 pfet_w} {
     set half [expr {$aglet::tech::gate_length / 2.0}]
     set cap $aglet::tech::rule(poly.8)
@@ -185,8 +217,7 @@ proc aglet::layout::gate_poly {x nfet_y0 nfet_w pfet_y0 pfet_w} {
     paint_rect poly $x1 [round3 [expr {$pfet_y0 + $pfet_w}]] $x2 [round3 [expr {$pfet_y0 + $pfet_w + $cap}]]
 }
 
-# A poly contact centred at x y, with its poly pad and li1 over it. The li1
-# extends li.5 above and below. Returns the li1 rectangle.
+# poly contact with its pad and li1; returns the li1 box
 proc aglet::layout::poly_contact {x y} {
     set half [expr {$aglet::tech::rule(licon.1) / 2.0}]
     set side [expr {$half + $aglet::tech::rule(licon.8)}]
@@ -200,6 +231,17 @@ proc aglet::layout::poly_contact {x y} {
         [round3 [expr {$x + $half}]] [round3 [expr {$y + $li}]]]
     paint_rect locali {*}$box
     return $box
+}
+
+# li1 from a contact column's band to the rail above or below it
+proc aglet::layout::rail_strap {x band direction} {
+    lassign $band bottom top
+    set x2 [round3 [expr {$x + $aglet::tech::rule(licon.1)}]]
+    if {$direction eq "down"} {
+        paint_rect locali $x 0 $x2 $bottom
+    } else {
+        paint_rect locali $x $top $x2 $aglet::tech::row_height
+    }
 }
 
 # views
@@ -222,11 +264,11 @@ proc aglet::layout::finish {gds_dir lef_dir} {
 
 # family parameters
 
-# The baseline every family shares: nfet diffusion bottom, pfet diffusion top,
-# N-well edge, and the outer diffusion extension of each fet type.
+# nfet diffusion bottom, pfet diffusion top, N-well edge, outer extensions
 proc aglet::layout::baseline {} {
+    set shortest [shortest_ext]
     dict create nwell_y $aglet::tech::nwell_y nfet_y 0.44 pfet_y 5.00 \
-        nfet_ext 0.315 pfet_ext 0.315
+        nfet_ext $shortest pfet_ext $shortest
 }
 
 proc aglet::layout::merge_params {defaults overrides} {
@@ -242,20 +284,23 @@ proc aglet::layout::merge_params {defaults overrides} {
     return $defaults
 }
 
-proc aglet::layout::require_range {name value low high} {
+proc aglet::layout::require_number {name value} {
     if {![string is double -strict $value]} {
         error "$name must be a number of microns: $value"
     }
     if {![aglet::tech::on_grid $value]} {
         error "$name of $value um is off the [set aglet::tech::grid] um grid"
     }
+}
+
+proc aglet::layout::require_range {name value low high} {
+    require_number $name $value
     if {$value < $low - 1e-9 || $value > $high + 1e-9} {
         error "$name of $value um is outside its legal range $low to $high um"
     }
 }
 
-# The li1 between the fet rows holds the input pads, each li.5 above and below
-# a poly contact, li.3 clear of the contact li1 of both rows.
+# pad centres whose li1 clears both rows' contact li1 by li.3
 proc aglet::layout::pad_range {nfet_top pfet_bottom} {
     set clear [expr {$aglet::tech::rule(li.3) + 0.01}]
     set half [expr {$aglet::tech::rule(licon.1) / 2.0 + $aglet::tech::rule(li.5)}]
@@ -281,8 +326,7 @@ proc aglet::layout::nearest_track {low high} {
     return $best
 }
 
-# Limits shared by every logic family. Rows from the bottom: the VGND li1
-# rail, the nfet row, the input pads, the pfet row, the VPWR li1 rail.
+# rows from the bottom: VGND li1 rail, nfet row, input pads, pfet row, VPWR li1 rail
 proc aglet::layout::check_rows {params} {
     foreach key {nwell_y nfet_y pfet_y} {
         require_range $key [dict get $params $key] 0 $aglet::tech::row_height
@@ -312,16 +356,9 @@ proc aglet::layout::check_rows {params} {
     }
 }
 
-proc aglet::layout::check_ext {params longest} {
-    foreach key {nfet_ext pfet_ext} {
-        require_range $key [dict get $params $key] [shortest_ext] $longest
-    }
-}
-
-# The lowest nfet_y and the highest pfet_y. The drain li1 reaches li.5 below
-# a contact that sits 0.07 um above the diffusion edge, so it clears the
-# rail's li1 by li.3 from 0.265 um up; the end caps keep half of poly.2 from
-# the cell edge.
+# The drain li1 reaches li.5 below a contact 0.07 um above the diffusion
+# edge, so it clears the rail's li1 by li.3 from 0.265 um up. The end caps
+# keep half of poly.2 from the cell edge.
 proc aglet::layout::rail_limits {} {
     set h $aglet::tech::row_height
     set rail [expr {$aglet::tech::rail_li_width / 2.0}]
@@ -332,41 +369,133 @@ proc aglet::layout::rail_limits {} {
         [round3 [expr {min($h - $half_poly - $cap, $h - $rail - $space - 0.005)}]]
 }
 
+# extensions and cell widths
+
+# a diffusion contact licon.11a from the gate, enclosed by licon.5a
 proc aglet::layout::shortest_ext {} {
-    round3 [expr {$aglet::tech::rule(licon.11) + $aglet::tech::rule(licon.1) + $aglet::tech::rule(licon.5a)}]
+    round3 [expr {$aglet::tech::rule(licon.11a) + $aglet::tech::rule(licon.1) + $aglet::tech::rule(licon.5a)}]
 }
 
-# Each parameter's legal range, the others held at their values in params.
-proc aglet::layout::limits {params longest} {
+# width of the gate stack from the first gate's outer edge to the last's
+proc aglet::layout::stack_span {offsets} {
+    round3 [expr {[lindex $offsets end] - [lindex $offsets 0] + $aglet::tech::gate_length}]
+}
+
+# longest extension that keeps half of difftap.3 inside the cell
+proc aglet::layout::longest_ext {sites span} {
+    set room [expr {$sites * $aglet::tech::site_width - $span - $aglet::tech::rule(difftap.3)}]
+    set steps [expr {int(floor($room / 2.0 / $aglet::tech::grid + 1e-6))}]
+    round3 [expr {$steps * $aglet::tech::grid}]
+}
+
+# {sites longest_ext} from the library width to the widest variant
+proc aglet::layout::widths {least span} {
+    set steps {}
+    for {set sites $least} {$sites <= $least + $aglet::tech::growth_sites} {incr sites} {
+        lappend steps $sites [longest_ext $sites $span]
+    }
+    return $steps
+}
+
+proc aglet::layout::check_ext {params least span} {
+    set shortest [shortest_ext]
+    set widest [expr {$least + $aglet::tech::growth_sites}]
+    set longest [longest_ext $widest $span]
+    foreach key {nfet_ext pfet_ext} {
+        set value [dict get $params $key]
+        require_number $key $value
+        if {$value < $shortest - 1e-9} {
+            error "$key of $value um is under $shortest um, too short for a diffusion contact beside the gate (licon.11a, licon.1 and licon.5a)"
+        }
+        if {$value > $longest + 1e-9} {
+            error "$key of $value um is over $longest um, where even the widest variant of $widest sites leaves its diffusion under half of difftap.3 from the cell edge"
+        }
+    }
+}
+
+# the fewest sites that hold both rows' extensions
+proc aglet::layout::sites_for {params least span} {
+    set ext [expr {max([dict get $params nfet_ext], [dict get $params pfet_ext])}]
+    foreach {sites longest} [widths $least $span] {
+        if {$ext <= $longest + 1e-9} {
+            return $sites
+        }
+    }
+    error "an extension of $ext um needs more than [expr {$least + $aglet::tech::growth_sites}] sites"
+}
+
+# diffusion gap to an abutting copy, each fet row
+proc aglet::layout::gaps {params least span} {
+    set width [expr {[sites_for $params $least $span] * $aglet::tech::site_width}]
+    dict create \
+        nfet [round3 [expr {$width - $span - 2 * [dict get $params nfet_ext]}]] \
+        pfet [round3 [expr {$width - $span - 2 * [dict get $params pfet_ext]}]]
+}
+
+# each parameter's range, the others as in params, and the widths
+proc aglet::layout::limits {params least span} {
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
     set nwell_y [dict get $params nwell_y]
     lassign [rail_limits] n_low p_high
+    set steps [widths $least $span]
     dict create \
         nfet_y [list $n_low [round3 [expr {$nwell_y - $aglet::tech::rule(difftap.9) - $nw}]]] \
         pfet_y [list [round3 [expr {$nwell_y + $aglet::tech::rule(difftap.8) + $pw}]] $p_high] \
         nwell_y [list [round3 [expr {[dict get $params nfet_y] + $nw + $aglet::tech::rule(difftap.9)}]] \
             [round3 [expr {[dict get $params pfet_y] - $pw - $aglet::tech::rule(difftap.8)}]]] \
-        ext [list [shortest_ext] $longest]
+        ext [list [shortest_ext] [lindex $steps end]] \
+        widths $steps
 }
 
-# The longest extension that keeps diffusion half of diff/tap.3 inside the
-# cell, for an outer gate centred at x.
-proc aglet::layout::longest_ext {x} {
-    round3 [expr {$x - $aglet::tech::gate_length / 2.0 - $aglet::tech::rule(difftap.3) / 2.0}]
+# A logic family's parameter procedures in namespace ns: least is the
+# library cell's sites, offsets its gate centres from the cell's centre.
+proc aglet::layout::family {ns least offsets} {
+    set ns ::[string trimleft $ns :]
+    namespace eval $ns [list variable sites $least offsets $offsets]
+    proc ${ns}::defaults {} {
+        aglet::layout::baseline
+    }
+    proc ${ns}::params {overrides} {
+        aglet::layout::merge_params [defaults] $overrides
+    }
+    proc ${ns}::span {} {
+        variable offsets
+        aglet::layout::stack_span $offsets
+    }
+    proc ${ns}::limits {} {
+        variable sites
+        aglet::layout::limits [defaults] $sites [span]
+    }
+    proc ${ns}::sites_for {overrides} {
+        variable sites
+        aglet::layout::sites_for [params $overrides] $sites [span]
+    }
+    proc ${ns}::gaps {overrides} {
+        variable sites
+        aglet::layout::gaps [params $overrides] $sites [span]
+    }
+    proc ${ns}::check {params} {
+        variable sites
+        aglet::layout::check_rows $params
+        aglet::layout::check_ext $params $sites [span]
+    }
 }
 
-# The frame, both fet rows and the gate poly of a logic cell. Returns the
-# bottom of the nfet row, the bottom of the pfet row and the top of the nfet
-# row.
-proc aglet::layout::logic_cell {name sites gates params} {
+# frame, fet rows and gate poly, the gates at offsets from the centre
+proc aglet::layout::logic_cell {name params least offsets} {
+    set span [stack_span $offsets]
+    set sites [sites_for $params $least $span]
     set nwell_y [dict get $params nwell_y]
     begin $name $sites
+    variable width
     rails
     wells $nwell_y
     implants NSDM PSDM $aglet::tech::nwell_y
     supply_ports $nwell_y
 
+    set centre [round3 [expr {$width / 2.0}]]
+    set gates [lmap offset $offsets {round3 [expr {$centre + $offset}]}]
     set nw $aglet::tech::nfet_width
     set pw $aglet::tech::pfet_width
     set nfet_y [dict get $params nfet_y]
@@ -376,5 +505,6 @@ proc aglet::layout::logic_cell {name sites gates params} {
     foreach gate $gates {
         gate_poly $gate $nfet_y $nw $pfet_y $pw
     }
-    list $nfet_y $pfet_y [round3 [expr {$nfet_y + $nw}]]
+    dict create centre $centre gates $gates nfet_y $nfet_y pfet_y $pfet_y \
+        nfet_top [round3 [expr {$nfet_y + $nw}]]
 }

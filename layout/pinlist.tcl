@@ -1,7 +1,3 @@
-# Lists every port label of the built cells from their GDS, one line each:
-# cell, pin and the label's rectangle in microns. Run in Magic with
-# the cell names after the script's name, writing to build/pins/CELL.pins.
-
 set names [lrange $argv [expr {[lsearch $argv [info script]] + 1}] end]
 if {[llength $names] == 0} {
     puts stderr "pinlist: no cells named"
@@ -20,6 +16,7 @@ foreach name $names {
     gds read $gds
     load $name
     box values 0 0 1 1
+    # cell, pin and the label's rectangle in um, a line each
     set out [open build/pins/$name.pins w]
     set index [port first]
     while {$index >= 0} {

@@ -1,6 +1,3 @@
-# Checks of the built views that the generators promise: signal pins centred
-# on track crossings, and cell sizes of whole sites by one row.
-
 source [file join [file dirname [file normalize [info script]]] .. tech template.tcl]
 
 namespace eval aglet::views {}
@@ -15,8 +12,7 @@ proc aglet::views::read_lines {path} {
     split [string trim $text] \n
 }
 
-# Returns the number of signal pins judged. An empty or missing list, a line
-# that does not parse or a signal pin off its track crossing is an error.
+# signal pins centred on track crossings; returns how many were judged
 proc aglet::views::check_pins {path} {
     set count 0
     set lines 0
@@ -47,7 +43,7 @@ proc aglet::views::check_pins {path} {
     return $count
 }
 
-# Reads SIZE from a LEF macro and returns it in sites.
+# a LEF macro's size in whole sites by one row
 proc aglet::views::check_size {path} {
     set size ""
     foreach line [read_lines $path] {

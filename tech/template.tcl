@@ -1,11 +1,8 @@
-# Row template and the design rules that the generators use. Every length is
-# in microns on the 0.005 um manufacturing grid. Rule names are those of the
-# SkyWater SKY130 periphery rules, as Magic's sky130A.tech quotes them.
-
 namespace eval aglet::tech {
+    # lengths in um on the manufacturing grid
     variable grid 0.005
 
-    # template
+    # row template
     variable row_height 5.44
     variable site_width 0.46
     variable site_name aglet_site
@@ -21,12 +18,15 @@ namespace eval aglet::tech {
     variable nfet_width 0.65
     variable pfet_width 1.00
 
+    # a study variant is at most this many sites wider than its library cell
+    variable growth_sites 4
+
     variable supply_pins {VPWR VGND VPB VNB}
 
-    # device names in the schematic and in Magic
     variable nfet_model sky130_fd_pr__nfet_01v8
     variable pfet_model sky130_fd_pr__pfet_01v8
 
+    # rule values as Magic's sky130A.tech and the kit's KLayout deck quote them
     variable rule
     array set rule {
         nwell.1     0.84
@@ -55,6 +55,7 @@ namespace eval aglet::tech {
         licon.8a    0.08
         licon.9     0.235
         licon.11    0.055
+        licon.11a   0.05
         licon.14    0.19
         li.1        0.17
         li.3        0.17
@@ -69,11 +70,11 @@ namespace eval aglet::tech {
         LU.2        15.0
         LU.3        15.0
     }
-    # licon.9 is quoted with psdm.5a added, as Magic's deck checks a poly
-    # contact against P-diffusion.
+    # licon.9 carries psdm.5a, as Magic checks a poly contact against
+    # P-diffusion. licon.11a is licon.11 for gates inside areaid.standardc,
+    # which covers every library fet.
 
-    # 60 sites is 27.6 um, so no diffusion lies more than 13.8 um from a tap
-    # contact, inside the 15 um of LU.2 and LU.3
+    # 60 sites put every diffusion within 13.8 um of a tap, inside LU.2 and LU.3
     variable tap_pitch_sites 60
 }
 
@@ -119,8 +120,7 @@ proc aglet::tech::tap_pitch {} {
     expr {round($tap_pitch_sites * $site_width * 1000) / 1000.0}
 }
 
-# With a tap every pitch_sites sites, the farthest diffusion lies half a
-# pitch from the nearest tap contact.
+# the farthest diffusion lies half a pitch from a tap
 proc aglet::tech::tap_reach {pitch_sites} {
     variable site_width
     expr {round($pitch_sites * $site_width / 2.0 * 1000) / 1000.0}

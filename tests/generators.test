@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-foreach family {inv nand2 nor2} {
+foreach family {inv gate2 tap} {
     source [file join $here .. layout $family.tcl]
 }
 
@@ -10,9 +10,7 @@ proc checked {family args} {
     aglet::${family}::check [aglet::layout::merge_params [aglet::${family}::defaults] $args]
 }
 
-# Every family shares the row limits, so each limit is tried on each family.
-# The baseline is nfet_y 0.44, pfet_y 5.00, nwell_y 2.72 and extensions of
-# 0.315 um.
+# baseline: nfet_y 0.44, pfet_y 5.00, nwell_y 2.72, extensions 0.26
 foreach family {inv nand2 nor2} {
     test $family-1.1 {the baseline is legal} -body {
         checked $family
@@ -70,17 +68,21 @@ foreach family {inv nand2 nor2} {
         checked $family nfet_y 1.73 pfet_y 3.90
     } -returnCodes error -match glob -result {*leave no track for the input pads*}
 
-    test $family-3.1 {shortest extension} -body {
-        checked $family nfet_ext 0.265 pfet_ext 0.265
+    test $family-3.1 {shortest extension, licon.11a from the gate} -body {
+        checked $family nfet_ext 0.26 pfet_ext 0.26
     } -result {}
 
     test $family-3.2 {nfet extension 5 nm too short} -body {
-        checked $family nfet_ext 0.26
-    } -returnCodes error -match glob -result {nfet_ext of 0.26 um is outside its legal range 0.265 to *}
+        checked $family nfet_ext 0.255
+    } -returnCodes error -result {nfet_ext of 0.255 um is under 0.26 um, too short for a diffusion contact beside the gate (licon.11a, licon.1 and licon.5a)}
 
     test $family-3.3 {pfet extension 5 nm too short} -body {
-        checked $family pfet_ext 0.26
-    } -returnCodes error -match glob -result {pfet_ext of 0.26 um is outside*}
+        checked $family pfet_ext 0.255
+    } -returnCodes error -match glob -result {pfet_ext of 0.255 um is under 0.26 um*licon.11a*}
+
+    test $family-3.6 {the long LOD step, baseline + 0.92 um, is legal} -body {
+        checked $family nfet_ext 1.18 pfet_ext 1.18
+    } -result {}
 
     test $family-4.1 {a garbled parameter fails} -body {
         checked $family nfet_y 0.44um
@@ -97,38 +99,118 @@ foreach family {inv nand2 nor2} {
     test $family-4.4 {an odd parameter list fails} -body {
         aglet::layout::merge_params [aglet::${family}::defaults] {nfet_y}
     } -returnCodes error -match glob -result {parameters must be name value pairs*}
+
+    test $family-4.5 {a garbled extension fails} -body {
+        checked $family pfet_ext long
+    } -returnCodes error -result {pfet_ext must be a number of microns: long}
+
+    test $family-4.6 {an off-grid extension fails} -body {
+        checked $family nfet_ext 0.4925
+    } -returnCodes error -match glob -result {nfet_ext of 0.4925 um is off the 0.005 um grid}
 }
 
-# The longest extension depends on where the outer gate sits.
+# Widths by hand: the diffusion is the gate stack plus two extensions, and
+# a copy abutting the cell needs difftap.3 (0.27 um) between diffusions.
+# The inverter's stack is one gate (0.15 um); the two-input stack is two
+# gates and a shared contact, 0.15 + 0.05 + 0.17 + 0.05 + 0.15 = 0.57 um.
+# At s sites the longest extension is (0.46 s - stack - 0.27) / 2.
+test limits-1.1 {inverter limits} -body {
+    aglet::inv::limits
+} -result {nfet_y {0.265 1.73} pfet_y {3.9 5.18} nwell_y {1.43 3.82} ext {0.26 1.4} widths {3 0.48 4 0.71 5 0.94 6 1.17 7 1.4}}
+
+test limits-1.2 {two-input limits} -body {
+    list [aglet::nand2::limits] [expr {[aglet::nand2::limits] eq [aglet::nor2::limits]}]
+} -result {{nfet_y {0.265 1.73} pfet_y {3.9 5.18} nwell_y {1.43 3.82} ext {0.26 1.19} widths {3 0.27 4 0.5 5 0.73 6 0.96 7 1.19}} 1}
+
 test inv-3.4 {inverter extension at its longest} -body {
-    checked inv nfet_ext 0.48 pfet_ext 0.48
+    checked inv nfet_ext 1.40 pfet_ext 1.40
 } -result {}
 
 test inv-3.5 {inverter extension 5 nm too long} -body {
-    checked inv pfet_ext 0.485
-} -returnCodes error -match glob -result {pfet_ext of 0.485 um is outside its legal range 0.265 to 0.48 um}
+    checked inv pfet_ext 1.405
+} -returnCodes error -result {pfet_ext of 1.405 um is over 1.4 um, where even the widest variant of 7 sites leaves its diffusion under half of difftap.3 from the cell edge}
 
 foreach family {nand2 nor2} {
     test $family-3.4 {two-input extension at its longest} -body {
-        checked $family nfet_ext 0.37 pfet_ext 0.37
+        checked $family nfet_ext 1.19 pfet_ext 1.19
     } -result {}
 
     test $family-3.5 {two-input extension 5 nm too long} -body {
-        checked $family nfet_ext 0.375
-    } -returnCodes error -match glob -result {nfet_ext of 0.375 um is outside its legal range 0.265 to 0.37 um}
+        checked $family nfet_ext 1.195
+    } -returnCodes error -match glob -result {nfet_ext of 1.195 um is over 1.19 um*difftap.3*}
 }
 
+# a cell grows at the first extension past each step
+test sites-1.1 {the inverter holds 0.48 um in 3 sites} -body {
+    aglet::inv::sites_for {nfet_ext 0.48 pfet_ext 0.48}
+} -result 3
+
+test sites-1.2 {and needs 4 sites 5 nm past it} -body {
+    aglet::inv::sites_for {nfet_ext 0.485 pfet_ext 0.26}
+} -result 4
+
+test sites-1.3 {the longer of the two extensions sets the width, pfet longer} -body {
+    aglet::nand2::sites_for {nfet_ext 0.26 pfet_ext 0.50}
+} -result 4
+
+test sites-1.4 {the longer of the two extensions sets the width, nfet longer} -body {
+    aglet::nand2::sites_for {nfet_ext 0.505 pfet_ext 0.26}
+} -result 5
+
+test sites-1.5 {two-input gates grow past 0.27 um} -body {
+    list [aglet::nand2::sites_for {nfet_ext 0.27 pfet_ext 0.27}] \
+        [aglet::nand2::sites_for {nfet_ext 0.275 pfet_ext 0.275}]
+} -result {3 4}
+
+test sites-1.6 {an extension past the widest variant fails} -body {
+    aglet::nand2::sites_for {nfet_ext 1.195 pfet_ext 0.26}
+} -returnCodes error -result {an extension of 1.195 um needs more than 7 sites}
+
+# The study's S and L are baseline + 0.23 and + 0.92 um, one and four
+# sites, so the gap to the next copy's diffusion stays the baseline's:
+# 1.38 - 0.57 - 0.52 = 0.29 um for the two-input gates, 1.38 - 0.15 - 0.52
+# = 0.71 um for the inverter.
+foreach {family gap} {inv 0.71 nand2 0.29 nor2 0.29} {
+    test $family-5.1 {the baseline's gap to the next copy} -body {
+        aglet::${family}::gaps {}
+    } -result [list nfet $gap pfet $gap]
+
+    test $family-5.2 {S keeps the baseline's gap} -body {
+        aglet::${family}::gaps {nfet_ext 0.49 pfet_ext 0.49}
+    } -result [list nfet $gap pfet $gap]
+
+    test $family-5.3 {L keeps the baseline's gap} -body {
+        aglet::${family}::gaps {nfet_ext 1.18 pfet_ext 1.18}
+    } -result [list nfet $gap pfet $gap]
+
+    test $family-5.4 {in a mixed pair the short device's gap widens by 1.38 um} -body {
+        list [aglet::${family}::gaps {nfet_ext 0.49 pfet_ext 1.18}] \
+            [aglet::${family}::gaps {nfet_ext 1.18 pfet_ext 0.49}]
+    } -result [list [list nfet [expr {$gap + 1.38}] pfet $gap] [list nfet $gap pfet [expr {$gap + 1.38}]]]
+}
+
+# S of 0.315 um moves the gap: the two-input gates grow a site, 1.84 -
+# 0.57 - 0.63 = 0.64 um; the inverter stays at 3 sites, 1.38 - 0.15 - 0.63
+# = 0.60 um.
+test nand2-5.5 {S = 0.315 um does not keep the baseline's gap} -body {
+    aglet::nand2::gaps {nfet_ext 0.315 pfet_ext 0.315}
+} -result {nfet 0.64 pfet 0.64}
+
+test nor2-5.5 {S = 0.315 um does not keep the baseline's gap} -body {
+    aglet::nor2::gaps {nfet_ext 0.315 pfet_ext 0.315}
+} -result {nfet 0.64 pfet 0.64}
+
+test inv-5.5 {S = 0.315 um does not keep the baseline's gap} -body {
+    aglet::inv::gaps {nfet_ext 0.315 pfet_ext 0.315}
+} -result {nfet 0.6 pfet 0.6}
+
 test gate2-1.1 {a two-input gate with no known stack fails before drawing} -body {
-    aglet::gate2::draw X_bad diagonal
+    aglet::gate2::draw aglet::nand2 diagonal X_bad {}
 } -returnCodes error -result {stack must be series or parallel: diagonal}
 
-test limits-1.1 {inverter limits at the baseline} -body {
-    aglet::inv::limits
-} -result {nfet_y {0.265 1.73} pfet_y {3.9 5.18} nwell_y {1.43 3.82} ext {0.265 0.48}}
-
-test limits-1.2 {two-input limits at the baseline} -body {
-    list [dict get [aglet::nand2::limits] ext] [dict get [aglet::nor2::limits] ext]
-} -result {{0.265 0.37} {0.265 0.37}}
+test gate2-1.2 {the gates stand 0.42 um apart about the centre} -body {
+    aglet::gate2::offsets
+} -result {-0.21 0.21}
 
 test pads-1.1 {the baseline's pads sit on the track nearest the middle} -body {
     lassign [aglet::layout::pad_range 1.09 4.00] low high
@@ -138,5 +220,57 @@ test pads-1.1 {the baseline's pads sit on the track nearest the middle} -body {
 test pads-1.2 {a range with no track fails} -body {
     aglet::layout::nearest_track 2.60 2.85
 } -returnCodes error -result {no track between 2.60 and 2.85 um}
+
+test tracks-1.1 {the track at or left of a limit} -setup {
+    set aglet::layout::width 1.38
+} -body {
+    list [aglet::layout::track_left 0.69] [aglet::layout::track_left 0.685] [aglet::layout::track_left 0.35]
+} -result {0.69 0.23 0.23}
+
+test tracks-1.2 {no track left of the first fails} -setup {
+    set aglet::layout::width 1.38
+} -body {
+    aglet::layout::track_left 0.225
+} -returnCodes error -result {no vertical track at or left of 0.225 um}
+
+test tracks-1.3 {the track at or right of a limit} -setup {
+    set aglet::layout::width 1.38
+} -body {
+    list [aglet::layout::track_right 0.69] [aglet::layout::track_right 0.695] [aglet::layout::track_right 1.03]
+} -result {0.69 1.15 1.15}
+
+test tracks-1.4 {no track inside the cell right of the last fails} -setup {
+    set aglet::layout::width 1.38
+} -body {
+    aglet::layout::track_right 1.155
+} -returnCodes error -result {no vertical track at or right of 1.155 um}
+
+# The P-tap ends at 1.25 um and the N-tap starts at 4.19 um, so the edge
+# may lie from 1.25 + 0.13 (difftap.11) to 4.19 - 0.18 (difftap.10).
+test tap-1.1 {the tap's N-well edge range} -body {
+    aglet::tap::limits
+} -result {1.38 4.01}
+
+test tap-1.2 {the range holds every logic family's} -body {
+    lassign [aglet::tap::limits] low high
+    lassign [dict get [aglet::inv::limits] nwell_y] wpe_low wpe_high
+    expr {$low <= $wpe_low && $high >= $wpe_high}
+} -result 1
+
+test tap-1.3 {a tap edge at each end is legal} -body {
+    list [aglet::tap::check 1.38] [aglet::tap::check 4.01]
+} -result {{} {}}
+
+test tap-1.4 {a tap edge 5 nm too low fails} -body {
+    aglet::tap::check 1.375
+} -returnCodes error -result {nwell_y of 1.375 um is under 1.38 um, where the P-tap breaks difftap.11 (0.13 um)}
+
+test tap-1.5 {a tap edge 5 nm too high fails} -body {
+    aglet::tap::check 4.015
+} -returnCodes error -match glob -result {nwell_y of 4.015 um is over 4.01 um*difftap.10*}
+
+test tap-1.6 {a garbled tap edge fails} -body {
+    aglet::tap::check 2.72um
+} -returnCodes error -result {nwell_y must be a number of microns: 2.72um}
 
 cleanupTests

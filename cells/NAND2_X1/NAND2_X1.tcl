@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. .. layout nand2.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. layout gate2.tcl]
 
 aglet::nand2::draw NAND2_X1
 aglet::layout::finish build/gds build/lef

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. .. layout nor2.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. layout gate2.tcl]
 
 aglet::nor2::draw NOR2_X1
 aglet::layout::finish build/gds build/lef
