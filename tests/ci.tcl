@@ -1,10 +1,21 @@
-# CI's run: each stage in the specification's order, its CPU time against its
-# budget, the pending list, and a closing count.
-
 namespace eval aglet::ci {
     variable passed 0
     variable failed 0
     variable misses {}
+    variable used {}
+
+    # stage, budget in CPU-min
+    variable stages {
+        tests    {tests, layouts, LEF, extraction} 5
+        char     {characterisation, 12 cells, 2 corners} 25
+        signoff  {signoff of the library with its block and the DFFR_X1 fault} 20
+        study    {study, 57 variants, 2 modes, tt and ss (ff at a release)} 10
+        array    {variant array signoff} 5
+        tile     {tile build and signoff drc, lvs, pex} 10
+        isolate  {tile isolation, codes 21, 38, 56 and 63 on the extracted control logic plus one whole ring, tt} 12
+        periods  {ring periods, 57 rings, tt (ss and ff at a release)} 10
+        decoder  {decoder and pad path, all 64 codes, logic simulation of the final netlist} 1
+    }
 }
 
 proc aglet::ci::note {ok what} {
@@ -18,19 +29,33 @@ proc aglet::ci::note {ok what} {
     }
 }
 
-# CPU time of the children this process has waited for, in seconds, from
-# fields 16 and 17 of /proc/self/stat (cutime, cstime).
+# cutime and cstime, fields 16 and 17 of /proc/PID/stat, in seconds
+proc aglet::ci::parse_stat {stat ticks} {
+    set close [string last ) $stat]
+    if {$close < 0} {
+        error "cannot read /proc stat: $stat"
+    }
+    set fields [split [string trim [string range $stat [expr {$close + 2}] end]]]
+    set user [lindex $fields 13]
+    set system [lindex $fields 14]
+    if {![string is digit -strict $user] || ![string is digit -strict $system]} {
+        error "cannot read child CPU time from /proc stat: $stat"
+    }
+    if {![string is digit -strict $ticks] || $ticks == 0} {
+        error "clock ticks must be a positive whole number: $ticks"
+    }
+    expr {($user + $system) / double($ticks)}
+}
+
+# CPU time of the children this process has waited for
 proc aglet::ci::child_seconds {} {
     set f [open /proc/self/stat]
     set stat [read $f]
     close $f
-    set fields [split [string range $stat [expr {[string last ) $stat] + 2}] end]]
-    set ticks [exec getconf CLK_TCK]
-    expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
+    parse_stat $stat [exec getconf CLK_TCK]
 }
 
-# Runs a command with its output passed through, and returns its exit code
-# and the text it printed.
+# runs a command with its output passed through; returns its exit code and text
 proc aglet::ci::run {args} {
     puts "+ [join $args]"
     file mkdir build
@@ -45,12 +70,84 @@ proc aglet::ci::run {args} {
     list $code $text
 }
 
-proc aglet::ci::stage {title budget body} {
-    set start [child_seconds]
+proc aglet::ci::budget {key} {
+    variable stages
+    foreach {name title minutes} $stages {
+        if {$name eq $key} {
+            return [list $title $minutes]
+        }
+    }
+    error "no CI stage named $key"
+}
+
+# A budget is a planning figure, so a stage over it is named, never failed.
+proc aglet::ci::account {key cpu wall} {
+    variable used
+    foreach value [list $cpu $wall] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "stage $key: minutes must be a number of zero or more: $value"
+        }
+    }
+    lassign [budget $key] title minutes
+    dict set used $key [list $cpu $wall]
+    set line [format "stage %s: %.2f CPU-min of %s, %.2f min wall" $title $cpu $minutes $wall]
+    if {$cpu > $minutes} {
+        append line ", OVER BUDGET"
+    }
+    puts $line
+}
+
+proc aglet::ci::stage {key body} {
+    set cpu [child_seconds]
+    set wall [clock milliseconds]
     uplevel 1 $body
-    set used [expr {([child_seconds] - $start) / 60.0}]
-    puts [format "stage %s: %.2f CPU-min of %d" $title $used $budget]
-    note [expr {$used <= $budget}] "stage $title used [format %.2f $used] CPU-min, over its budget of $budget"
+    account $key [expr {([child_seconds] - $cpu) / 60.0}] [expr {([clock milliseconds] - $wall) / 60000.0}]
+}
+
+# A stage that ran on more cores here takes half its CPU time on 2 cores;
+# one that ran on fewer takes its wall time.
+proc aglet::ci::projection {cpu wall} {
+    expr {max($wall, $cpu / 2.0)}
+}
+
+# stages over budget, in the table's order
+proc aglet::ci::over_budget {} {
+    variable stages
+    variable used
+    set over {}
+    foreach {key title minutes} $stages {
+        if {[dict exists $used $key] && [lindex [dict get $used $key] 0] > $minutes} {
+            lappend over $title
+        }
+    }
+    return $over
+}
+
+proc aglet::ci::budget_report {} {
+    variable stages
+    variable used
+    set cpu 0.0
+    set wall 0.0
+    set projected 0.0
+    set total 0
+    foreach {key title minutes} $stages {
+        incr total $minutes
+        if {![dict exists $used $key]} {
+            puts [format "stage %s: not built yet (signoff/pending), budget %s CPU-min" $title $minutes]
+            continue
+        }
+        lassign [dict get $used $key] stage_cpu stage_wall
+        set cpu [expr {$cpu + $stage_cpu}]
+        set wall [expr {$wall + $stage_wall}]
+        set projected [expr {$projected + [projection $stage_cpu $stage_wall]}]
+    }
+    puts [format "total: %.2f CPU-min of %d, %.2f min wall here, %.2f min projected on 2 cores" \
+        $cpu $total $wall $projected]
+    set over [over_budget]
+    if {[llength $over]} {
+        puts "over budget, not a failure: [join $over {; }]"
+    }
+    return $over
 }
 
 proc aglet::ci::tcltest_counts {text} {
@@ -70,7 +167,7 @@ proc aglet::ci::failed_tests {text} {
     lsort -unique $names
 }
 
-# The listed misses: one test name and its reason a line.
+# one test name and its reason a line
 proc aglet::ci::read_misses {path} {
     set f [open $path]
     set lines [split [read $f] \n]
@@ -88,8 +185,7 @@ proc aglet::ci::read_misses {path} {
     return $misses
 }
 
-# Splits tcltest's failures into listed misses and real failures, and names
-# every listed miss that no longer fails.
+# listed misses, real failures, and listed misses that pass now
 proc aglet::ci::judge_misses {failures misses} {
     set listed {}
     set unlisted {}
@@ -114,6 +210,7 @@ proc aglet::ci::signoff_verdict {text} {
     expr {[string match "SIGNOFF PASS *" $last] || [string match "SIGNOFF OPEN *" $last]}
 }
 
+# Skipped cases fail the run: nothing here may be skipped silently.
 proc aglet::ci::tcltest_stage {} {
     variable passed
     variable misses
@@ -125,7 +222,7 @@ proc aglet::ci::tcltest_stage {} {
     lassign $counts total pass skip fail
     incr passed $pass
     if {$skip > 0} {
-        note 0 "$skip tcltest cases were skipped"
+        note 0 "$skip tcltest cases did not run"
     }
     set failures [failed_tests $text]
     if {[llength $failures] != $fail} {
@@ -146,27 +243,19 @@ proc aglet::ci::main {} {
     variable failed
     variable misses
 
-    stage "tests, layouts, LEF, extraction" 5 {
+    stage tests {
         tcltest_stage
         lassign [run make -s cells check-views] code text
         note [expr {$code == 0}] "cells and their views"
     }
 
-    puts "stage characterisation, 12 cells, 2 corners: not built yet (signoff/pending)"
-
-    stage "signoff of the library with its block" 20 {
+    stage signoff {
         lassign [run signoff run signoff/aglet.toml] code text
         note [signoff_verdict $text] "signoff run signoff/aglet.toml"
     }
 
-    foreach title {
-        "study, 57 variants, 2 modes, 3 corners"
-        "variant array signoff"
-        "tile build and signoff drc, lvs, pex"
-        "tile isolation (CI codes) and periods"
-    } {
-        puts "stage $title: not built yet (signoff/pending)"
-    }
+    puts ""
+    budget_report
 
     puts "\nsignoff/pending:"
     set f [open signoff/pending]

@@ -57,4 +57,88 @@ test ci-5.5 {a partial run fails} -body {
     aglet::ci::signoff_verdict "SIGNOFF PARTIAL aglet (not signed off): 2 passed\n"
 } -result 0
 
+# budgets
+
+proc reset_budgets {} {
+    set aglet::ci::used {}
+    set aglet::ci::passed 0
+    set aglet::ci::failed 0
+}
+
+test ci-6.1 {a stage over its budget is printed and neither passes nor fails} -setup reset_budgets -body {
+    aglet::ci::account array 5.01 1.0
+    list $aglet::ci::passed $aglet::ci::failed [aglet::ci::over_budget]
+} -output "stage variant array signoff: 5.01 CPU-min of 5, 1.00 min wall, OVER BUDGET\n" \
+  -result {0 0 {{variant array signoff}}}
+
+test ci-6.2 {a stage at its budget is not over} -setup reset_budgets -body {
+    aglet::ci::account array 5.0 1.0
+    aglet::ci::over_budget
+} -output "stage variant array signoff: 5.00 CPU-min of 5, 1.00 min wall\n" -result {}
+
+test ci-6.3 {the stage over budget is named, listed first} -setup reset_budgets -body {
+    aglet::ci::account tests 6.0 1.0
+    aglet::ci::account signoff 1.0 1.0
+    aglet::ci::over_budget
+} -output * -match glob -result {{tests, layouts, LEF, extraction}}
+
+test ci-6.4 {the stage over budget is named, listed second} -setup reset_budgets -body {
+    aglet::ci::account tests 1.0 1.0
+    aglet::ci::account signoff 21.0 1.0
+    aglet::ci::over_budget
+} -output * -match glob -result {{signoff of the library with its block and the DFFR_X1 fault}}
+
+test ci-6.5 {the report gives the total, the 2-core projection and the stage over} -setup reset_budgets -body {
+    aglet::ci::account tests 8.0 1.0
+    aglet::ci::account signoff 1.0 1.5
+    aglet::ci::budget_report
+} -match glob -output {*stage ring periods, 57 rings, tt (ss and ff at a release): not built yet*total: 9.00 CPU-min of 98, 2.50 min wall here, 5.50 min projected on 2 cores
+over budget, not a failure: tests, layouts, LEF, extraction
+} -result {{tests, layouts, LEF, extraction}}
+
+test ci-6.6 {the 2-core projection of a parallel and of a serial stage} -body {
+    list [aglet::ci::projection 8.0 1.0] [aglet::ci::projection 1.0 1.0] [aglet::ci::projection 2.0 3.0]
+} -result {4.0 1.0 3.0}
+
+test ci-6.7 {the budgets add up to the architecture's total} -body {
+    set total 0
+    foreach {key title minutes} $aglet::ci::stages {
+        incr total $minutes
+    }
+    list [expr {[llength $aglet::ci::stages] / 3}] $total
+} -result {9 98}
+
+test ci-6.8 {garbled minutes fail} -setup reset_budgets -body {
+    aglet::ci::account tests 1.5x 1.0
+} -returnCodes error -result {stage tests: minutes must be a number of zero or more: 1.5x}
+
+test ci-6.9 {negative minutes fail} -setup reset_budgets -body {
+    aglet::ci::account tests 1.0 -0.1
+} -returnCodes error -result {stage tests: minutes must be a number of zero or more: -0.1}
+
+test ci-6.10 {an unknown stage fails} -setup reset_budgets -body {
+    aglet::ci::account nostage 1.0 1.0
+} -returnCodes error -result {no CI stage named nostage}
+
+# fields 14 to 17 are utime, stime, cutime and cstime
+test ci-7.1 {child CPU time is read from /proc stat} -body {
+    aglet::ci::parse_stat "42 (tcl sh) S 1 42 42 0 -1 4194560 900 0 0 0 7 3 250 50 20 0 1 0 5" 100
+} -result 3.0
+
+test ci-7.2 {a garbled stat fails} -body {
+    aglet::ci::parse_stat "42 tclsh S 1" 100
+} -returnCodes error -match glob -result {cannot read /proc stat*}
+
+test ci-7.3 {a stat with too few fields fails} -body {
+    aglet::ci::parse_stat "42 (tclsh) S 1 42 42" 100
+} -returnCodes error -match glob -result {cannot read child CPU time*}
+
+test ci-7.4 {zero clock ticks fail} -body {
+    aglet::ci::parse_stat "42 (tclsh) S 1 42 42 0 -1 4194560 900 0 0 0 7 3 250 50 20" 0
+} -returnCodes error -result {clock ticks must be a positive whole number: 0}
+
+test ci-7.5 {this process's own stat parses} -body {
+    string is double -strict [aglet::ci::child_seconds]
+} -result 1
+
 cleanupTests
