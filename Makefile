@@ -1,5 +1,3 @@
-# AGLET: `make` builds the cells and signs them off; `make test` is CI's run.
-
 CELLS := INV_X1 NAND2_X1 NOR2_X1 TAP
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
 LAYOUT_SOURCES := tech/template.tcl $(wildcard layout/*.tcl)

@@ -4,8 +4,9 @@ Design review
 This table follows each fault found in the reviews of the plan to its fix and to the test or run that
 covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from the second review, whose
 cases were found by reading the plan; each concerns a part that is not built yet, so none has been
-simulated, and each stands on signoff/pending with its rule. P1 was found by the project's own test of the
-generators at the ends of their ranges.
+simulated, and each stands on signoff/pending with its rule. F1 to F5 come from the review of the width
+change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
+of their ranges.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -147,13 +148,70 @@ A row's status says whether its test or run exists in the project yet.
        timed run.
      - pending row tile:budget
      - not built
+   * - F1
+     - high
+     - A 3-site NAND2_X1 or NOR2_X1 with its N-well edge at 3.82 um between TAP cells at 2.72 um leaves a
+       1.38 - 2 x 0.19 = 1.00 um notch under nwell.2a (1.27 um).
+     - A variant's row neighbours carry its N-well edge. The TAP generator takes the edge as a parameter
+       (1.38 to 4.01 um). In the overlay the neighbours are dummy copies of the variant, and a WPE ring's TAP
+       cells follow its edge.
+     - tests/extremes.test places every extreme variant between TAP cells that carry its edge; the
+       placement between TAP cells at 2.72 um stays as the listed misses
+       extremes-FAMILY-nwell_high-template_taps; signoff drc on the variant array
+     - extremes cases exist and pass, the template-tap cases fail and are listed; the variant array is not
+       built (pending row variants:array)
+   * - F2
+     - high
+     - In a folded ring whose rows abut, an OSE stage faces its own mirrored variant, 3.08 um from the next
+       pfet diffusion in NAND2_X1 ose5 against 1.98 um in the overlay.
+     - The overlay is a ring stage's context, and the tile puts a baseline dummy row between every two ring
+       rows.
+     - geometry.tcl on a folded ose5 ring equals its table entry
+     - not built (pending rows study:overlay and tile:dummy_rows)
+   * - F3
+     - high
+     - The tile stages needed 50 to 60 CPU-min against 30.
+     - Periods at tt in CI and at three corners at a release. The pad path and decoder are judged by logic
+       simulation of the gate netlist, which also catches the swap fault in CI. The budget is 98 CPU-min,
+       and CI prints the 2-core projection.
+     - CI's printed stage times
+     - exists (tests/ci.tcl prints each stage against its budget, the total and the 2-core projection,
+       tested by ci-6.1 to ci-6.10); the tile stages are not built (pending row tile:budget)
+   * - F4
+     - medium
+     - Growing a cell by whole sites for a longer extension also widens the gap to the next cell's
+       diffusion, an OSE change credited to LOD. With the middle contact licon.11a from each gate the
+       two-input gap is 0.29 um at the baseline and 0.64 um at S = 0.315 um. The review's 0.27 and 0.63 um
+       took licon.11 on both sides of the middle contact.
+     - S = baseline + 0.23 um and L = baseline + 0.92 um, one and four sites, so lod_pS_nS and lod_pL_nL keep
+       the baseline's gap. A mixed pair's short device sees a gap 1.38 um wider, which the study records.
+     - tests/generators.test FAMILY-5.1 to 5.5 (S and L keep the gap, the mixed pairs, S = 0.315 um moves
+       it)
+     - exists
+   * - F5
+     - low
+     - The template used licon.11 (0.055 um), so the shortest extension was 0.265 um, while library fets
+       inside areaid.standardc may take 0.05 um (licon.11a).
+     - licon.11a at 0.05 um in tech/template.tcl for every library fet. Every family's baseline is the
+       shortest extension, 0.26 um.
+     - tests/extremes.test case ext_short at 0.26 um; tests/generators.test FAMILY-3.1 to 3.3
+     - exists
+   * - W1
+     - medium
+     - NAND2_X1 and NOR2_X1 took 4 sites (10.01 um2) where nand2_1 and nor2_1 take 3, 2.67 times the kit's
+       area instead of the template's 2.0.
+     - Both are 3 sites wide, with the input pads outside the gates, one each side of the output strap.
+       Variants grow by whole sites instead.
+     - signoff's CELL.area_um2 figure, 7.5072 um2 for INV_X1, NAND2_X1 and NOR2_X1, in every CI run
+     - exists
    * - P1
      - high
      - A variant whose N-well edge sits at either end of its legal range fails Magic's full DRC beside TAP
        cells with their edge at 2.72 um. At 1.43 um a TAP between two such cells leaves a 0.46 um nwell.2a
-       notch in every family. At 3.82 um TAP cells on both sides of INV_X1 leave a 1.0 um notch.
-     - The N-well now overhangs a cell's sides only above 2.72 um and the pwell stops below it, which cleared
-       the overlaps of N-well on pwell. The notches stay open: the ring's taps and the overlay's neighbours
-       must follow the variant's well edge, or each step must keep nwell.2a from every other step.
-     - tests/extremes.test (four cases listed in tests/misses)
-     - exists, failing and listed
+       notch in every family. At 3.82 um TAP cells on both sides of a 3-site cell leave a 1.00 um notch.
+     - The N-well overhangs a cell's sides only above 2.72 um and the pwell stops below it, which cleared
+       the overlaps of N-well on pwell. The TAP generator now takes the variant's edge, and between such TAP
+       cells every extreme variant is clean. No study layout puts a moved edge beside TAP cells at 2.72 um.
+     - tests/extremes.test: FAMILY-nwell_low and FAMILY-nwell_high pass; the six FAMILY-nwell_low and
+       FAMILY-nwell_high placements between template TAP cells are listed in tests/misses
+     - exists; six listed misses
