@@ -202,7 +202,9 @@ A row's status says whether its test or run exists in the project yet.
        area instead of the template's 2.0.
      - Both are 3 sites wide, with the input pads outside the gates, one each side of the output strap.
        Variants grow by whole sites instead.
-     - signoff's CELL.area_um2 figure, 7.5072 um2 for INV_X1, NAND2_X1 and NOR2_X1, in every CI run
+     - three [[goal]] entries in signoff/aglet.toml hold CELL.area_um2 of INV_X1, NAND2_X1 and NOR2_X1 at
+       most 7.5072 um2 (1.38 um by 5.44 um) in every CI run; a build with 4-site two-input gates measured
+       10.01 um2 and failed both of theirs
      - exists
    * - P1
      - high
