@@ -2,8 +2,6 @@ namespace eval aglet::layout {
     variable here [file dirname [file normalize [info script]]]
     variable cell ""
     variable width 0
-    variable rects {}
-    variable pins {}
 }
 
 source [file join $aglet::layout::here .. tech template.tcl]
@@ -21,11 +19,9 @@ proc aglet::layout::setbox {x1 y1 x2 y2} {
 }
 
 proc aglet::layout::paint_rect {layer x1 y1 x2 y2} {
-    variable rects
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
-    lappend rects [list $layer $x1 $y1 $x2 $y2]
     setbox $x1 $y1 $x2 $y2
     paint $layer
 }
@@ -39,8 +35,6 @@ proc aglet::layout::round3 {value} {
 proc aglet::layout::begin {name sites} {
     variable cell $name
     variable width
-    variable rects {}
-    variable pins {}
     set width [round3 [expr {$sites * $aglet::tech::site_width}]]
     drc off
     tech unlock *
@@ -117,11 +111,9 @@ proc aglet::layout::supply_ports {nwell_y} {
 
 # a 0.17 um li1 square on a track crossing, over li1 already drawn
 proc aglet::layout::pin {name x y index class} {
-    variable pins
     if {![aglet::tech::on_track_crossing $x $y]} {
         error "pin $name at $x $y is not on a track crossing"
     }
-    lappend pins [list $name $x $y]
     add_port $name locali [round3 [expr {$x - 0.085}]] [round3 [expr {$y - 0.085}]] \
         [round3 [expr {$x + 0.085}]] [round3 [expr {$y + 0.085}]] $index $class signal
 }
