@@ -1,11 +1,18 @@
 CELLS := INV_X1 NAND2_X1 NOR2_X1 TAP
+CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
 LAYOUT_SOURCES := tech/template.tcl $(wildcard layout/*.tcl)
+CHAR_SOURCES := char/char.tcl char/pool.tcl char/arcs.tcl char/tables.tcl char/liberty.tcl char/run.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 PINS := $(CELLS:%=build/pins/%.pins)
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/aglet__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CHAR_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cells check-views views signoff test test-tcl clean
+.PHONY: all cells check-views char views signoff report test test-tcl clean
 
 all: signoff
 
@@ -25,11 +32,36 @@ build/pins/%.pins: build/gds/%.gds layout/pinlist.tcl
 check-views: $(PINS)
 	tclsh layout/views.tcl $(CELLS)
 
-views: cells
-	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+# signoff's own extraction, the netlist that its checks simulate
+$(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).cdl)
+	@mkdir -p build/log
+	signoff extract --out build/extract --to build/extracted signoff/aglet.toml $(CHAR_CELLS) \
+		> build/log/extract.log 2>&1 || (tail -20 build/log/extract.log; exit 1)
 
-signoff: cells check-views
+$(LIBS) &: $(EXTRACTED) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char) $(CHAR_CELLS:%=build/lef/%.lef) \
+		$(CHAR_SOURCES) signoff/aglet.limits.toml
+	tclsh char/run.tcl $(CHAR_CELLS)
+
+build/verilog/%.v: cells/$$*/$$*.char build/lib/aglet__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl char/char.tcl
+	tclsh char/verilog.tcl build/lib/aglet__tt_025C_1v80.lib $*
+
+build/datasheets/%.md build/datasheets/%.svg: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) char/datasheet.tcl char/verilog.tcl char/libread.tcl
+	tclsh char/datasheet.tcl $(LIBS:%=-lib %) $*
+
+char: $(LIBS) $(VERILOG) $(DATASHEETS)
+
+views: cells char
+	@for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
+	@for cell in $(CHAR_CELLS); do cp build/datasheets/$$cell.md build/datasheets/$$cell.svg cells/$$cell/; done
+	@mkdir -p lib && cp $(LIBS) lib/
+
+signoff: cells check-views char
 	signoff run signoff/aglet.toml
+
+# the kit comparison from the benches of the last signoff run
+report:
+	tclsh char/comparison.tcl build/signoff/aglet/spec/values.csv > build/kit_comparison.md
+	mkdir -p reports && mv build/kit_comparison.md reports/kit_comparison.md
 
 test:
 	tclsh tests/ci.tcl

@@ -6,7 +6,8 @@ covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from 
 cases were found by reading the plan; each concerns a part that is not built yet, so none has been
 simulated, and each stands on signoff/pending with its rule. F1 to F5 come from the review of the width
 change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
-of their ranges.
+of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, and K1 by the
+kit-comparison benches.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -34,15 +35,17 @@ A row's status says whether its test or run exists in the project yet.
      - The CI budget assumed 8 cores, and flop constraints alone were estimated at 180 CPU-min.
      - Every stage has a CPU-minute budget, about 110 in all. ngspice stays loaded through a search, and
        constraints bisect from a 0.5 ns bracket to 1 ps.
-     - CI prints each stage's CPU-minutes against its budget
-     - exists (tests/ci.tcl); characterisation not built
+     - CI prints each stage's CPU-minutes against its budget, and the characterisation's ngspice run count
+     - exists (tests/ci.tcl, char/pool.tcl keeps one ngspice a worker for the whole run); flop searches
+       come with DFFR_X1
    * - R3
      - high
      - Built views were written over the committed ones, so [[rebuilt]] compared a file with itself.
      - Builds write under build/. ``make views`` copies built views over the committed ones, and [[rebuilt]]
        pairs each committed view with its built twin.
-     - [[rebuilt]] in signoff/aglet.toml pairs cells/*/*.lef with build/lef/*.lef
-     - exists for LEF; Liberty, specify blocks and datasheets come with the characterisation
+     - [[rebuilt]] in signoff/aglet.toml pairs cells/*/*.lef, cells/*/*.v, lib/*.lib, cells/*/*.md and
+       cells/*/*.svg with build/lef, build/verilog, build/lib and build/datasheets
+     - exists
    * - R4
      - high
      - Under the models' ``.option scale=1.0u``, sa written as 0.29u is scaled twice and gives +82% Idsat.
@@ -93,14 +96,16 @@ A row's status says whether its test or run exists in the project yet.
      - Leakage at tt lies below ngspice's default gmin floor (0.12 pA against 1.92 pA for an off nfet).
      - Every leakage simulation uses gmin and abstol of at most 1e-15, and signoff's [spice] options carry
        the same values. Equality bands come from measured repeatability.
-     - a hand check of the off nfet current against the probe; ose1 against ose6
-     - not built (characterisation)
+     - tests/char.test leakage-1.1 and leakage-1.2 (the off nfet at the characteriser's options gives
+       0.125 pA, inside 25% of 0.12 pA, and at the default gmin 1.92 pA, outside it), corners-2.2 and
+       corners-2.3 (the options equal signoff's); ose1 against ose6 with the study
+     - exists for the characterisation; the study is not built
    * - R11
      - medium
      - Flop characterisation at two corners was estimated at 7,560 ngspice runs.
      - As R2. Each search has a counted bound, and the search count is printed.
-     - CI stage times
-     - not built (characterisation)
+     - CI stage times and the characterisation's run count
+     - run count printed; searches come with DFFR_X1
    * - R12
      - medium
      - All 64 codes need about 900 CPU-min, more than a session.
@@ -217,3 +222,24 @@ A row's status says whether its test or run exists in the project yet.
      - tests/extremes.test: FAMILY-nwell_low and FAMILY-nwell_high pass; the six FAMILY-nwell_low and
        FAMILY-nwell_high placements between template TAP cells are listed in tests/misses
      - exists; six listed misses
+   * - C1
+     - high
+     - The characteriser's ngspice started without the kit's start-up file, whose ``ngbehavior=hsa``
+       signoff's runs use. INV_X1's leakage with A high at ss_100C_1v60 came out 2.706 nW against the
+       2.823 nW of signoff's re-simulation, 4% apart on the same deck.
+     - Every worker's run folder holds the kit's libs.tech/combined/spinit as .spiceinit, and the pool
+       refuses to start a worker that does not report ``ngbehavior`` hsa and one thread. The same leakage is
+       now 2.823 nW in both.
+     - char/pool.tcl's start-up check; signoff's arcs leakage items at both corners in every CI run
+     - exists
+   * - K1
+     - medium
+     - The X1 gates' pull-up is sky130_fd_pr__pfet_01v8 where the kit's inv_1, nand2_1 and nor2_1 use
+       pfet_01v8_hvt. With every input high INV_X1 draws 280 pA against inv_1's 1.5 pA at tt, and NAND2_X1
+       560 pA against 3.0 pA. The rise delay is 18% to 23% shorter.
+     - Not changed in this step: the device type is the schematic's, and the LDE study compares variants
+       of one schematic. A library that wants the kit's leakage needs hvt pull-ups in every cell, and that
+       choice is still open.
+     - benches/kit_inv.sp, kit_nand2.sp and kit_nor2.sp print the leakage ratios at both corners in every
+       CI run; reports/kit_comparison.md
+     - open; the figures are printed

@@ -205,6 +205,20 @@ proc aglet::ci::judge_misses {failures misses} {
     list $listed $unlisted $stale
 }
 
+# the characteriser's summary: ngspice runs, workers, points added at bends
+proc aglet::ci::char_summary {path} {
+    if {![file exists $path]} {
+        error "the characteriser left no summary: $path"
+    }
+    set f [open $path]
+    set text [string trim [read $f]]
+    close $f
+    if {![regexp {^runs (\d+) workers (\d+) added (\d+)$} $text - runs workers added] || $runs == 0} {
+        error "cannot read the characteriser's summary: $text"
+    }
+    list $runs $workers $added
+}
+
 proc aglet::ci::signoff_verdict {text} {
     set last [lindex [split [string trim $text] \n] end]
     expr {[string match "SIGNOFF PASS *" $last] || [string match "SIGNOFF OPEN *" $last]}
@@ -247,6 +261,17 @@ proc aglet::ci::main {} {
         tcltest_stage
         lassign [run make -s cells check-views] code text
         note [expr {$code == 0}] "cells and their views"
+    }
+
+    stage char {
+        lassign [run make -s char] code text
+        note [expr {$code == 0}] "characterisation, Verilog and datasheets"
+        if {[catch {char_summary build/char/run/summary} summary]} {
+            note 0 $summary
+        } else {
+            lassign $summary runs workers added
+            puts "characterisation: $runs ngspice runs on $workers workers, $added index points added at bends"
+        }
     }
 
     stage signoff {

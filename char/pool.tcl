@@ -1,0 +1,199 @@
+namespace eval aglet::char::pool {
+    variable workers {}
+    variable runs 0
+    variable marker @@aglet_done
+}
+
+# one ngspice in pipe mode a worker, each in its own run folder
+proc aglet::char::pool::start {count dir} {
+    variable workers
+    if {[llength $workers]} {
+        error "the ngspice pool is running already"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "worker count must be a whole number of one or more: $count"
+    }
+    if {[catch {exec which ngspice}]} {
+        error "ngspice is not on the path"
+    }
+    # the kit's ngspice start-up file, which sets HSPICE compatibility for its
+    # models, read from each run folder as .spiceinit
+    set spinit [file join [aglet::char::pdk_root] $aglet::char::models_dir spinit]
+    if {![file exists $spinit]} {
+        error "the kit has no ngspice start-up file: $spinit"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set folder [file normalize [file join $dir w$i]]
+        file mkdir $folder
+        set f [open [file join $folder .spiceinit] w]
+        puts $f [string trimright [aglet::char::slurp $spinit]]
+        puts $f "set num_threads=1"
+        puts $f "set numdgt=10"
+        close $f
+        set channel [open |[list bash -c {cd "$1" && exec ngspice -p 2>&1} worker $folder] r+]
+        fconfigure $channel -buffering line -blocking 1
+        lappend workers [dict create channel $channel deck "" folder $folder]
+        send $i {echo settings $ngbehavior $num_threads}
+        set text [wait $i]
+        if {![regexp -line {^settings hsa 1$} $text]} {
+            error "ngspice worker $i did not read the kit's start-up file: $text"
+        }
+    }
+}
+
+proc aglet::char::pool::stop {} {
+    variable workers
+    foreach worker $workers {
+        set channel [dict get $worker channel]
+        catch {puts $channel quit; flush $channel}
+        catch {close $channel}
+    }
+    set workers {}
+}
+
+proc aglet::char::pool::send {index command} {
+    variable workers
+    variable marker
+    set channel [dict get [lindex $workers $index] channel]
+    puts $channel $command
+    puts $channel "echo $marker"
+}
+
+# blocking read up to the marker; ngspice's echo of each command is dropped
+proc aglet::char::pool::wait {index} {
+    variable workers
+    variable marker
+    set channel [dict get [lindex $workers $index] channel]
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "ngspice worker $index ended: [join [lrange $lines end-5 end] { | }]"
+        }
+        if {$line eq $marker} {
+            return [join $lines \n]
+        }
+        if {![regexp {^ngspice \d+ ->} $line]} {
+            lappend lines $line
+        }
+    }
+}
+
+# Runs jobs (dicts of deck, commands, measures) on the workers and returns one
+# dict of measured values a job, in order. A job that fails stops the batch
+# once the running jobs end, and the batch fails naming it.
+proc aglet::char::pool::run {jobs} {
+    variable workers
+    variable runs
+    variable pending
+    variable results
+    variable failure
+    variable busy
+    variable queue
+    if {![llength $workers]} {
+        error "the ngspice pool is not running"
+    }
+    set queue {}
+    for {set i 0} {$i < [llength $jobs]} {incr i} {
+        lappend queue $i
+    }
+    set pending $jobs
+    set results [lrepeat [llength $jobs] {}]
+    set failure ""
+    set busy 0
+    for {set index 0} {$index < [llength $workers]} {incr index} {
+        dispatch $index
+    }
+    while {$busy > 0} {
+        vwait [namespace current]::busy
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $results
+}
+
+proc aglet::char::pool::dispatch {index} {
+    variable workers
+    variable pending
+    variable queue
+    variable busy
+    variable failure
+    variable runs
+    if {$failure ne "" || ![llength $queue]} {
+        return
+    }
+    set number [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set job [lindex $pending $number]
+    set worker [lindex $workers $index]
+    set channel [dict get $worker channel]
+    set commands {}
+    if {[dict get $worker deck] ne [dict get $job deck]} {
+        if {[dict get $worker deck] ne ""} {
+            lappend commands remcirc
+        }
+        lappend commands "source [dict get $job deck]"
+        dict set worker deck [dict get $job deck]
+    }
+    foreach command [dict get $job commands] {
+        lappend commands $command
+        if {[regexp {^(tran|op|dc)\M} $command]} {
+            incr runs
+        }
+    }
+    dict set worker job $number
+    dict set worker lines {}
+    lset workers $index $worker
+    incr busy
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::readable $index]
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo [set [namespace current]::marker]"
+}
+
+proc aglet::char::pool::readable {index} {
+    variable workers
+    variable marker
+    variable pending
+    variable results
+    variable failure
+    variable busy
+    set worker [lindex $workers $index]
+    set channel [dict get $worker channel]
+    while {[gets $channel line] >= 0} {
+        if {$line eq $marker} {
+            fileevent $channel readable {}
+            fconfigure $channel -blocking 1
+            set number [dict get $worker job]
+            set job [lindex $pending $number]
+            set text [join [dict get $worker lines] \n]
+            if {[catch {aglet::char::parse_measures $text [dict get $job measures]} values]} {
+                if {$failure eq ""} {
+                    set failure "[dict get $job name]: $values"
+                }
+            } else {
+                lset results $number $values
+            }
+            dict set worker lines {}
+            lset workers $index $worker
+            incr busy -1
+            dispatch $index
+            return
+        }
+        if {![regexp {^ngspice \d+ ->} $line]} {
+            dict lappend worker lines $line
+        }
+    }
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        if {$failure eq ""} {
+            set failure "ngspice worker $index ended during [dict get [lindex $pending [dict get $worker job]] name]"
+        }
+        lset workers $index $worker
+        incr busy -1
+        return
+    }
+    lset workers $index $worker
+}

@@ -1,0 +1,138 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {char pool arcs tables liberty} {
+    source [file join $root char $file.tcl]
+}
+
+# the cell as the Liberty writer takes it, from one corner's plans
+proc aglet::char::library_cell {cell area plan leakage} {
+    variable capacitance_slew
+    set name [dict get $cell name]
+    set inputs [dict create]
+    set outputs [dict create]
+    set max_transition 0
+    dict for {pin function} [dict get $cell outputs] {
+        dict set outputs $pin [dict create function $function arcs {} max_capacitance 0]
+    }
+    foreach entry [dict get $plan arcs] {
+        set arc [dict get $entry arc]
+        set points [dict get $entry points]
+        set index1 [dict get $entry index1]
+        set index2 [dict get $entry index2]
+        set record [dict create from [dict get $arc from] sense [dict get $arc sense] index1 $index1 index2 $index2]
+        foreach edge {rise fall} {
+            dict set record ${edge}_delay [table_of $points $index1 $index2 $edge delay]
+            dict set record ${edge}_slew [table_of $points $index1 $index2 $edge slew]
+            dict set record ${edge}_energy [table_of $points $index1 $index2 $edge energy]
+        }
+        set output [dict get $outputs [dict get $arc to]]
+        dict lappend output arcs $record
+        dict set output max_capacitance [lindex $index2 end]
+        dict set outputs [dict get $arc to] $output
+        set max_transition [lindex $index1 end]
+
+        # input capacitance, the greatest over side states
+        set nearest [lindex $index1 0]
+        foreach slew $index1 {
+            if {abs($slew - $capacitance_slew) < abs($nearest - $capacitance_slew)} {
+                set nearest $slew
+            }
+        }
+        set rise 0.0
+        set fall 0.0
+        foreach figures [dict get $points [list $nearest [lindex $index2 0]]] {
+            set rise [expr {max($rise, [dict get $figures inputrise])}]
+            set fall [expr {max($fall, [dict get $figures inputfall])}]
+        }
+        set pin [dict get $arc from]
+        if {[dict exists $inputs $pin]} {
+            lassign [dict get $inputs $pin] old_rise old_fall
+            set rise [expr {max($rise, $old_rise)}]
+            set fall [expr {max($fall, $old_fall)}]
+        }
+        dict set inputs $pin [list $rise $fall]
+    }
+    foreach pin [dict get $cell inputs] {
+        if {![dict exists $inputs $pin]} {
+            error "$name: input $pin starts no arc, so it has no capacitance"
+        }
+    }
+    # nW
+    set power [dict create]
+    dict for {when watts} $leakage {
+        dict set power $when [expr {$watts * 1e9}]
+    }
+    dict create name $name area $area inputs $inputs outputs $outputs leakage $power \
+        max_transition $max_transition
+}
+
+proc aglet::char::main {argv} {
+    global root
+    set workers [exec nproc]
+    if {[lindex $argv 0] eq "-j"} {
+        set workers [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    set cellnames $argv
+    if {![llength $cellnames]} {
+        error "usage: tclsh char/run.tcl ?-j WORKERS? CELL..."
+    }
+    cd $root
+    set corners [read_corners signoff/aglet.limits.toml]
+    set run build/char/run
+    file delete $run/summary
+
+    set targets {}
+    set cells {}
+    dict for {corner_name corner} $corners {
+        set kit [slurp [kit_liberty $corner_name]]
+        foreach name $cellnames {
+            set cell [read_char cells/$name/$name.char]
+            dict set cells $name $cell
+            set netlist build/extracted/$name.spice
+            if {![file exists $netlist]} {
+                error "no extracted netlist $netlist; run signoff extract first"
+            }
+            set deckpath [deck $cell $corner $netlist $run/decks/$name.$corner_name.sp]
+            lappend targets [dict create id [list $corner_name $name] cell $cell corner $corner \
+                deck $deckpath grid [kit_grid $kit [dict get $cell kit]]]
+        }
+    }
+
+    set started [clock milliseconds]
+    pool::start [expr {min($workers, 64)}] $run
+    if {[catch {characterise $targets} result options]} {
+        pool::stop
+        return -options $options $result
+    }
+    pool::stop
+    lassign $result plans leakage added
+
+    dict for {corner_name corner} $corners {
+        set library_cells {}
+        foreach target $targets plan $plans {
+            if {[lindex [dict get $target id] 0] ne $corner_name} {
+                continue
+            }
+            set name [dict get $target cell name]
+            lappend library_cells [library_cell [dict get $target cell] \
+                [tcl::mathop::* {*}[lef_size build/lef/$name.lef $name]] $plan \
+                [dict get $leakage [dict get $target id]]]
+        }
+        set path build/lib/aglet__$corner_name.lib
+        liberty::write $path [dict create name aglet__$corner_name corner $corner \
+            source "char/run.tcl from the cells' .char files and the netlists of signoff extract"] $library_cells
+        puts "wrote $path"
+    }
+    set f [open $run/summary w]
+    puts $f "runs $pool::runs workers $workers added $added"
+    close $f
+    puts [format "characterisation: %d ngspice runs on %d workers, %d index points added at bends, %.1f s" \
+        $pool::runs $workers $added [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {aglet::char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

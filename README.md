@@ -54,18 +54,71 @@ neighbours in a row must carry its edge, or a step in the N-well at the tap leav
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
 known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
 
+## Characterisation
+
+Each logic cell has a description, cells/CELL/CELL.char, that names its kit counterpart and gives its
+pins, its function in Liberty syntax and its arcs, each with the side states in which it switches the
+output. The characteriser refuses a description whose side states do not match the function. TAP has a
+description too, which lists only its supply ports, so its Verilog is generated like the others.
+
+`make char` runs char/run.tcl on the netlists that `signoff extract` writes, the same netlists that
+signoff simulates, at every corner of the locked limits (tt_025C_1v80 and ss_100C_1v60). The models are the
+kit's combined ones, loaded as the kit's own corner sections load them, and every ngspice starts with the
+kit's start-up file (HSPICE compatibility). Every run uses gmin = 1e-15 S and abstol = 1e-15 A, the values
+that signoff/aglet.toml passes to signoff's own simulations. At the default gmin an off nfet_01v8 of
+0.65 um reads 1.92 pA instead of 0.12 pA.
+
+| item | choice |
+|---|---|
+| thresholds | delay at 50%, slew from 20% to 80%, slew_derate_from_library 1.0 |
+| input | a straight ramp whose full swing takes the slew divided by 0.6 |
+| units | ns, pF, nW for leakage, pJ for internal energy |
+| index | the kit counterpart's cell_rise index at the same corner (7 by 7) |
+| added points | each interval's geometric midpoint is simulated; where linear interpolation misses it by more than 2.5% and 1 ps, the midpoint joins the index |
+| arc run | the input rises, then falls, with the side inputs held; each window is the ramp plus 1 ns plus 100 kohm times the load, and the output must end within 1% of its rail |
+| side state | where several switch an arc, each point takes the slowest |
+| energy | drawn from VPWR and VPB over the window, less leakage and, on the output's rise, the load's CV2 |
+| pin capacitance | input charge over the swing, at the smallest load and the index slew nearest 50 ps |
+| leakage | the DC power from VPWR and VPB in every input state; cell_leakage_power is their mean |
+
+The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
+loads a cell's deck once and moves between points with `alterparam` and `reset`, and any failed `.meas`,
+ngspice error or unsettled output stops the run. For the three gates at both corners it takes 1,464
+ngspice runs, about 3 CPU-minutes, and adds 68 index points at bends (`make test` on this machine).
+
+The Liberty files go to build/lib/aglet__CORNER.lib. char/verilog.tcl writes each cell's Verilog with a
+specify block whose delays are the tt tables' at 50 ps and 10 fF. char/datasheet.tcl writes a one-page
+datasheet, CELL.md, with a delay-against-load plot, CELL.svg, from both Liberty files. `make views` copies
+all of these over lib/ and cells/CELL/, and signoff's rebuilt check fails any committed view that differs
+from its built twin.
+
+## Comparison with the kit
+
+benches/kit_inv.sp, kit_nand2.sp and kit_nor2.sp place each gate beside sky130_fd_sc_hd__inv_1, nand2_1 or
+nor2_1, both extracted by signoff, each driven by its own inv_1 from one ramp and loaded with 10 fF. signoff
+runs them at both corners and prints every figure as a row without a limit. `make report` writes them to
+reports/kit_comparison.md. The comparison is by simulation only, because the kit's Liberty lies a median
+15% from its own models.
+
+The AGLET gates use sky130_fd_pr__pfet_01v8 where the kit's use pfet_01v8_hvt, so with every input high
+they leak about 186 times as much at tt (reports/kit_comparison.md). Their pull-up is faster, and their leakage with every input low
+is the kit's. In NAND2_X1 input A drives the nfet next to VGND, where nand2_1's A drives the one next to
+Y, so the NAND2 bench compares the two stack positions.
+
 ## Use
 
-    make          # draws the cells, checks their pins and sizes, and runs signoff
+    make          # draws and characterises the cells, checks their views, and runs signoff
     make test     # the tcltest suites, then the same build and signoff, as CI runs it
-    make views    # copies the built LEF over the committed cells/CELL/CELL.lef
+    make char     # Liberty, Verilog and datasheets under build/
+    make views    # copies the built LEF, Liberty, Verilog and datasheets over the committed ones
+    make report   # the kit comparison from the last signoff run, to reports/kit_comparison.md
 
 `make test` prints each CI stage's CPU-minutes beside its budget, the total, and the wall time projected
 for 2 cores. A stage over its budget is named but does not fail the run, since CPU time varies between
 machines.
 
-Everything built goes under build/. The committed LEF files are copies of built views, and signoff
-compares each with the one just built.
+Everything built goes under build/. The committed LEF, Liberty, Verilog and datasheets are copies of
+built views, and signoff compares each with the one just built.
 
 ## Tools
 
@@ -73,7 +126,8 @@ compares each with the one just built.
 |---|---|
 | Magic 8.3 | layout, GDS and LEF |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Netgen, KLayout, ngspice 45 | run by signoff for LVS, DRC and simulation |
+| ngspice 45 | characterisation (char/), and run by signoff for its simulations |
+| Netgen, KLayout | run by signoff for LVS and DRC |
 | Yosys, OpenROAD, OpenSTA | the routed block and the tile (not built yet) |
 | tclsh 8.6 with tcllib, GNU make | every script and the tests (tcltest) |
 
