@@ -84,7 +84,8 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
 loads a cell's deck once and moves between points with `alterparam` and `reset`, and any failed `.meas`,
 ngspice error or unsettled output stops the run. For the three gates at both corners it takes 1,464
-ngspice runs, about 3 CPU-minutes, and adds 68 index points at bends (`make test` on this machine).
+ngspice runs and 2.7 CPU-minutes, and adds 68 index points at bends (the clean-clone CI run of commit
+c25f22e).
 
 The Liberty files go to build/lib/aglet__CORNER.lib. char/verilog.tcl writes each cell's Verilog with a
 specify block whose delays are the tt tables' at 50 ps and 10 fF. char/datasheet.tcl writes a one-page
