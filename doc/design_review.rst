@@ -236,7 +236,7 @@ A row's status says whether its test or run exists in the project yet.
      - medium
      - The X1 gates' pull-up is sky130_fd_pr__pfet_01v8 where the kit's inv_1, nand2_1 and nor2_1 use
        pfet_01v8_hvt. With every input high INV_X1 draws 280 pA against inv_1's 1.5 pA at tt, and NAND2_X1
-       560 pA against 3.0 pA. The rise delay is 18% to 23% shorter.
+       560 pA against 3.0 pA. The rise delay is 18% to 23% shorter at tt.
      - Not changed in this step: the device type is the schematic's, and the LDE study compares variants
        of one schematic. A library that wants the kit's leakage needs hvt pull-ups in every cell, and that
        choice is still open.
