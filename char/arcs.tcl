@@ -32,6 +32,7 @@ proc aglet::char::deck {cell corner netlist path} {
 
     set lines [list "* $name characterisation at [dict get $corner name]"]
     lappend lines [header $corner]
+    variable ramp_share
     lappend lines ".param vdd=$vdd slew=1e-10 t1=1e-10 t2=2e-9"
     foreach pin $inputs {
         lappend lines ".param lo_[node $pin]=0 hi_[node $pin]=0"
@@ -61,7 +62,7 @@ proc aglet::char::deck {cell corner netlist path} {
     }
     foreach pin $inputs {
         set n [node $pin]
-        lappend lines "v$n $n 0 pwl(0 {lo_$n} {t1} {lo_$n} {t1+slew/0.6} {hi_$n} {t2} {hi_$n} {t2+slew/0.6} {lo_$n})"
+        lappend lines "v$n $n 0 pwl(0 {lo_$n} {t1} {lo_$n} {t1+slew/$ramp_share} {hi_$n} {t2} {hi_$n} {t2+slew/$ramp_share} {lo_$n})"
     }
     foreach pin $outputs {
         set n [node $pin]
@@ -69,10 +70,7 @@ proc aglet::char::deck {cell corner netlist path} {
     }
     lappend lines .end
 
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts $f [join $lines \n]
-    close $f
+    spit $path [join $lines \n]
     return [file normalize $path]
 }
 
@@ -181,9 +179,8 @@ proc aglet::char::arc_figures {job values leak_high leak_low} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
         set charge [dict get $values input$edge]
-        set capacitance [expr {($edge == 1 ? -$charge : $charge) / $vdd}]
-        dict set figures $out [dict create delay $delay slew $slew energy $energy capacitance $capacitance]
-        dict set figures input[expr {$edge == 1 ? "rise" : "fall"}] $capacitance
+        dict set figures $out [dict create delay $delay slew $slew energy $energy]
+        dict set figures input[expr {$edge == 1 ? "rise" : "fall"}] [expr {($edge == 1 ? -$charge : $charge) / $vdd}]
     }
     return $figures
 }

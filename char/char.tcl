@@ -24,6 +24,13 @@ proc aglet::char::slurp {path} {
     return $text
 }
 
+proc aglet::char::spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
 proc aglet::char::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }

@@ -95,7 +95,6 @@ proc aglet::char::liberty::write {path library cells} {
         {slew_upper_threshold_pct_rise : 80;} \
         {slew_upper_threshold_pct_fall : 80;} \
         {slew_derate_from_library : 1;} \
-        {default_max_transition : 1.5;} \
         {default_cell_leakage_power : 0;} \
         {default_input_pin_cap : 0;} \
         {default_output_pin_cap : 0;} \
@@ -142,11 +141,7 @@ proc aglet::char::liberty::write {path library cells} {
         lappend out [cell $cell]
     }
     lappend out "\}"
-
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts $f [join $out \n]
-    close $f
+    aglet::char::spit $path [join $out \n]
 }
 
 proc aglet::char::liberty::cell {cell} {

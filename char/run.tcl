@@ -94,7 +94,7 @@ proc aglet::char::main {argv} {
             }
             set deckpath [deck $cell $corner $netlist $run/decks/$name.$corner_name.sp]
             lappend targets [dict create id [list $corner_name $name] cell $cell corner $corner \
-                deck $deckpath grid [kit_grid $kit [dict get $cell kit]]]
+                deck $deckpath grid [lmap index [kit_grid $kit [dict get $cell kit]] {lmap value $index {key $value}}]]
         }
     }
 
@@ -123,9 +123,7 @@ proc aglet::char::main {argv} {
             source "char/run.tcl from the cells' .char files and the netlists of signoff extract"] $library_cells
         puts "wrote $path"
     }
-    set f [open $run/summary w]
-    puts $f "runs $pool::runs workers $workers added $added"
-    close $f
+    spit $run/summary "runs $pool::runs workers $workers added $added"
     puts [format "characterisation: %d ngspice runs on %d workers, %d index points added at bends, %.1f s" \
         $pool::runs $workers $added [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

@@ -70,12 +70,9 @@ proc aglet::char::verilog_main {argv} {
     }
     cd $root
     set library [libread::parse [slurp $libpath]]
-    file mkdir build/verilog
     foreach name $cellnames {
         set cell [read_char cells/$name/$name.char]
-        set f [open build/verilog/$name.v w]
-        puts $f [verilog $cell $library $libpath]
-        close $f
+        spit build/verilog/$name.v [verilog $cell $library $libpath]
         puts "wrote build/verilog/$name.v"
     }
 }
