@@ -1,9 +1,9 @@
-CELLS := INV_X1 NAND2_X1 NOR2_X1 TAP
-CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1
+CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP
+CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
 LAYOUT_SOURCES := tech/template.tcl $(wildcard layout/*.tcl)
-CHAR_SOURCES := char/char.tcl char/pool.tcl char/arcs.tcl char/tables.tcl char/liberty.tcl char/run.tcl
+CHAR_SOURCES := char/char.tcl char/pool.tcl char/arcs.tcl char/tables.tcl char/flop.tcl char/liberty.tcl char/run.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 PINS := $(CELLS:%=build/pins/%.pins)
@@ -12,7 +12,7 @@ LIBS := $(CORNERS:%=build/lib/aglet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CHAR_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cells check-views char views signoff report test test-tcl clean
+.PHONY: all cells routes check-views char views signoff report test test-tcl clean
 
 all: signoff
 
@@ -23,6 +23,11 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build/gds build/lef build/log
 	$(MAGIC) $< > build/log/$*.magic.log 2>&1 || (tail -20 build/log/$*.magic.log; exit 1)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# DFFR_X1's signal routes, committed as layout/dffr_routes.tcl; a run takes
+# about 20 CPU-minutes, so it runs only when asked
+routes:
+	tclsh layout/route.tcl
 
 build/pins/%.pins: build/gds/%.gds layout/pinlist.tcl
 	@mkdir -p build/pins build/log
@@ -42,10 +47,10 @@ $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char)
 		$(CHAR_SOURCES) signoff/aglet.limits.toml
 	tclsh char/run.tcl $(CHAR_CELLS)
 
-build/verilog/%.v: cells/$$*/$$*.char build/lib/aglet__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl char/char.tcl
+build/verilog/%.v: cells/$$*/$$*.char build/lib/aglet__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl char/char.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/verilog.tcl build/lib/aglet__tt_025C_1v80.lib $*
 
-build/datasheets/%.md build/datasheets/%.svg: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) char/datasheet.tcl char/verilog.tcl char/libread.tcl
+build/datasheets/%.md build/datasheets/%.svg: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) char/datasheet.tcl char/verilog.tcl char/libread.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/datasheet.tcl $(LIBS:%=-lib %) $*
 
 char: $(LIBS) $(VERILOG) $(DATASHEETS)

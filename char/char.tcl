@@ -209,9 +209,9 @@ proc aglet::char::when {state} {
 # cell descriptions
 
 proc aglet::char::read_char {path} {
-    set cell [dict create name [file rootname [file tail $path]] inputs {} outputs {} arcs {} physical {}]
+    set cell [dict create name [file rootname [file tail $path]] inputs {} outputs {} arcs {} physical {} flop {}]
     set interp [interp create -safe]
-    foreach command {kit input output arc physical} {
+    foreach command {kit input output arc physical flop} {
         $interp alias $command aglet::char::char_$command $path
     }
     variable reading $cell
@@ -235,8 +235,71 @@ proc aglet::char::read_char {path} {
     if {![llength [dict get $cell outputs]]} {
         error "$path: no output"
     }
-    check_arcs $cell
+    if {[llength [dict get $cell flop]]} {
+        check_flop $cell
+    } else {
+        check_arcs $cell
+    }
     return $cell
+}
+
+# flop STATE -clocked_on CLOCK -next_state DATA -clear !RESET, rising edge and
+# an active-low clear, as Liberty's ff group names them
+proc aglet::char::char_flop {path state args} {
+    variable reading
+    if {[llength [dict get $reading flop]]} {
+        error "flop given twice"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state]} {
+        error "flop: cannot read state name '$state'"
+    }
+    if {[llength $args] % 2} {
+        error "flop $state: options must be pairs: $args"
+    }
+    set flop [dict create state $state]
+    foreach {option value} $args {
+        if {$option ni {-clocked_on -next_state -clear}} {
+            error "flop $state: unknown option $option"
+        }
+        dict set flop [string range $option 1 end] $value
+    }
+    foreach key {clocked_on next_state clear} {
+        if {![dict exists $flop $key]} {
+            error "flop $state: no -$key"
+        }
+    }
+    if {![regexp {^!([A-Za-z_][A-Za-z0-9_]*)$} [dict get $flop clear] - reset]} {
+        error "flop $state: the clear must be an active-low pin, as !PIN: [dict get $flop clear]"
+    }
+    dict set flop reset $reset
+    foreach key {clocked_on next_state reset} {
+        if {[dict get $flop $key] ni [dict get $reading inputs]} {
+            error "flop $state: [dict get $flop $key] is not an input"
+        }
+    }
+    if {[llength [lsort -unique [list [dict get $flop clocked_on] [dict get $flop next_state] $reset]]] != 3} {
+        error "flop $state: clock, data and clear must be three pins"
+    }
+    dict set reading flop $flop
+}
+
+# a flop cell has one output, the state, and no combinational arc
+proc aglet::char::check_flop {cell} {
+    set flop [dict get $cell flop]
+    if {[llength [dict get $cell arcs]]} {
+        error "a flop cell's arcs follow from its flop line; it takes no arc line"
+    }
+    if {[dict size [dict get $cell outputs]] != 1} {
+        error "a flop cell has one output"
+    }
+    dict for {pin function} [dict get $cell outputs] {
+        if {$function ne [dict get $flop state]} {
+            error "output $pin: a flop cell's output is its state [dict get $flop state], not '$function'"
+        }
+    }
+    if {[llength [dict get $cell inputs]] != 3} {
+        error "a flop cell has exactly its clock, data and clear inputs"
+    }
 }
 
 # a cell with no logic, such as a tap, and its supply ports
@@ -268,7 +331,11 @@ proc aglet::char::char_output {path pin function} {
     if {$pin in [dict get $reading inputs] || [dict exists [dict get $reading outputs] $pin]} {
         error "pin $pin given twice"
     }
-    function_expr $function [dict get $reading inputs]
+    set names [dict get $reading inputs]
+    if {[llength [dict get $reading flop]]} {
+        lappend names [dict get $reading flop state]
+    }
+    function_expr $function $names
     dict set reading outputs $pin $function
 }
 

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char libread verilog} {
+foreach file {char libread verilog arcs flop} {
     source [file join $root char $file.tcl]
 }
 
@@ -92,7 +92,12 @@ proc aglet::char::datasheet {cell libraries area size} {
         lappend functions "$pin = $function"
     }
     set kit [dict get $cell kit]
-    lappend lines "$name computes [join $functions {, }]. Its kit counterpart in the comparison benches is $kit."
+    set flop [dict get $cell flop]
+    if {[llength $flop]} {
+        lappend lines "$name is a D flip-flop: [lindex [dict keys [dict get $cell outputs]] 0] takes [dict get $flop next_state] on the rising edge of [dict get $flop clocked_on], and [dict get $flop reset] low clears it at once. Its kit counterpart in the comparison benches is $kit."
+    } else {
+        lappend lines "$name computes [join $functions {, }]. Its kit counterpart in the comparison benches is $kit."
+    }
     lappend lines "" "| area (um2) | width (um) | height (um) |" "|---|---|---|"
     lassign $size width height
     lappend lines "| [format %.4f $area] | [format %.2f $width] | [format %.2f $height] |" ""
@@ -129,7 +134,7 @@ proc aglet::char::datasheet {cell libraries area size} {
         append rule "---|"
     }
     lappend lines $header $rule
-    foreach arc [dict get $cell arcs] {
+    foreach arc [datasheet_arcs $cell] {
         set from [dict get $arc from]
         set to [dict get $arc to]
         foreach {label type scale unit} {
@@ -138,6 +143,9 @@ proc aglet::char::datasheet {cell libraries area size} {
             "slew, output rising" rise_transition 1e3 ps
             "slew, output falling" fall_transition 1e3 ps
         } {
+            if {$type ni [dict get $arc tables]} {
+                continue
+            }
             set row "| $from to $to $label ($unit) |"
             dict for {corner library} $libraries {
                 set timing [libread::timing [libread::child $library cell $name] $to $from]
@@ -145,16 +153,25 @@ proc aglet::char::datasheet {cell libraries area size} {
             }
             lappend lines $row
         }
-        set row "| $from to $to internal energy, rise plus fall (fJ) |"
+        set types [expr {[llength [dict get $arc tables]] == 4 ? {rise_power fall_power} : {fall_power}}]
+        set row "| $from to $to internal energy, [expr {[llength $types] == 2 ? {rise plus fall} : {fall}}] (fJ) |"
         dict for {corner library} $libraries {
             set power [libread::power [libread::child $library cell $name] $to $from]
-            set energy [expr {([libread::at $power rise_power $stated_slew $stated_load] \
-                + [libread::at $power fall_power $stated_slew $stated_load]) * 1e3}]
+            set energy 0.0
+            foreach type $types {
+                set energy [expr {$energy + [libread::at $power $type $stated_slew $stated_load] * 1e3}]
+            }
             append row " [sig $energy] |"
         }
         lappend lines $row
     }
-    foreach state [states [dict get $cell inputs]] {
+    if {[llength $flop]} {
+        lappend lines {*}[constraint_rows $cell $libraries]
+        set states [flop::states $cell]
+    } else {
+        set states [states [dict get $cell inputs]]
+    }
+    foreach state $states {
         set when [when $state]
         set row "| leakage, $when (pW) |"
         dict for {corner library} $libraries {
@@ -181,10 +198,53 @@ proc aglet::char::datasheet {cell libraries area size} {
     join $lines \n
 }
 
+# the delay arcs a datasheet lists, with the tables each has
+proc aglet::char::datasheet_arcs {cell} {
+    set all {cell_rise cell_fall rise_transition fall_transition}
+    if {![llength [dict get $cell flop]]} {
+        return [lmap arc [dict get $cell arcs] {dict merge $arc [list tables $all]}]
+    }
+    set flop [dict get $cell flop]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    list [dict create from [dict get $flop clocked_on] to $output tables $all] \
+        [dict create from [dict get $flop reset] to $output tables {cell_fall fall_transition}]
+}
+
+# setup, hold, recovery, removal and pulse widths, both slews the stated one
+proc aglet::char::constraint_rows {cell libraries} {
+    variable stated_slew
+    set name [dict get $cell name]
+    lassign [flop::pins $cell] clock data reset
+    set rows {}
+    foreach {label pin type table} [list \
+        "setup, $data rising" $data setup_rising rise_constraint \
+        "setup, $data falling" $data setup_rising fall_constraint \
+        "hold, $data rising" $data hold_rising rise_constraint \
+        "hold, $data falling" $data hold_rising fall_constraint \
+        "recovery, $reset rising" $reset recovery_rising rise_constraint \
+        "removal, $reset rising" $reset removal_rising rise_constraint \
+        "pulse width, $clock high" $clock min_pulse_width rise_constraint \
+        "pulse width, $clock low" $clock min_pulse_width fall_constraint \
+        "pulse width, $reset low" $reset min_pulse_width fall_constraint] {
+        set row "| $label (ps) |"
+        dict for {corner library} $libraries {
+            set group [libread::timing_of [libread::child $library cell $name] $pin $type]
+            if {$type eq "min_pulse_width"} {
+                set value [libread::row_at $group $table $stated_slew]
+            } else {
+                set value [libread::at $group $table $stated_slew $stated_slew]
+            }
+            append row " [sig [expr {$value * 1e3}]] |"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc aglet::char::delay_curves {cell libraries} {
     variable stated_slew
     set name [dict get $cell name]
-    set arc [lindex [dict get $cell arcs] 0]
+    set arc [lindex [datasheet_arcs $cell] 0]
     set curves {}
     set colours {tt_025C_1v80 #1f5fa8 ss_100C_1v60 #b8421a}
     dict for {corner library} $libraries {

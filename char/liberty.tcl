@@ -47,6 +47,22 @@ proc aglet::char::liberty::table {name template index1 index2 rows indent} {
     join $lines \n
 }
 
+# a one-dimensional table over index_1
+proc aglet::char::liberty::row_table {name template index1 values indent} {
+    check_index $name $index1
+    if {[llength $values] != [llength $index1]} {
+        error "table $name: [llength $values] values for an index_1 of [llength $index1]"
+    }
+    foreach value $values {
+        aglet::char::require_number "table $name value" $value
+    }
+    set pad [string repeat " " $indent]
+    join [list "$pad$name (\"$template\") \{" \
+        "$pad    index_1(\"[index $index1]\");" \
+        "$pad    values(\"[index $values]\");" \
+        "$pad\}"] \n
+}
+
 proc aglet::char::liberty::counting {count} {
     set numbers {}
     for {set i 1} {$i <= $count} {incr i} {
@@ -119,6 +135,45 @@ proc aglet::char::liberty::write {path library cells} {
             }
         }
     }
+    set constraint_sizes {}
+    set pulse_sizes {}
+    set power_sizes {}
+    foreach cell $cells {
+        if {![dict exists $cell constraints]} {
+            continue
+        }
+        foreach group [dict get $cell constraints] {
+            if {[dict get $group type] eq "min_pulse_width"} {
+                lappend pulse_sizes [llength [dict get $group index1]]
+            } else {
+                lappend constraint_sizes [list [llength [dict get $group index1]] [llength [dict get $group index2]]]
+            }
+        }
+        dict for {pin table} [dict get $cell input_power] {
+            lappend power_sizes [llength [dict get $table index]]
+        }
+    }
+    foreach size [lsort -unique $constraint_sizes] {
+        lassign $size n1 n2
+        lappend out "    lu_table_template (\"constraint_${n1}_${n2}\") \{"
+        lappend out "        variable_1 : \"related_pin_transition\";"
+        lappend out "        variable_2 : \"constrained_pin_transition\";"
+        lappend out "        index_1(\"[counting $n1]\");"
+        lappend out "        index_2(\"[counting $n2]\");"
+        lappend out "    \}"
+    }
+    foreach n [lsort -integer -unique $pulse_sizes] {
+        lappend out "    lu_table_template (\"pulse_$n\") \{"
+        lappend out "        variable_1 : \"related_pin_transition\";"
+        lappend out "        index_1(\"[counting $n]\");"
+        lappend out "    \}"
+    }
+    foreach n [lsort -integer -unique $power_sizes] {
+        lappend out "    power_lut_template (\"input_energy_$n\") \{"
+        lappend out "        variable_1 : \"input_transition_time\";"
+        lappend out "        index_1(\"[counting $n]\");"
+        lappend out "    \}"
+    }
     foreach size [lsort $sizes] {
         lassign $size n1 n2
         set placeholders1 [counting $n1]
@@ -171,16 +226,44 @@ proc aglet::char::liberty::cell {cell} {
         lappend out "        \}"
     }
     set max_slew [dict get $cell max_transition]
+    set flop [expr {[dict exists $cell flop] ? [dict get $cell flop] : ""}]
+    if {$flop ne ""} {
+        set state [dict get $flop state]
+        lappend out "        ff (\"$state\", \"${state}_N\") \{"
+        lappend out "            clocked_on : \"[dict get $flop clocked_on]\";"
+        lappend out "            next_state : \"[dict get $flop next_state]\";"
+        lappend out "            clear : \"[dict get $flop clear]\";"
+        lappend out "        \}"
+    }
     dict for {pin caps} [dict get $cell inputs] {
         lassign $caps rise fall
         lappend out "        pin (\"$pin\") \{"
         lappend out "            direction : \"input\";"
+        if {$flop ne "" && $pin eq [dict get $flop clocked_on]} {
+            lappend out "            clock : true;"
+        }
         lappend out "            capacitance : [number [expr {($rise + $fall) / 2.0}]];"
         lappend out "            rise_capacitance : [number $rise];"
         lappend out "            fall_capacitance : [number $fall];"
         lappend out "            max_transition : [number $max_slew];"
         lappend out "            related_power_pin : \"VPWR\";"
         lappend out "            related_ground_pin : \"VGND\";"
+        if {[dict exists $cell input_power $pin]} {
+            set table [dict get $cell input_power $pin]
+            set template input_energy_[llength [dict get $table index]]
+            lappend out "            internal_power () \{"
+            foreach edge {rise fall} {
+                lappend out [row_table ${edge}_power $template [dict get $table index] [dict get $table $edge] 16]
+            }
+            lappend out "            \}"
+        }
+        if {[dict exists $cell constraints]} {
+            foreach group [dict get $cell constraints] {
+                if {[dict get $group pin] eq $pin} {
+                    lappend out [constraint $group]
+                }
+            }
+        }
         lappend out "        \}"
     }
     dict for {pin output} [dict get $cell outputs] {
@@ -196,23 +279,51 @@ proc aglet::char::liberty::cell {cell} {
             set index2 [dict get $arc index2]
             set delay [template_name delay $index1 $index2]
             set energy [template_name energy $index1 $index2]
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
             lappend out "            timing () \{"
             lappend out "                related_pin : \"[dict get $arc from]\";"
             lappend out "                timing_sense : \"[dict get $arc sense]\";"
-            lappend out "                timing_type : \"combinational\";"
+            lappend out "                timing_type : \"$type\";"
             foreach {group key} {cell_rise rise_delay rise_transition rise_slew cell_fall fall_delay fall_transition fall_slew} {
-                lappend out [table $group $delay $index1 $index2 [dict get $arc $key] 16]
+                if {[dict exists $arc $key]} {
+                    lappend out [table $group $delay $index1 $index2 [dict get $arc $key] 16]
+                }
             }
             lappend out "            \}"
             lappend out "            internal_power () \{"
             lappend out "                related_pin : \"[dict get $arc from]\";"
             foreach {group key} {rise_power rise_energy fall_power fall_energy} {
-                lappend out [table $group $energy $index1 $index2 [dict get $arc $key] 16]
+                if {[dict exists $arc $key]} {
+                    lappend out [table $group $energy $index1 $index2 [dict get $arc $key] 16]
+                }
             }
             lappend out "            \}"
         }
         lappend out "        \}"
     }
     lappend out "    \}"
+    join $out \n
+}
+
+# a setup, hold, recovery, removal or pulse-width group of an input pin
+proc aglet::char::liberty::constraint {group} {
+    set type [dict get $group type]
+    set index1 [dict get $group index1]
+    set out [list "            timing () \{"]
+    lappend out "                related_pin : \"[dict get $group related]\";"
+    lappend out "                timing_type : \"$type\";"
+    foreach edge {rise fall} {
+        if {![dict exists $group $edge]} {
+            continue
+        }
+        if {$type eq "min_pulse_width"} {
+            lappend out [row_table ${edge}_constraint pulse_[llength $index1] $index1 [dict get $group $edge] 16]
+        } else {
+            set index2 [dict get $group index2]
+            lappend out [table ${edge}_constraint constraint_[llength $index1]_[llength $index2] \
+                $index1 $index2 [dict get $group $edge] 16]
+        }
+    }
+    lappend out "            \}"
     join $out \n
 }

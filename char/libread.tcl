@@ -211,3 +211,32 @@ proc aglet::char::libread::at {group type slew load} {
     lassign [table $group $type] index1 index2 rows
     aglet::char::lookup $index1 $index2 $rows $slew $load
 }
+
+# the timing group of a pin by its timing type
+proc aglet::char::libread::timing_of {cell pin type} {
+    foreach group [children [child $cell pin $pin] timing] {
+        if {[attribute $group timing_type] eq $type} {
+            return $group
+        }
+    }
+    error "Liberty: [lindex [dict get $cell args] 0] has no $type timing on $pin"
+}
+
+# a one-dimensional table's value at a point of its index
+proc aglet::char::libread::row_at {group type x} {
+    set found [children $group $type]
+    if {[llength $found] != 1} {
+        error "Liberty: expected one $type table, found [llength $found]"
+    }
+    set table [lindex $found 0]
+    set index [lmap value [split [lindex [attribute $table index_1] 0] ,] {
+        aglet::char::require_number "Liberty $type index_1" [string trim $value]
+    }]
+    set values [lmap value [split [lindex [attribute $table values] 0] ,] {
+        aglet::char::require_number "Liberty $type value" [string trim $value]
+    }]
+    if {[llength $values] != [llength $index]} {
+        error "Liberty: $type has [llength $values] values for [llength $index] slews"
+    }
+    aglet::char::interpolate $index $values $x
+}

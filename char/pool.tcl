@@ -118,15 +118,22 @@ proc aglet::char::pool::dispatch {index} {
     variable queue
     variable busy
     variable failure
-    variable runs
     if {$failure ne "" || ![llength $queue]} {
         return
     }
-    set number [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set job [lindex $pending $number]
+    # a job on the deck that the worker holds first, since loading the kit's
+    # models again takes seconds
     set worker [lindex $workers $index]
-    set channel [dict get $worker channel]
+    set at 0
+    for {set i 0} {$i < [llength $queue]} {incr i} {
+        if {[dict get [lindex $pending [lindex $queue $i]] deck] eq [dict get $worker deck]} {
+            set at $i
+            break
+        }
+    }
+    set number [lindex $queue $at]
+    set queue [lreplace $queue $at $at]
+    set job [lindex $pending $number]
     set commands {}
     if {[dict get $worker deck] ne [dict get $job deck]} {
         if {[dict get $worker deck] ne ""} {
@@ -135,16 +142,23 @@ proc aglet::char::pool::dispatch {index} {
         lappend commands "source [dict get $job deck]"
         dict set worker deck [dict get $job deck]
     }
-    foreach command [dict get $job commands] {
-        lappend commands $command
-        if {[regexp {^(tran|op|dc)\M} $command]} {
-            incr runs
-        }
-    }
     dict set worker job $number
     dict set worker lines {}
     lset workers $index $worker
     incr busy
+    send_job $index [concat $commands [dict get $job commands]]
+}
+
+# A job's commands on a worker that is already reading its deck
+proc aglet::char::pool::send_job {index commands} {
+    variable workers
+    variable runs
+    set channel [dict get [lindex $workers $index] channel]
+    foreach command $commands {
+        if {[regexp {^(tran|op|dc)\M} $command]} {
+            incr runs
+        }
+    }
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::readable $index]
     foreach command $commands {
@@ -153,11 +167,42 @@ proc aglet::char::pool::dispatch {index} {
     puts $channel "echo [set [namespace current]::marker]"
 }
 
+# A job with a next command is a search: next gets the job and its values and
+# returns {done RESULT} or {more JOB}, whose commands run on the same worker.
+proc aglet::char::pool::finish {index number text} {
+    variable pending
+    variable results
+    variable failure
+    set job [lindex $pending $number]
+    if {[catch {aglet::char::parse_measures $text [dict get $job measures]} values]} {
+        set failure "[dict get $job name]: $values"
+        return done
+    }
+    if {![dict exists $job next]} {
+        lset results $number $values
+        return done
+    }
+    if {[catch {{*}[dict get $job next] $job $values} answer]} {
+        set failure "[dict get $job name]: $answer"
+        return done
+    }
+    lassign $answer what value
+    if {$what eq "done"} {
+        lset results $number $value
+        return done
+    }
+    if {$what ne "more"} {
+        set failure "[dict get $job name]: a search step returned '$what'"
+        return done
+    }
+    lset pending $number $value
+    return more
+}
+
 proc aglet::char::pool::readable {index} {
     variable workers
     variable marker
     variable pending
-    variable results
     variable failure
     variable busy
     set worker [lindex $workers $index]
@@ -167,17 +212,13 @@ proc aglet::char::pool::readable {index} {
             fileevent $channel readable {}
             fconfigure $channel -blocking 1
             set number [dict get $worker job]
-            set job [lindex $pending $number]
             set text [join [dict get $worker lines] \n]
-            if {[catch {aglet::char::parse_measures $text [dict get $job measures]} values]} {
-                if {$failure eq ""} {
-                    set failure "[dict get $job name]: $values"
-                }
-            } else {
-                lset results $number $values
-            }
             dict set worker lines {}
             lset workers $index $worker
+            if {$failure eq "" && [finish $index $number $text] eq "more"} {
+                send_job $index [dict get [lindex $pending $number] commands]
+                return
+            }
             incr busy -1
             dispatch $index
             return

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char pool arcs tables liberty} {
+foreach file {char pool arcs tables liberty flop} {
     source [file join $root char $file.tcl]
 }
 
@@ -82,6 +82,7 @@ proc aglet::char::main {argv} {
     file delete $run/summary
 
     set targets {}
+    set flop_targets {}
     set cells {}
     dict for {corner_name corner} $corners {
         set kit [slurp [kit_liberty $corner_name]]
@@ -92,40 +93,71 @@ proc aglet::char::main {argv} {
             if {![file exists $netlist]} {
                 error "no extracted netlist $netlist; run signoff extract first"
             }
-            set deckpath [deck $cell $corner $netlist $run/decks/$name.$corner_name.sp]
+            set deckpath $run/decks/$name.$corner_name.sp
+            if {[llength [dict get $cell flop]]} {
+                lappend flop_targets [dict create id [list $corner_name $name] cell $cell corner $corner \
+                    netlist $netlist deck [flop::deck $cell $corner $netlist $deckpath] \
+                    grids [flop::kit_grids $kit [dict get $cell kit]]]
+                continue
+            }
             lappend targets [dict create id [list $corner_name $name] cell $cell corner $corner \
-                deck $deckpath grid [lmap index [kit_grid $kit [dict get $cell kit]] {lmap value $index {key $value}}]]
+                deck [deck $cell $corner $netlist $deckpath] \
+                grid [lmap index [kit_grid $kit [dict get $cell kit]] {lmap value $index {key $value}}]]
         }
     }
 
     set started [clock milliseconds]
     pool::start [expr {min($workers, 64)}] $run
-    if {[catch {characterise $targets} result options]} {
+    if {[catch {
+        set result {{} {} 0}
+        if {[llength $targets]} {
+            set result [characterise $targets]
+        }
+        set flop_result {{} 0}
+        if {[llength $flop_targets]} {
+            set flop_result [flop::characterise $flop_targets $run]
+        }
+    } message options]} {
         pool::stop
-        return -options $options $result
+        return -options $options $message
     }
     pool::stop
     lassign $result plans leakage added
+    lassign $flop_result flop_figures flop_added
+    incr added $flop_added
 
+    set searches 0
     dict for {corner_name corner} $corners {
-        set library_cells {}
+        set library_cells [dict create]
         foreach target $targets plan $plans {
             if {[lindex [dict get $target id] 0] ne $corner_name} {
                 continue
             }
             set name [dict get $target cell name]
-            lappend library_cells [library_cell [dict get $target cell] \
+            dict set library_cells $name [library_cell [dict get $target cell] \
                 [tcl::mathop::* {*}[lef_size build/lef/$name.lef $name]] $plan \
                 [dict get $leakage [dict get $target id]]]
         }
+        foreach target $flop_targets {
+            if {[lindex [dict get $target id] 0] ne $corner_name} {
+                continue
+            }
+            set name [dict get $target cell name]
+            set library_cell [flop::library_cell [dict get $target cell] \
+                [tcl::mathop::* {*}[lef_size build/lef/$name.lef $name]] \
+                [dict get $flop_figures [dict get $target id]] [dict get $target grids]]
+            incr searches [dict get $library_cell searches]
+            dict set library_cells $name $library_cell
+        }
         set path build/lib/aglet__$corner_name.lib
         liberty::write $path [dict create name aglet__$corner_name corner $corner \
-            source "char/run.tcl from the cells' .char files and the netlists of signoff extract"] $library_cells
+            source "char/run.tcl from the cells' .char files and the netlists of signoff extract"] \
+            [lmap name $cellnames {dict get $library_cells $name}]
         puts "wrote $path"
     }
-    spit $run/summary "runs $pool::runs workers $workers added $added"
-    puts [format "characterisation: %d ngspice runs on %d workers, %d index points added at bends, %.1f s" \
-        $pool::runs $workers $added [expr {([clock milliseconds] - $started) / 1000.0}]]
+    spit $run/summary "runs $pool::runs workers $workers added $added searches $searches"
+    puts [format "characterisation: %d ngspice runs on %d workers, %d index points added at bends, %d searches, %.1f s" \
+        $pool::runs $workers $added $searches [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -54,12 +54,12 @@ proc aglet::char::table_of {points index1 index2 edge quantity} {
 
 # Intervals of an index whose midpoint the table misses: a list of flagged
 # interval numbers for the slew index and for the load index.
-proc aglet::char::bends {points index1 index2} {
+proc aglet::char::bends {points index1 index2 {edges {rise fall}}} {
     set flagged1 {}
     set flagged2 {}
     set mids1 [midpoints $index1]
     set mids2 [midpoints $index2]
-    foreach edge {rise fall} {
+    foreach edge $edges {
         foreach quantity {delay slew} {
             for {set i 0} {$i < [llength $mids1]} {incr i} {
                 foreach load $index2 {
@@ -98,6 +98,40 @@ proc aglet::char::missed {sim guess} {
     expr {$error > $bend_pct / 100.0 * abs($sim) && $error > $bend_ps * 1e-3}
 }
 
+# the kit's grid with the midpoints of each index crossed with the other
+proc aglet::char::first_points {index1 index2} {
+    set wanted {}
+    foreach slew $index1 {
+        foreach load [merge_index $index2 [midpoints $index2]] {
+            lappend wanted [list $slew $load]
+        }
+    }
+    foreach slew [midpoints $index1] {
+        foreach load $index2 {
+            lappend wanted [list $slew $load]
+        }
+    }
+    return $wanted
+}
+
+# the index after splitting the flagged intervals, and the points it still needs
+proc aglet::char::split_points {points index1 index2 edges} {
+    lassign [bends $points $index1 $index2 $edges] flagged1 flagged2
+    set mids1 [midpoints $index1]
+    set mids2 [midpoints $index2]
+    set new1 [merge_index $index1 [lmap i $flagged1 {lindex $mids1 $i}]]
+    set new2 [merge_index $index2 [lmap j $flagged2 {lindex $mids2 $j}]]
+    set wanted {}
+    foreach slew $new1 {
+        foreach load $new2 {
+            if {![dict exists $points [list $slew $load]]} {
+                lappend wanted [list $slew $load]
+            }
+        }
+    }
+    list $new1 $new2 $wanted
+}
+
 # Simulates every cell at every corner: leakage in each input state, then each
 # arc on the kit's grid with the midpoints, then the points that a split
 # interval adds. targets: dicts of cell, corner, deck and grid.
@@ -124,17 +158,7 @@ proc aglet::char::characterise {targets} {
         set arcs {}
         lassign [dict get $target grid] index1 index2
         foreach arc [dict get $target cell arcs] {
-            set wanted {}
-            foreach slew $index1 {
-                foreach load [merge_index $index2 [midpoints $index2]] {
-                    lappend wanted [list $slew $load]
-                }
-            }
-            foreach slew [midpoints $index1] {
-                foreach load $index2 {
-                    lappend wanted [list $slew $load]
-                }
-            }
+            set wanted [first_points $index1 $index2]
             lappend arcs [dict create arc $arc index1 $index1 index2 $index2 points {} wanted $wanted]
         }
         lappend plans [dict create target $target arcs $arcs]
@@ -147,22 +171,10 @@ proc aglet::char::characterise {targets} {
         set arcs [dict get [lindex $plans $p] arcs]
         for {set a 0} {$a < [llength $arcs]} {incr a} {
             set plan [lindex $arcs $a]
-            lassign [bends [dict get $plan points] [dict get $plan index1] [dict get $plan index2]] flagged1 flagged2
             set index1 [dict get $plan index1]
             set index2 [dict get $plan index2]
-            set mids1 [midpoints $index1]
-            set mids2 [midpoints $index2]
-            set new1 [merge_index $index1 [lmap i $flagged1 {lindex $mids1 $i}]]
-            set new2 [merge_index $index2 [lmap j $flagged2 {lindex $mids2 $j}]]
+            lassign [split_points [dict get $plan points] $index1 $index2 {rise fall}] new1 new2 wanted
             incr added [expr {[llength $new1] - [llength $index1] + [llength $new2] - [llength $index2]}]
-            set wanted {}
-            foreach slew $new1 {
-                foreach load $new2 {
-                    if {![dict exists [dict get $plan points] [list $slew $load]]} {
-                        lappend wanted [list $slew $load]
-                    }
-                }
-            }
             dict set plan index1 $new1
             dict set plan index2 $new2
             dict set plan wanted $wanted

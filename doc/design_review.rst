@@ -6,7 +6,9 @@ covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from 
 cases were found by reading the plan; each concerns a part that is not built yet, so none has been
 simulated, and each stands on signoff/pending with its rule. F1 to F5 come from the review of the width
 change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
-of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, and K1 by the
+of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, C2 and
+C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
+abutment check once DFFR_X1 joined the library, and K1 by the
 kit-comparison benches.
 
 A row's status says whether its test or run exists in the project yet.
@@ -36,8 +38,8 @@ A row's status says whether its test or run exists in the project yet.
      - Every stage has a CPU-minute budget, about 110 in all. ngspice stays loaded through a search, and
        constraints bisect from a 0.5 ns bracket to 1 ps.
      - CI prints each stage's CPU-minutes against its budget, and the characterisation's ngspice run count
-     - exists (tests/ci.tcl, char/pool.tcl keeps one ngspice a worker for the whole run); flop searches
-       come with DFFR_X1
+     - exists (tests/ci.tcl, char/pool.tcl keeps one ngspice a worker for the whole run, and a whole
+       constraint table is searched on one worker)
    * - R3
      - high
      - Built views were written over the committed ones, so [[rebuilt]] compared a file with itself.
@@ -105,7 +107,7 @@ A row's status says whether its test or run exists in the project yet.
      - Flop characterisation at two corners was estimated at 7,560 ngspice runs.
      - As R2. Each search has a counted bound, and the search count is printed.
      - CI stage times and the characterisation's run count
-     - run count printed; searches come with DFFR_X1
+     - exists; CI prints the run count and the number of searches
    * - R12
      - medium
      - All 64 codes need about 900 CPU-min, more than a session.
@@ -231,6 +233,51 @@ A row's status says whether its test or run exists in the project yet.
        refuses to start a worker that does not report ``ngbehavior`` hsa and one thread. The same leakage is
        now 2.823 nW in both.
      - char/pool.tcl's start-up check; signoff's arcs leakage items at both corners in every CI run
+     - exists
+   * - C2
+     - medium
+     - A constraint search bracketed 0.5 ns about a fixed centre. At ss_100C_1v60 the setup of D rising
+       in DFFR_X1's schematic, with a 2.5 ns D slew, lies above 0.32 ns, so the bracket -0.18 to 0.32 ns
+       failed at both ends and the run stopped.
+     - Each point's bracket is centred where the table's points found so far predict it (the line through
+       a row's or a column's last two, or the plane through three neighbours). A bracket that holds no
+       boundary slides by its own width toward it, at most four times, before the search fails. A search
+       is then at most 2 + 4 + 9 trials, after a nominal run.
+     - tests/flop.test search-1.2 to 1.11 (the step count against 2 + 9, a boundary just inside and just
+       past each end of the reach, a reversed and a never-working cell); every CI characterisation
+     - exists
+   * - C3
+     - medium
+     - Leakage read from a transient after the state was set drifts for microseconds. With Q high,
+       CLK low and D high, the supply current of DFFR_X1's schematic at tt read 213 pA over 100 to 200 ns
+       and 176 pA over 0.5 to 1 us, while the operating point of that state is 162 pA.
+     - Each state is set by a short transient whose last node voltages become ``.nodeset`` lines of a deck
+       of its own, and the leakage is that deck's operating point. The operating point must keep Q where
+       the state puts it, or the run fails.
+     - tests/flop.test hand-2.1 (the state's leakage against the four off pfets simulated alone);
+       signoff's arcs leakage items
+     - exists
+   * - L1
+     - high
+     - Two DFFR_X1 floorplans in 10 sites, drawn by hand, left cn and cp in four poly pieces each: the
+       clocked nfets and pfets of one column took opposite clocks, so each column was cut at the well
+       edge, and no route in li1 and met1 reached all the pieces. LVS failed on cn and cp.
+     - Each pfet strip runs mirrored against the nfet strip beside it, and the master's clocked inverter
+       has its clock fets on the rails, so cn, cp and RESET_B are each one poly line through all four
+       rows. The signal nets are routed by layout/route.tcl, a maze router that keeps each layer's width
+       and spacing and the contact spacing, and three of them cross the cell on met2.
+     - signoff's drc, lvs and lef checks of DFFR_X1; tests/route.test and tests/dffr.test
+     - exists
+   * - A1
+     - high
+     - TAP stopped its implants 0.19 um short of its rails, while logic cells run NSDM and PSDM to their
+       edges. Where TAP cells sit in diagonal quadrants, one site apart in neighbouring rows, two logic
+       cells' NSDM (or PSDM) meet only at a corner, which breaks nsdm.1 and nsdm.2 (psdm.1 and psdm.2).
+       Signoff's abutment check placed such a corner once DFFR_X1's width moved its TAP cells.
+     - TAP carries the logic cells' own implant for its full width along each rail (NSDM 0 to 0.38 um,
+       PSDM 5.06 to 5.44 um), and its taps start nsdm.2 + psd.5b from the rails, so their own implant
+       still encloses them.
+     - signoff's abutment check on every pair and flip of the row cells
      - exists
    * - K1
      - medium

@@ -99,14 +99,15 @@ proc aglet::layout::add_port {name layer x1 y1 x2 y2 index class use} {
     port $name use $use
 }
 
-proc aglet::layout::supply_ports {nwell_y} {
+# VGND, VNB, VPB and VPWR take four port indices from first on
+proc aglet::layout::supply_ports {nwell_y {first 2}} {
     variable width
     set h $aglet::tech::row_height
     set half [expr {$aglet::tech::rail_width / 2.0}]
-    add_port VGND metal1 0 [expr {-$half}] $width $half 2 bidirectional ground
-    add_port VPWR metal1 0 [round3 [expr {$h - $half}]] $width [round3 [expr {$h + $half}]] 5 bidirectional power
-    add_port VNB pwell 0 0 $width [expr {min($nwell_y, $aglet::tech::nwell_y)}] 3 bidirectional ground
-    add_port VPB nwell 0 $nwell_y $width $h 4 bidirectional power
+    add_port VGND metal1 0 [expr {-$half}] $width $half $first bidirectional ground
+    add_port VPWR metal1 0 [round3 [expr {$h - $half}]] $width [round3 [expr {$h + $half}]] [expr {$first + 3}] bidirectional power
+    add_port VNB pwell 0 0 $width [expr {min($nwell_y, $aglet::tech::nwell_y)}] [expr {$first + 1}] bidirectional ground
+    add_port VPB nwell 0 $nwell_y $width $h [expr {$first + 2}] bidirectional power
 }
 
 # a 0.17 um li1 square on a track crossing, over li1 already drawn
@@ -149,7 +150,8 @@ proc aglet::layout::track_right {limit} {
 # devices
 
 # contacts centred in a diffusion band, li1 over them; returns the li1 band
-proc aglet::layout::contact_column {type x y0 w} {
+# contact count, first contact's bottom and li1 band of a diffusion band
+proc aglet::layout::contact_plan {y0 w} {
     set size $aglet::tech::rule(licon.1)
     set space $aglet::tech::rule(licon.2)
     set enclosure $aglet::tech::rule(licon.5c)
@@ -162,13 +164,19 @@ proc aglet::layout::contact_column {type x y0 w} {
     if {![aglet::tech::on_grid $first]} {
         set first [round3 [expr {$first - $aglet::tech::grid / 2.0}]]
     }
+    set bottom [round3 [expr {$first - $aglet::tech::rule(li.5)}]]
+    set top [round3 [expr {$first + $span + $aglet::tech::rule(li.5)}]]
+    list $count $first $bottom $top
+}
+
+proc aglet::layout::contact_column {type x y0 w} {
+    set size $aglet::tech::rule(licon.1)
+    set space $aglet::tech::rule(licon.2)
+    lassign [contact_plan $y0 $w] count first bottom top
     for {set i 0} {$i < $count} {incr i} {
         set y [round3 [expr {$first + $i * ($size + $space)}]]
         paint_rect $type $x $y [round3 [expr {$x + $size}]] [round3 [expr {$y + $size}]]
     }
-    set top [round3 [expr {$first + $span}]]
-    set bottom [round3 [expr {$first - $aglet::tech::rule(li.5)}]]
-    set top [round3 [expr {$top + $aglet::tech::rule(li.5)}]]
     paint_rect locali $x $bottom [round3 [expr {$x + $size}]] $top
     list $bottom $top
 }
@@ -500,3 +508,208 @@ proc aglet::layout::logic_cell {name params least offsets} {
     dict create centre $centre gates $gates nfet_y $nfet_y pfet_y $pfet_y \
         nfet_top [round3 [expr {$nfet_y + $nw}]]
 }
+
+# fet strips of any length
+
+# Items left to right: {c NET ?gap?} a contacted node, {u ?gap?} a node
+# without a contact, {g NET W} a gate. A strip starts and ends on a
+# contacted node. Returns the gates as {net centre width}, the contacted
+# nodes as {net left right width} and the strip's ends.
+proc aglet::layout::chain_plan {x0 items} {
+    namespace upvar ::aglet::tech rule rule
+    set nodes {}
+    set gates {}
+    foreach item $items {
+        set tag [lindex $item 0]
+        set expect [expr {[llength $nodes] == [llength $gates] ? "node" : "gate"}]
+        if {$tag eq "g"} {
+            if {$expect ne "gate" || [llength $item] != 3} {
+                error "gate out of place in strip: $item"
+            }
+            lassign $item - net w
+            require_number "width of the $net gate" $w
+            lappend gates [list $net $w]
+        } elseif {$tag in {c u}} {
+            if {$expect ne "node"} {
+                error "two nodes without a gate between them: $item"
+            }
+            lappend nodes $item
+        } else {
+            error "strip item must be c, u or g: $item"
+        }
+    }
+    if {[llength $gates] == 0 || [llength $nodes] != [llength $gates] + 1} {
+        error "a strip runs node, gate, node ... node: $items"
+    }
+    foreach end [list [lindex $nodes 0] [lindex $nodes end]] {
+        if {[lindex $end 0] ne "c"} {
+            error "a strip ends on a contacted node: $items"
+        }
+    }
+
+    # node widths, then gate centres
+    set l $aglet::tech::gate_length
+    set last [expr {[llength $nodes] - 1}]
+    set x $x0
+    set spans {}
+    set centres {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set node [lindex $nodes $i]
+        if {[lindex $node 0] eq "c"} {
+            set given [lindex $node 2]
+            if {$i == 0 || $i == $last} {
+                set gap [shortest_ext]
+            } else {
+                set gap [round3 [expr {2 * $rule(licon.11a) + $rule(licon.1)}]]
+            }
+        } else {
+            set given [lindex $node 1]
+            set gap $rule(poly.2)
+        }
+        if {$i > 0 && $i < $last} {
+            set wider [expr {max([lindex $gates [expr {$i - 1}] 1], [lindex $gates $i 1])}]
+            set narrower [expr {min([lindex $gates [expr {$i - 1}] 1], [lindex $gates $i 1])}]
+            if {$wider > $narrower + 1e-9} {
+                set gap [round3 [expr {max($gap, $rule(poly.7) + $rule(poly.4))}]]
+            }
+        }
+        if {$given ne ""} {
+            require_number "node gap" $given
+            if {$given < $gap - 1e-9} {
+                error "node gap of $given um is under $gap um: $node"
+            }
+            set gap $given
+        }
+        lappend spans [list $x [round3 [expr {$x + $gap}]]]
+        set x [round3 [expr {$x + $gap}]]
+        if {$i < $last} {
+            lappend centres [round3 [expr {$x + $l / 2.0}]]
+            set x [round3 [expr {$x + $l}]]
+        }
+    }
+
+    set plan [dict create left $x0 right $x gates {} nodes {}]
+    foreach gate $gates g $centres {
+        dict lappend plan gates [list [lindex $gate 0] $g [lindex $gate 1]]
+    }
+    for {set i 0} {$i <= $last} {incr i} {
+        set node [lindex $nodes $i]
+        if {[lindex $node 0] ne "c"} {
+            continue
+        }
+        set widths {}
+        if {$i > 0} {
+            lappend widths [lindex $gates [expr {$i - 1}] 1]
+        }
+        if {$i < $last} {
+            lappend widths [lindex $gates $i 1]
+        }
+        dict lappend plan nodes [list [lindex $node 1] {*}[lindex $spans $i] [tcl::mathfunc::min {*}$widths]]
+    }
+    return $plan
+}
+
+# Paints a planned strip. grow is up from edge (nfets) or down from it
+# (pfets), so the strip's rail side stays straight. A wider gate's band
+# reaches poly.7 past it into a node shared with a narrower gate, which the
+# narrower band fills. Returns the plan with each contact's li1 band.
+proc aglet::layout::fet_chain {kind x0 edge grow items} {
+    namespace upvar ::aglet::tech rule rule
+    if {$kind ni {n p}} {
+        error "fet kind must be n or p: $kind"
+    }
+    if {$grow ni {up down}} {
+        error "a strip grows up or down: $grow"
+    }
+    set plan [chain_plan $x0 $items]
+    set diff [expr {$kind eq "n" ? "ndiffusion" : "pdiffusion"}]
+    set fet [expr {$kind eq "n" ? "scnfet" : "scpfet"}]
+    set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set l $aglet::tech::gate_length
+    set gates [dict get $plan gates]
+    set count [llength $gates]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $gates $i] - g w
+        set left [expr {$i == 0 ? [dict get $plan left] : [lindex $gates [expr {$i - 1}] 1] + $l / 2.0}]
+        set right [expr {$i == $count - 1 ? [dict get $plan right] : [lindex $gates [expr {$i + 1}] 1] - $l / 2.0}]
+        if {$i > 0 && [lindex $gates [expr {$i - 1}] 2] < $w - 1e-9} {
+            set left [expr {$g - $l / 2.0 - $rule(poly.7)}]
+        }
+        if {$i < $count - 1 && [lindex $gates [expr {$i + 1}] 2] < $w - 1e-9} {
+            set right [expr {$g + $l / 2.0 + $rule(poly.7)}]
+        }
+        lassign [band $edge $grow $w] y1 y2
+        paint_rect $diff [round3 $left] $y1 [round3 $right] $y2
+        paint_rect $fet [round3 [expr {$g - $l / 2.0}]] $y1 [round3 [expr {$g + $l / 2.0}]] $y2
+    }
+
+    set contacts {}
+    foreach node [chain_contacts $plan] {
+        lassign $node net cx w
+        lassign [band $edge $grow $w] y1
+        lappend contacts [list $net $cx {*}[contact_column $contact $cx $y1 $w]]
+    }
+    dict set plan contacts $contacts
+    return $plan
+}
+
+# Contacts licon.11a from the gate on the node's left, or from the first
+# gate at the strip's left end: {net x width} for each contacted node.
+proc aglet::layout::chain_contacts {plan} {
+    namespace upvar ::aglet::tech rule rule
+    set contacts {}
+    foreach node [dict get $plan nodes] {
+        lassign $node net x1 x2 w
+        if {abs($x1 - [dict get $plan left]) < 1e-9} {
+            set cx [round3 [expr {$x2 - $rule(licon.11a) - $rule(licon.1)}]]
+        } else {
+            set cx [round3 [expr {$x1 + $rule(licon.11a)}]]
+        }
+        lappend contacts [list $net $cx $w]
+    }
+    return $contacts
+}
+
+# the li1 bands of a strip's contacts, {net x1 y1 x2 y2}, without drawing
+proc aglet::layout::chain_li {x0 edge grow items} {
+    set plan [chain_plan $x0 $items]
+    set bands {}
+    foreach node [chain_contacts $plan] {
+        lassign $node net cx w
+        lassign [band $edge $grow $w] y1
+        lassign [contact_plan $y1 $w] - - bottom top
+        lappend bands [list $net $cx $bottom [round3 [expr {$cx + $aglet::tech::rule(licon.1)}]] $top]
+    }
+    return $bands
+}
+
+proc aglet::layout::band {edge grow w} {
+    if {$grow eq "up"} {
+        list $edge [round3 [expr {$edge + $w}]]
+    } else {
+        list [round3 [expr {$edge - $w}]] $edge
+    }
+}
+
+# poly contact whose li1 reaches li.5 past it along x (h) or y (v)
+proc aglet::layout::poly_pad {x y {li v}} {
+    namespace upvar ::aglet::tech rule rule
+    set half [expr {$rule(licon.1) / 2.0}]
+    set side [expr {$half + $rule(licon.8)}]
+    set end [expr {$half + $rule(licon.8a)}]
+    paint_rect poly [round3 [expr {$x - $side}]] [round3 [expr {$y - $end}]] \
+        [round3 [expr {$x + $side}]] [round3 [expr {$y + $end}]]
+    paint_rect polycont [round3 [expr {$x - $half}]] [round3 [expr {$y - $half}]] \
+        [round3 [expr {$x + $half}]] [round3 [expr {$y + $half}]]
+    set reach [expr {$half + $rule(li.5)}]
+    if {$li eq "h"} {
+        set box [list [round3 [expr {$x - $reach}]] [round3 [expr {$y - $half}]] \
+            [round3 [expr {$x + $reach}]] [round3 [expr {$y + $half}]]]
+    } else {
+        set box [list [round3 [expr {$x - $half}]] [round3 [expr {$y - $reach}]] \
+            [round3 [expr {$x + $half}]] [round3 [expr {$y + $reach}]]]
+    }
+    paint_rect locali {*}$box
+    return $box
+}
+

@@ -38,9 +38,13 @@ namespace eval aglet::tech {
         difftap.9   0.34
         difftap.10  0.18
         difftap.11  0.13
+        nsd.5b      0.125
         nsd.10b     0.07011
         nsdm.1      0.38
+        nsdm.2      0.38
+        psd.5b      0.125
         psdm.1      0.38
+        psdm.2      0.38
         poly.1a     0.15
         poly.2      0.21
         poly.4      0.075
@@ -67,6 +71,14 @@ namespace eval aglet::tech {
         met1.2      0.14
         met1.4      0.03
         met1.5      0.06
+        via.1a      0.15
+        via.2       0.17
+        via.4a      0.055
+        via.5a      0.085
+        met2.1      0.14
+        met2.2      0.14
+        met2.4      0.055
+        met2.5      0.085
         LU.2        15.0
         LU.3        15.0
     }

@@ -205,7 +205,8 @@ proc aglet::ci::judge_misses {failures misses} {
     list $listed $unlisted $stale
 }
 
-# the characteriser's summary: ngspice runs, workers, points added at bends
+# the characteriser's summary: ngspice runs, workers, points added at bends,
+# constraint searches
 proc aglet::ci::char_summary {path} {
     if {![file exists $path]} {
         error "the characteriser left no summary: $path"
@@ -213,10 +214,10 @@ proc aglet::ci::char_summary {path} {
     set f [open $path]
     set text [string trim [read $f]]
     close $f
-    if {![regexp {^runs (\d+) workers (\d+) added (\d+)$} $text - runs workers added] || $runs == 0} {
+    if {![regexp {^runs (\d+) workers (\d+) added (\d+) searches (\d+)$} $text - runs workers added searches] || $runs == 0} {
         error "cannot read the characteriser's summary: $text"
     }
-    list $runs $workers $added
+    list $runs $workers $added $searches
 }
 
 proc aglet::ci::signoff_verdict {text} {
@@ -269,8 +270,8 @@ proc aglet::ci::main {} {
         if {[catch {char_summary build/char/run/summary} summary]} {
             note 0 $summary
         } else {
-            lassign $summary runs workers added
-            puts "characterisation: $runs ngspice runs on $workers workers, $added index points added at bends"
+            lassign $summary runs workers added searches
+            puts "characterisation: $runs ngspice runs on $workers workers, $added index points added at bends, $searches constraint searches"
         }
     }
 

@@ -126,20 +126,24 @@ proc summary {text} {
 }
 
 test ci-8.1 {the characteriser's summary is read} -body {
-    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68"]
-} -result {1464 8 68}
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126"]
+} -result {1464 8 68 126}
 
 test ci-8.2 {no summary fails} -body {
     aglet::ci::char_summary [file join [tcltest::temporaryDirectory] absent]
 } -returnCodes error -match glob -result {the characteriser left no summary*}
 
 test ci-8.3 {a garbled summary fails} -body {
-    aglet::ci::char_summary [summary "runs 1464 workers eight added 68"]
-} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers eight added 68}
+    aglet::ci::char_summary [summary "runs 1464 workers eight added 68 searches 126"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers eight added 68 searches 126}
 
 test ci-8.4 {a summary of no runs fails} -body {
-    aglet::ci::char_summary [summary "runs 0 workers 8 added 0"]
-} -returnCodes error -result {cannot read the characteriser's summary: runs 0 workers 8 added 0}
+    aglet::ci::char_summary [summary "runs 0 workers 8 added 0 searches 0"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 0 workers 8 added 0 searches 0}
+
+test ci-8.5 {a summary without the search count fails} -body {
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers 8 added 68}
 
 test ci-7.1 {child CPU time is read from /proc stat} -body {
     aglet::ci::parse_stat "42 (tcl sh) S 1 42 42 0 -1 4194560 900 0 0 0 7 3 250 50 20 0 1 0 5" 100

@@ -245,11 +245,12 @@ test tracks-1.4 {no track inside the cell right of the last fails} -setup {
     aglet::layout::track_right 1.155
 } -returnCodes error -result {no vertical track at or right of 1.155 um}
 
-# The P-tap ends at 1.25 um and the N-tap starts at 4.19 um, so the edge
-# may lie from 1.25 + 0.13 (difftap.11) to 4.19 - 0.18 (difftap.10).
+# The P-tap ends at 0.505 + 0.695 = 1.2 um and the N-tap starts at
+# 4.935 - 0.695 = 4.24 um, so the edge may lie from 1.2 + 0.13
+# (difftap.11) to 4.24 - 0.18 (difftap.10).
 test tap-1.1 {the tap's N-well edge range} -body {
     aglet::tap::limits
-} -result {1.38 4.01}
+} -result {1.33 4.06}
 
 test tap-1.2 {the range holds every logic family's} -body {
     lassign [aglet::tap::limits] low high
@@ -258,16 +259,20 @@ test tap-1.2 {the range holds every logic family's} -body {
 } -result 1
 
 test tap-1.3 {a tap edge at each end is legal} -body {
-    list [aglet::tap::check 1.38] [aglet::tap::check 4.01]
+    list [aglet::tap::check 1.33] [aglet::tap::check 4.06]
 } -result {{} {}}
 
 test tap-1.4 {a tap edge 5 nm too low fails} -body {
-    aglet::tap::check 1.375
-} -returnCodes error -result {nwell_y of 1.375 um is under 1.38 um, where the P-tap breaks difftap.11 (0.13 um)}
+    aglet::tap::check 1.325
+} -returnCodes error -result {nwell_y of 1.325 um is under 1.33 um, where the P-tap breaks difftap.11 (0.13 um)}
 
 test tap-1.5 {a tap edge 5 nm too high fails} -body {
-    aglet::tap::check 4.015
-} -returnCodes error -match glob -result {nwell_y of 4.015 um is over 4.01 um*difftap.10*}
+    aglet::tap::check 4.065
+} -returnCodes error -match glob -result {nwell_y of 4.065 um is over 4.06 um*difftap.10*}
+
+test tap-1.7 {the taps keep a band of the logic cells' implant at each rail} -body {
+    aglet::tap::ends
+} -result {0.505 4.935}
 
 test tap-1.6 {a garbled tap edge fails} -body {
     aglet::tap::check 2.72um

@@ -1,0 +1,1252 @@
+namespace eval aglet::char::flop {
+    # edges an input can make in one run
+    variable slots 6
+
+    # slew of the edges that only set a state up, s
+    variable quick_slew 1e-11
+
+    # a constraint holds while clock-to-Q stays within this share of its
+    # value with the input long settled, as the kit's violation_delay_degrade_pct
+    variable degrade 0.10
+
+    # Q counts as undisturbed within this share of the supply of its rail
+    variable undisturbed 0.10
+
+    # searches: a bracket of 0.5 ns halved to 1 ps, which may first slide by
+    # its width this many times toward the boundary
+    variable bracket 0.5e-9
+    variable resolution 1e-12
+    variable moves 4
+
+    # first bracket centres, s, and the nominal run's distance past the bracket
+    variable first_centre {setup 0.1e-9 hold 0.0 recovery 0.0 removal 0.1e-9 clock_high 0.25e-9 clock_low 0.25e-9 reset_low 0.25e-9}
+    variable nominal_margin 0.5e-9
+
+    # time for Q to settle after the last edge of a part, s
+    variable settle 1e-9
+
+    # largest time step of a search's trials, s; against 1 ps it moved one of
+    # nine constraints of DFFR_X1's schematic at tt by 1 ps and ran four
+    # times faster
+    variable search_step 5e-12
+}
+
+proc aglet::char::flop::ramp {slew} {
+    expr {$slew / $aglet::char::ramp_share}
+}
+
+# Window after an edge: the ramp, then time for Q to settle. Q's own inverter
+# settles a load within 30 kohm times it, a third of the combinational arcs'
+# allowance; a Q that has not settled by then fails the run.
+proc aglet::char::flop::window {slew load} {
+    expr {[ramp $slew] + 1e-9 + 3e4 * $load}
+}
+
+# The combinational arcs' step with a floor of 2 ps: against 0.4 ps it moved
+# the clock-to-Q of DFFR_X1's schematic by 0.1 ps at the fastest point and ran
+# four times faster.
+proc aglet::char::flop::time_step {ramp load} {
+    expr {min(1e-11, max(2e-12, ($ramp + 1e4 * $load) / 50))}
+}
+
+# deck
+
+# every input a piecewise-linear source of slots edges, each with its own
+# start, ramp and level
+proc aglet::char::flop::deck {cell corner netlist path} {
+    variable slots
+    set name [dict get $cell name]
+    set text [aglet::char::slurp $netlist]
+    set ports [aglet::char::subckt_ports $text $name]
+    set inputs [dict get $cell inputs]
+    set outputs [dict keys [dict get $cell outputs]]
+
+    set lines [list "* $name characterisation at [dict get $corner name]"]
+    lappend lines [aglet::char::header $corner]
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    foreach pin $inputs {
+        set n [aglet::char::node $pin]
+        set params "v_${n}_0=0"
+        for {set k 1} {$k <= $slots} {incr k} {
+            append params " t_${n}_$k=[expr {$k * 1e-6}] r_${n}_$k=1e-11 v_${n}_$k=0"
+        }
+        lappend lines ".param $params"
+    }
+    foreach pin $outputs {
+        lappend lines ".param cload_[aglet::char::node $pin]=1e-15"
+    }
+    lappend lines ".include [file normalize $netlist]"
+
+    set nodes {}
+    foreach port $ports {
+        if {!([dict exists $aglet::char::supplies $port] || $port in $inputs || $port in $outputs)} {
+            error "$netlist: port $port of $name is no supply and not in the cell description"
+        }
+        lappend nodes [aglet::char::node $port]
+    }
+    foreach pin [concat $inputs $outputs] {
+        if {$pin ni $ports} {
+            error "$netlist: $name has no port $pin"
+        }
+    }
+    lappend lines "xdut $nodes $name"
+    foreach {pin high} $aglet::char::supplies {
+        if {$pin in $ports} {
+            lappend lines "v[aglet::char::node $pin] [aglet::char::node $pin] 0 [expr {$high ? {{vdd}} : 0}]"
+        }
+    }
+    foreach pin $inputs {
+        set n [aglet::char::node $pin]
+        set points "0 {v_${n}_0}"
+        for {set k 1} {$k <= $slots} {incr k} {
+            set before [expr {$k - 1}]
+            append points " {t_${n}_$k} {v_${n}_$before} {t_${n}_$k+r_${n}_$k} {v_${n}_$k}"
+        }
+        lappend lines "v$n $n 0 pwl($points)"
+    }
+    foreach pin $outputs {
+        set n [aglet::char::node $pin]
+        lappend lines "cload_$n $n 0 {cload_$n}"
+    }
+    lappend lines .end
+    aglet::char::spit $path [join $lines \n]
+    file normalize $path
+}
+
+# A wave is an initial level (0 or 1) and edges {start ramp level}, the level
+# a share of the supply. Returns the alterparam commands for one pin; an edge
+# that starts before the last one ends is an error.
+proc aglet::char::flop::wave_commands {pin vdd initial edges stop} {
+    variable slots
+    if {[llength $edges] > $slots} {
+        error "$pin: [llength $edges] edges, the deck holds $slots"
+    }
+    set n [aglet::char::node $pin]
+    set commands [list "alterparam v_${n}_0=[expr {$initial * $vdd}]"]
+    set level $initial
+    set free 0.0
+    set k 0
+    foreach edge $edges {
+        incr k
+        lassign $edge start ramp level
+        if {$start < $free - 1e-15} {
+            error [format "%s: edge %d starts at %.4g ns, before the last one ends at %.4g ns" \
+                $pin $k [expr {$start * 1e9}] [expr {$free * 1e9}]]
+        }
+        # equal times would make ngspice warn about the piecewise-linear source
+        set start [expr {max($start, $free + 1e-15)}]
+        lappend commands "alterparam t_${n}_$k=$start" "alterparam r_${n}_$k=$ramp" \
+            "alterparam v_${n}_$k=[expr {$level * $vdd}]"
+        set free [expr {$start + $ramp}]
+    }
+    for {incr k} {$k <= $slots} {incr k} {
+        lappend commands "alterparam t_${n}_$k=[expr {$stop + $k * 1e-9}]" "alterparam r_${n}_$k=1e-11" \
+            "alterparam v_${n}_$k=[expr {$level * $vdd}]"
+    }
+    return $commands
+}
+
+# A pulse of width (50% to 50%) between straight ramps; narrower than the
+# ramp it is a triangle that turns at the width's middle.
+proc aglet::char::flop::pulse {start width ramp from to} {
+    if {$width >= $ramp} {
+        return [list [list $start $ramp $to] [list [expr {$start + $width}] $ramp $from]]
+    }
+    set share [expr {0.5 + $width / (2.0 * $ramp)}]
+    set apex [expr {$from + ($to - $from) * $share}]
+    set half [expr {$ramp * $share}]
+    list [list $start $half $apex] [list [expr {$start + $half}] $half $from]
+}
+
+# Two pulses of one width, the second 0.3 ns after the first's part ends:
+# {edges end1 start2 end2}
+proc aglet::char::flop::pulse_pair {start width ramp from to} {
+    variable settle
+    set edges [pulse $start $width $ramp $from $to]
+    set end1 [expr {$start + max($width, $ramp) + $ramp + $settle}]
+    set start2 [expr {$end1 + 0.3e-9}]
+    lappend edges {*}[pulse $start2 $width $ramp $from $to]
+    list $edges $end1 $start2 [expr {$start2 + max($width, $ramp) + $ramp + $settle}]
+}
+
+# the transient of a plan: every input's wave, the load, then the run
+proc aglet::char::flop::run_commands {cell vdd plan} {
+    set stop [dict get $plan stop]
+    set commands {}
+    foreach pin [dict get $cell inputs] {
+        lassign [dict get $plan waves $pin] initial edges
+        lappend commands {*}[wave_commands $pin $vdd $initial $edges $stop]
+    }
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    lappend commands "alterparam cload_[aglet::char::node $output]=[dict get $plan load]"
+    set step [dict get $plan step]
+    lappend commands reset "tran $step [expr {$stop + 1e-11}]"
+    return $commands
+}
+
+# state set-up
+
+# Q brought to a value with CLK low, D at that value and RESET_B high; the
+# waves and the time the set-up ends
+proc aglet::char::flop::prepare {pins value} {
+    variable quick_slew
+    lassign $pins clock data reset
+    # the capture must settle at the slowest corner before the set-up ends
+    if {$value} {
+        set waves [dict create \
+            $clock [list 0 [list [list 0.05e-9 $quick_slew 1] [list 0.55e-9 $quick_slew 0]]] \
+            $data [list 1 {}] \
+            $reset [list 1 {}]]
+        return [list $waves 1.2e-9]
+    }
+    set waves [dict create \
+        $clock [list 0 {}] \
+        $data [list 0 {}] \
+        $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
+    list $waves 0.2e-9
+}
+
+proc aglet::char::flop::add_edges {waves pin edges} {
+    lassign [dict get $waves $pin] initial old
+    dict set waves $pin [list $initial [concat $old $edges]]
+}
+
+proc aglet::char::flop::pins {cell} {
+    set flop [dict get $cell flop]
+    list [dict get $flop clocked_on] [dict get $flop next_state] [dict get $flop reset]
+}
+
+# constraint plans
+
+# A plan for one trial of a search at offset x (s): waves, load, stop, time
+# step, and its parts, each with the 50% time of the edge that Q
+# answers, the value Q must reach, and the end of the part.
+proc aglet::char::flop::plan {cell search x} {
+    variable settle
+    variable quick_slew
+    set kind [dict get $search kind]
+    lassign [pins $cell] clock data reset
+    set related [ramp [dict get $search related]]
+    set own [ramp [dict get $search constrained]]
+    set low [dict get $search low]
+    set high [dict get $search nominal]
+    switch -- $kind {
+        setup {
+            set value [expr {[dict get $search edge] eq "rise"}]
+            lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $high)}]
+            set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
+            set waves [add_edges $waves $data [list [list [expr {$clock50 - $x - $own / 2}] $own $value]]]
+            set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
+            set parts [list [dict create reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
+        }
+        hold {
+            # the value captured is the one D leaves
+            set value [expr {[dict get $search edge] eq "fall"}]
+            lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
+            set waves [add_edges $waves $data [list [list [expr {$ready + 0.05e-9}] $quick_slew $value]]]
+            set ready [expr {$ready + 0.3e-9}]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + max(0.0, -$low))}]
+            set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
+            set waves [add_edges $waves $data [list [list [expr {$clock50 + $x - $own / 2}] $own [expr {!$value}]]]]
+            set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
+            set parts [list [dict create reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
+        }
+        recovery {
+            set ready 0.2e-9
+            set waves [dict create $clock [list 0 {}] $data [list 1 {}] $reset [list 0 {}]]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $high)}]
+            set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
+            set waves [add_edges $waves $reset [list [list [expr {$clock50 - $x - $own / 2}] $own 1]]]
+            set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
+            set parts [list [dict create reference $clock50 value 1 end $end after [expr {$clock50 - $related / 2}]]]
+        }
+        removal {
+            set ready 0.2e-9
+            set waves [dict create $clock [list 0 {}] $data [list 1 {}] $reset [list 0 {}]]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + max(0.0, -$low))}]
+            set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
+            set waves [add_edges $waves $reset [list [list [expr {$clock50 + $x - $own / 2}] $own 1]]]
+            set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
+            set parts [list [dict create reference $clock50 value 0 end $end from [expr {$clock50 - $related / 2}]]]
+        }
+        clock_high {
+            lassign [prepare [list $clock $data $reset] 0] waves ready
+            dict set waves $data [list 1 {}]
+            set start [expr {$ready + 0.05e-9}]
+            lassign [pulse_pair $start $x $related 0 1] edges end1 start2 end2
+            set waves [add_edges $waves $clock $edges]
+            set waves [add_edges $waves $data [list [list $end1 $quick_slew 0]]]
+            set parts [list \
+                [dict create reference [expr {$start + $related / 2}] value 1 end $end1 after $start] \
+                [dict create reference [expr {$start2 + $related / 2}] value 0 end $end2 after $start2]]
+        }
+        clock_low {
+            # reset with CLK high, then D waits behind the closed master
+            set waves [dict create \
+                $clock [list 1 {}] \
+                $data [list 0 [list [list 0.1e-9 $quick_slew 1]]] \
+                $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
+            set start [expr {0.3e-9 + 0.05e-9}]
+            lassign [pulse_pair $start $x $related 1 0] edges end1 start2 end2
+            set waves [add_edges $waves $clock $edges]
+            set waves [add_edges $waves $data [list [list $end1 $quick_slew 0]]]
+            set parts [list \
+                [dict create reference [expr {$start + $related / 2 + $x}] value 1 end $end1 after $start] \
+                [dict create reference [expr {$start2 + $related / 2 + $x}] value 0 end $end2 after $start2]]
+        }
+        reset_low {
+            # first with CLK low, where the slave alone must clear, then with
+            # CLK high, where the master must clear too
+            lassign [prepare [list $clock $data $reset] 1] waves ready
+            set start [expr {$ready + 0.05e-9}]
+            set edges [pulse $start $x $own 1 0]
+            set end1 [expr {$start + max($x, $own) + $own + $settle}]
+            set waves [add_edges $waves $clock [list [list $end1 $quick_slew 1]]]
+            set start2 [expr {$end1 + 1.2e-9}]
+            lappend edges {*}[pulse $start2 $x $own 1 0]
+            set end2 [expr {$start2 + max($x, $own) + $own + $settle}]
+            set waves [add_edges $waves $reset $edges]
+            set parts [list \
+                [dict create reference [expr {$start + $own / 2}] value 0 end $end1 after $start] \
+                [dict create reference [expr {$start2 + $own / 2}] value 0 end $end2 after $start2]]
+        }
+        default {
+            error "unknown constraint kind $kind"
+        }
+    }
+    variable search_step
+    dict create waves $waves parts $parts stop [dict get [lindex $parts end] end] \
+        load [dict get $search load] step $search_step
+}
+
+# measures of a nominal run: the delay of each part, 50% of its edge to 50% of Q
+proc aglet::char::flop::nominal_measures {cell vdd plan} {
+    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set mid [expr {$vdd / 2.0}]
+    set commands {}
+    set names {}
+    set k 0
+    foreach part [dict get $plan parts] {
+        incr k
+        set sense [expr {[dict get $part value] ? "rise" : "fall"}]
+        lappend commands "meas tran nominal$k trig at=[dict get $part reference] targ v($q) val=$mid $sense=1 td=[dict get $part after]"
+        lappend names nominal$k
+    }
+    list $commands $names
+}
+
+# measures of a trial: Q when the degraded delay has passed, and at the end
+proc aglet::char::flop::trial_measures {cell vdd plan nominal} {
+    variable degrade
+    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set commands {}
+    set names {}
+    set k 0
+    foreach part [dict get $plan parts] {
+        incr k
+        if {[dict exists $part from]} {
+            lappend commands "meas tran peak$k max v($q) from=[dict get $part from] to=[dict get $part end]"
+            lappend names peak$k
+        } else {
+            set late [expr {[dict get $part reference] + (1 + $degrade) * [dict get $nominal nominal$k]}]
+            lappend commands "meas tran late$k find v($q) at=$late"
+            lappend names late$k
+        }
+        lappend commands "meas tran end$k find v($q) at=[dict get $part end]"
+        lappend names end$k
+    }
+    list $commands $names
+}
+
+# whether Q did what every part asks
+proc aglet::char::flop::passed {plan vdd values} {
+    variable undisturbed
+    set mid [expr {$vdd / 2.0}]
+    set band [expr {$undisturbed * $vdd}]
+    set k 0
+    foreach part [dict get $plan parts] {
+        incr k
+        set value [dict get $part value]
+        set end [dict get $values end$k]
+        if {$value ? ($end < $vdd - $band) : ($end > $band)} {
+            return 0
+        }
+        if {[dict exists $values peak$k] && [dict get $values peak$k] > $band} {
+            return 0
+        }
+        if {[dict exists $values late$k]} {
+            set late [dict get $values late$k]
+            if {$value ? ($late < $mid) : ($late > $mid)} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# searches
+
+# halvings that bring the bracket to the resolution
+proc aglet::char::flop::halvings {} {
+    variable bracket
+    variable resolution
+    expr {int(ceil(log($bracket / $resolution) / log(2) - 1e-9))}
+}
+
+# A search job: a nominal run where the kind needs one, the two ends of the
+# bracket, then halvings. Every step is one transient on the same worker. The
+# timeline of every trial leaves room for the farthest the bracket can slide.
+proc aglet::char::flop::search_job {cell deck vdd search centre} {
+    variable bracket
+    variable moves
+    variable nominal_margin
+    set pulse [expr {[dict get $search kind] in {clock_high clock_low reset_low}}]
+    set low [expr {$centre - $bracket / 2}]
+    if {$pulse} {
+        set low [expr {max(0.0, $low)}]
+    }
+    set high [expr {$low + $bracket}]
+    set reach [expr {$moves * $bracket}]
+    dict set search low [expr {$pulse ? 0.0 : $low - $reach}]
+    dict set search nominal [expr {$high + $reach + $nominal_margin}]
+    set job [dict create name "[dict get $cell name] [describe $search]" deck $deck \
+        next aglet::char::flop::search_step cell $cell vdd $vdd search $search \
+        low $low high $high steps 0 moves 0 nominal {}]
+    if {[dict get $search kind] eq "removal"} {
+        return [trial $job ends_low $low]
+    }
+    set plan [plan $cell $search [dict get $search nominal]]
+    lassign [nominal_measures $cell $vdd $plan] measures names
+    dict set job phase nominal
+    dict set job commands [concat [run_commands $cell $vdd $plan] $measures]
+    dict set job measures $names
+    return $job
+}
+
+proc aglet::char::flop::describe {search} {
+    set text [dict get $search kind]
+    if {[dict exists $search edge]} {
+        append text " [dict get $search edge]"
+    }
+    format "%s at slews %.4g and %.4g ns" $text [expr {[dict get $search related] * 1e9}] \
+        [expr {[dict get $search constrained] * 1e9}]
+}
+
+proc aglet::char::flop::trial {job phase x} {
+    set cell [dict get $job cell]
+    set vdd [dict get $job vdd]
+    set plan [plan $cell [dict get $job search] $x]
+    lassign [trial_measures $cell $vdd $plan [dict get $job nominal]] measures names
+    dict set job phase $phase
+    dict set job x $x
+    dict set job plan $plan
+    dict set job commands [concat [run_commands $cell $vdd $plan] $measures]
+    dict set job measures $names
+    dict incr job steps
+    return $job
+}
+
+# One step of a search: returns {more JOB} or {done RESULT}. Where both ends
+# of the bracket pass or both fail, the bracket slides one width toward the
+# boundary, reusing the end it leaves; past the allowed moves that is an error.
+proc aglet::char::flop::search_step {job values} {
+    variable bracket
+    variable moves
+    set vdd [dict get $job vdd]
+    switch -- [dict get $job phase] {
+        nominal {
+            dict for {name value} $values {
+                if {$value <= 0} {
+                    error "nominal delay $name is $value s"
+                }
+            }
+            dict set job nominal $values
+            return [list more [trial $job ends_low [dict get $job low]]]
+        }
+        ends_low {
+            dict set job low_passed [passed [dict get $job plan] $vdd $values]
+            if {[dict exists $job high_passed]} {
+                return [check_ends $job]
+            }
+            return [list more [trial $job ends_high [dict get $job high]]]
+        }
+        ends_high {
+            dict set job high_passed [passed [dict get $job plan] $vdd $values]
+            return [check_ends $job]
+        }
+        halve {
+            if {[passed [dict get $job plan] $vdd $values]} {
+                dict set job high [dict get $job x]
+            } else {
+                dict set job low [dict get $job x]
+            }
+        }
+        default {
+            error "unknown search phase [dict get $job phase]"
+        }
+    }
+    next_halving $job
+}
+
+proc aglet::char::flop::check_ends {job} {
+    variable bracket
+    variable moves
+    set low [dict get $job low]
+    set high [dict get $job high]
+    set low_passed [dict get $job low_passed]
+    set high_passed [dict get $job high_passed]
+    set shown [format "%.4g to %.4g ns" [expr {$low * 1e9}] [expr {$high * 1e9}]]
+    if {$low_passed && !$high_passed} {
+        error "the bracket $shown is reversed: the cell works at its low end and fails at its high end"
+    }
+    if {!$low_passed && $high_passed} {
+        return [next_halving [dict remove $job low_passed high_passed]]
+    }
+    set where [expr {$low_passed ? "works at both ends" : "fails at both ends"}]
+    set floor [dict get $job search low]
+    if {[dict get $job moves] >= $moves || ($low_passed && $low <= $floor + 1e-15)} {
+        error "no boundary in the bracket $shown after [dict get $job moves] moves: the cell $where"
+    }
+    dict incr job moves
+    if {$low_passed} {
+        dict set job high $low
+        dict set job high_passed 1
+        dict set job low [expr {max($floor, $low - $bracket)}]
+        return [list more [trial $job ends_low [dict get $job low]]]
+    }
+    dict set job low $high
+    dict set job low_passed 0
+    dict set job high [expr {$high + $bracket}]
+    dict unset job high_passed
+    list more [trial $job ends_high [dict get $job high]]
+}
+
+proc aglet::char::flop::next_halving {job} {
+    if {[dict get $job high] - [dict get $job low] <= $aglet::char::flop::resolution * (1 + 1e-9)} {
+        return [list done [dict create value [dict get $job high] steps [dict get $job steps] \
+            moves [dict get $job moves] nominal [dict get $job nominal]]]
+    }
+    set middle [expr {([dict get $job low] + [dict get $job high]) / 2.0}]
+    list more [trial $job halve $middle]
+}
+
+# constraint tables
+
+# The centre of a point's bracket from the points found before it, in the
+# order row by row: the first point takes the kind's first centre, a point
+# with one found neighbour in its row or column continues that line, and an
+# inner point takes the plane through its three found neighbours.
+proc aglet::char::flop::predict {found index1 index2 i j first} {
+    if {$i == 0 && $j == 0} {
+        return $first
+    }
+    if {$i > 0 && $j > 0} {
+        return [expr {[dict get $found [list [expr {$i - 1}] $j]] + [dict get $found [list $i [expr {$j - 1}]]] \
+            - [dict get $found [list [expr {$i - 1}] [expr {$j - 1}]]]}]
+    }
+    if {$i == 0} {
+        set index $index2
+        set at $j
+        set point {0 %d}
+    } else {
+        set index $index1
+        set at $i
+        set point {%d 0}
+    }
+    set last [dict get $found [format $point [expr {$at - 1}]]]
+    if {$at == 1} {
+        return $last
+    }
+    set before [dict get $found [format $point [expr {$at - 2}]]]
+    set step [expr {[lindex $index $at] - [lindex $index [expr {$at - 1}]]}]
+    set span [expr {[lindex $index [expr {$at - 1}]] - [lindex $index [expr {$at - 2}]]}]
+    expr {$last + ($last - $before) * $step / $span}
+}
+
+# One job for a whole table: its points searched in turn on one worker,
+# indices in ns. A pulse table has one index; its second is its first.
+proc aglet::char::flop::table_job {cell deck vdd kind edge index1 index2 load} {
+    variable first_centre
+    set points {}
+    for {set i 0} {$i < [llength $index1]} {incr i} {
+        for {set j 0} {$j < [llength $index2]} {incr j} {
+            lappend points [list $i $j]
+        }
+    }
+    set job [dict create kind $kind edge $edge index1 $index1 index2 $index2 load $load \
+        points $points found {} steps {} cell $cell deck $deck vdd $vdd \
+        first [dict get $first_centre $kind]]
+    start_point $job
+}
+
+proc aglet::char::flop::start_point {table} {
+    set at [dict size [dict get $table found]]
+    lassign [lindex [dict get $table points] $at] i j
+    set index1 [dict get $table index1]
+    set index2 [dict get $table index2]
+    set related [expr {[lindex $index1 $i] * 1e-9}]
+    set constrained [expr {[dict get $table kind] in {clock_high clock_low reset_low} ? $related : [lindex $index2 $j] * 1e-9}]
+    set search [dict create kind [dict get $table kind] related $related constrained $constrained \
+        load [dict get $table load]]
+    if {[dict get $table edge] ne ""} {
+        dict set search edge [dict get $table edge]
+    }
+    set centre [predict [dict get $table found] [lmap v $index1 {expr {$v * 1e-9}}] \
+        [lmap v $index2 {expr {$v * 1e-9}}] $i $j [dict get $table first]]
+    set search_job [search_job [dict get $table cell] [dict get $table deck] [dict get $table vdd] $search $centre]
+    set job [dict merge $search_job [dict create table $table next aglet::char::flop::table_step]]
+    return $job
+}
+
+proc aglet::char::flop::table_step {job values} {
+    set table [dict get $job table]
+    set search [dict remove $job table]
+    dict set search next aglet::char::flop::search_step
+    lassign [search_step $search $values] what value
+    if {$what eq "more"} {
+        return [list more [dict merge $value [dict create table $table next aglet::char::flop::table_step]]]
+    }
+    set at [dict size [dict get $table found]]
+    dict set table found [lindex [dict get $table points] $at] [dict get $value value]
+    dict lappend table steps [dict get $value steps]
+    if {[dict size [dict get $table found]] < [llength [dict get $table points]]} {
+        return [list more [start_point $table]]
+    }
+    set rows {}
+    for {set i 0} {$i < [llength [dict get $table index1]]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength [dict get $table index2]]} {incr j} {
+            lappend row [expr {[dict get $table found [list $i $j]] * 1e9}]
+        }
+        lappend rows $row
+    }
+    list done [dict create rows $rows steps [dict get $table steps]]
+}
+
+# clock-to-Q and clear runs
+
+proc aglet::char::flop::measure_edge {commands_var names_var q vdd name reference after sense} {
+    upvar $commands_var commands $names_var names
+    set mid [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    lappend commands "meas tran delay$name trig at=$reference targ v($q) val=$mid $sense=1 td=$after"
+    if {$sense eq "rise"} {
+        lappend commands "meas tran slew$name trig v($q) val=$low rise=1 td=$after targ v($q) val=$high rise=1 td=$after"
+    } else {
+        lappend commands "meas tran slew$name trig v($q) val=$high fall=1 td=$after targ v($q) val=$low fall=1 td=$after"
+    }
+    lappend names delay$name slew$name
+}
+
+proc aglet::char::flop::measure_window {commands_var names_var input name from to} {
+    upvar $commands_var commands $names_var names
+    lappend commands \
+        "meas tran supply$name integ i(vvpwr) from=$from to=$to" \
+        "meas tran well$name integ i(vvpb) from=$from to=$to" \
+        "meas tran input$name integ i(v$input) from=$from to=$to"
+    lappend names supply$name well$name input$name
+}
+
+# Q rises on one clock edge and falls on the next; the falling clock edge
+# between them switches no output.
+proc aglet::char::flop::clock_job {cell deck vdd slew load} {
+    variable quick_slew
+    lassign [pins $cell] clock data reset
+    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set c [aglet::char::node $clock]
+    set r [ramp $slew]
+    set window [window $slew $load]
+    set t1 0.2e-9
+    set t2 [expr {$t1 + $window}]
+    set quiet [window $slew 0]
+    set data_edge [expr {$t2 + $quiet}]
+    set t3 [expr {$data_edge + 0.5e-9}]
+    set stop [expr {$t3 + $window}]
+    set waves [dict create \
+        $clock [list 0 [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]] \
+        $data [list 1 [list [list $data_edge $quick_slew 0]]] \
+        $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
+    set step [time_step $r $load]
+    set plan [dict create waves $waves stop $stop load $load step $step]
+    set commands [run_commands $cell $vdd $plan]
+    set names {}
+    measure_edge commands names $q $vdd rise [expr {$t1 + $r / 2}] $t1 rise
+    measure_window commands names $c rise $t1 $t2
+    measure_window commands names $c clockfall $t2 $data_edge
+    measure_edge commands names $q $vdd fall [expr {$t3 + $r / 2}] $t3 fall
+    measure_window commands names $c fall $t3 $stop
+    lappend commands "meas tran endrise find v($q) at=$t2" "meas tran endfall find v($q) at=$stop"
+    lappend names endrise endfall
+    dict create name "[dict get $cell name] $clock->Q slew [format %.4g $slew] s load [format %.4g $load] F" \
+        deck $deck commands $commands measures $names vdd $vdd load $load window $window quiet $quiet
+}
+
+# Q set high, CLK left at its side value, then RESET_B falls and rises.
+proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
+    variable quick_slew
+    lassign [pins $cell] clock data reset
+    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set r [ramp $slew]
+    set window [window $slew $load]
+    # Q must have settled high under its load before RESET_B falls, at the
+    # slowest corner too
+    set clock_edges [list [list 0.1e-9 $quick_slew 1]]
+    if {!$clock_level} {
+        lappend clock_edges [list 0.9e-9 $quick_slew 0]
+    }
+    set t1 [expr {1.6e-9 + 3e4 * $load}]
+    set t2 [expr {$t1 + $window}]
+    set stop [expr {$t2 + $window}]
+    set waves [dict create \
+        $clock [list 0 $clock_edges] \
+        $data [list 1 {}] \
+        $reset [list 1 [list [list $t1 $r 0] [list $t2 $r 1]]]]
+    set step [time_step $r $load]
+    set plan [dict create waves $waves stop $stop load $load step $step]
+    set commands [run_commands $cell $vdd $plan]
+    set names {}
+    set n [aglet::char::node $reset]
+    measure_edge commands names $q $vdd fall [expr {$t1 + $r / 2}] $t1 fall
+    measure_window commands names $n fall $t1 $t2
+    measure_window commands names $n resetrise $t2 $stop
+    lappend commands "meas tran endfall find v($q) at=$t2" "meas tran endrise find v($q) at=$stop"
+    lappend names endfall endrise
+    dict create name "[dict get $cell name] $reset->Q $clock=$clock_level slew [format %.4g $slew] s load [format %.4g $load] F" \
+        deck $deck commands $commands measures $names vdd $vdd load $load window $window
+}
+
+# energy of a window from the supplies, less leakage, J
+proc aglet::char::flop::energy {values name vdd leak window} {
+    expr {-$vdd * ([dict get $values supply$name] + [dict get $values well$name]) - $leak * $window}
+}
+
+proc aglet::char::flop::settled {job values name target} {
+    set vdd [dict get $job vdd]
+    set end [dict get $values end$name]
+    if {abs($end - $target * $vdd) > $aglet::char::settled_share * $vdd} {
+        error "[dict get $job name]: Q at [format %.3f $end] V, not settled, at the end of its $name window"
+    }
+}
+
+# figures in ns, pJ and pF
+proc aglet::char::flop::clock_figures {job values leak} {
+    settled $job $values rise 1
+    settled $job $values fall 0
+    set vdd [dict get $job vdd]
+    set window [dict get $job window]
+    set load [dict get $job load]
+    set figures {}
+    foreach edge {rise fall} {
+        set delay [dict get $values delay$edge]
+        set slew [dict get $values slew$edge]
+        if {$delay <= 0 || $slew <= 0} {
+            error "[dict get $job name]: delay $delay s and slew $slew s are out of reason"
+        }
+        set joules [energy $values $edge $vdd $leak $window]
+        if {$edge eq "rise"} {
+            set joules [expr {$joules - $load * $vdd * $vdd}]
+        }
+        dict set figures $edge [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}] \
+            energy [expr {$joules * 1e12}]]
+    }
+    dict set figures clockrise [expr {-[dict get $values inputrise] / $vdd * 1e12}]
+    dict set figures clockfall [expr {[dict get $values inputclockfall] / $vdd * 1e12}]
+    dict set figures clockfall_energy [expr {[energy $values clockfall $vdd $leak [dict get $job quiet]] * 1e12}]
+    return $figures
+}
+
+proc aglet::char::flop::clear_figures {job values leak} {
+    settled $job $values fall 0
+    settled $job $values rise 0
+    set vdd [dict get $job vdd]
+    set window [dict get $job window]
+    set delay [dict get $values delayfall]
+    set slew [dict get $values slewfall]
+    if {$delay <= 0 || $slew <= 0} {
+        error "[dict get $job name]: delay $delay s and slew $slew s are out of reason"
+    }
+    dict create fall [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}] \
+        energy [expr {[energy $values fall $vdd $leak $window] * 1e12}]]
+}
+
+# input power
+
+# A pin toggles with Q held: CLK with D equal to Q, D and RESET_B with Q low
+# and CLK at its side level.
+proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
+    variable quick_slew
+    lassign [pins $cell] clock data reset
+    set r [ramp $slew]
+    set window [window $slew $load]
+    set t1 0.4e-9
+    if {$pin eq $clock} {
+        lassign [prepare [list $clock $data $reset] $side] waves ready
+        set t1 [expr {max($t1, $ready + 0.2e-9)}]
+    }
+    set t2 [expr {$t1 + $window}]
+    set stop [expr {$t2 + $window}]
+    if {$pin eq $clock} {
+        set waves [add_edges $waves $clock [list [list $t1 $r 1] [list $t2 $r 0]]]
+        set held $side
+    } elseif {$pin eq $data} {
+        set waves [dict create $clock [list $side {}] $data [list 0 [list [list $t1 $r 1] [list $t2 $r 0]]] \
+            $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
+        set held 0
+    } elseif {$pin eq $reset} {
+        set waves [dict create $clock [list $side {}] $data [list 0 {}] \
+            $reset [list 0 [list [list $t1 $r 1] [list $t2 $r 0]]]]
+        set held 0
+    } else {
+        error "$pin is not an input of the flop"
+    }
+    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set step [time_step $r $load]
+    set plan [dict create waves $waves stop $stop load $load step $step]
+    set commands [run_commands $cell $vdd $plan]
+    set names {}
+    set n [aglet::char::node $pin]
+    measure_window commands names $n rise $t1 $t2
+    measure_window commands names $n fall $t2 $stop
+    lappend commands "meas tran qmax max v($q) from=$t1 to=$stop" "meas tran qmin min v($q) from=$t1 to=$stop"
+    lappend names qmax qmin
+    dict create name "[dict get $cell name] $pin toggling, side $side, slew [format %.4g $slew] s" \
+        deck $deck commands $commands measures $names vdd $vdd window $window held $held
+}
+
+proc aglet::char::flop::input_figures {job values leak} {
+    variable undisturbed
+    set vdd [dict get $job vdd]
+    set band [expr {$undisturbed * $vdd}]
+    if {[dict get $job held] ? [dict get $values qmin] < $vdd - $band : [dict get $values qmax] > $band} {
+        error "[dict get $job name]: Q moved while only an input toggled"
+    }
+    set window [dict get $job window]
+    dict create \
+        rise [expr {[energy $values rise $vdd $leak $window] * 1e12}] \
+        fall [expr {[energy $values fall $vdd $leak $window] * 1e12}] \
+        caprise [expr {-[dict get $values inputrise] / $vdd * 1e12}] \
+        capfall [expr {[dict get $values inputfall] / $vdd * 1e12}]
+}
+
+# leakage by state
+
+# every state of the inputs and Q that the flop can hold: Q is low while the
+# clear is asserted
+proc aglet::char::flop::states {cell} {
+    lassign [pins $cell] clock data reset
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set all {}
+    foreach state [aglet::char::states [concat [dict get $cell inputs] $output]] {
+        if {[dict get $state $reset] == 0 && [dict get $state $output] == 1} {
+            continue
+        }
+        lappend all $state
+    }
+    return $all
+}
+
+# nets of the subcircuit that are not its ports
+proc aglet::char::flop::inner_nets {text name} {
+    set ports [aglet::char::subckt_ports $text $name]
+    set inside 0
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\M" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string toupper [string index [lindex $words 0] 0]] {
+            X {set count 4}
+            [CR] {set count 2}
+            default {continue}
+        }
+        foreach net [lrange $words 1 $count] {
+            if {$net ni $ports && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {![llength $nets]} {
+        error "subcircuit $name has no inner net"
+    }
+    return $nets
+}
+
+# A transient brings the flop to a state and reads every net at its end.
+proc aglet::char::flop::state_job {cell deck vdd state nets} {
+    variable quick_slew
+    lassign [pins $cell] clock data reset
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set c [dict get $state $clock]
+    set d [dict get $state $data]
+    if {[dict get $state $reset] == 0} {
+        set waves [dict create $clock [list $c {}] $data [list $d {}] $reset [list 0 {}]]
+        set stop 0.5e-9
+    } else {
+        set q [dict get $state $output]
+        lassign [prepare [list $clock $data $reset] $q] waves ready
+        if {$c} {
+            set waves [add_edges $waves $clock [list [list [expr {$ready + 0.1e-9}] $quick_slew 1]]]
+        }
+        if {$d != $q} {
+            set waves [add_edges $waves $data [list [list [expr {$ready + 0.3e-9}] $quick_slew $d]]]
+        }
+        set stop [expr {$ready + 1.5e-9}]
+    }
+    set plan [dict create waves $waves stop $stop load 0 step 1e-11]
+    set commands [run_commands $cell $vdd $plan]
+    set names {}
+    set k 0
+    foreach net [concat [list $output] $nets] {
+        set path [expr {$net eq $output ? [aglet::char::node $net] : "xdut.[string tolower $net]"}]
+        lappend commands "meas tran net$k find v($path) at=$stop"
+        lappend names net$k
+        incr k
+    }
+    dict create name "[dict get $cell name] state [aglet::char::when $state]" deck $deck \
+        commands $commands measures $names state $state nets [concat [list $output] $nets]
+}
+
+# The operating point with the nets of the transient's end as nodesets, so
+# that both latches keep their state; a deck of its own a state.
+proc aglet::char::flop::leak_job {cell deck vdd state_job values path} {
+    set state [dict get $state_job state]
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set nodesets {}
+    set k 0
+    foreach net [dict get $state_job nets] {
+        set node [expr {$net eq $output ? [aglet::char::node $net] : "xdut.[string tolower $net]"}]
+        lappend nodesets "v($node)=[dict get $values net$k]"
+        incr k
+    }
+    set text [aglet::char::slurp $deck]
+    regsub {\n\.end\s*$} $text "\n.nodeset [join $nodesets { }]\n.end" text
+    aglet::char::spit $path $text
+    set commands {}
+    foreach pin [dict get $cell inputs] {
+        lappend commands {*}[wave_commands $pin $vdd [dict get $state $pin] {} 1e-6]
+    }
+    lappend commands reset op \
+        "let leak_power = -($vdd*i(vvpwr)+$vdd*i(vvpb))" "print leak_power" \
+        "let q_level = v([aglet::char::node $output])" "print q_level"
+    dict create name "[dict get $cell name] leakage [aglet::char::when $state]" deck [file normalize $path] \
+        commands $commands measures {leak_power q_level} state $state vdd $vdd
+}
+
+proc aglet::char::flop::leak_figure {job values cell} {
+    variable undisturbed
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set vdd [dict get $job vdd]
+    set want [expr {[dict get $job state $output] * $vdd}]
+    if {abs([dict get $values q_level] - $want) > $undisturbed * $vdd} {
+        error "[dict get $job name]: the operating point lost the state, Q at [dict get $values q_level] V"
+    }
+    dict get $values leak_power
+}
+
+# kit grids
+
+# a flop's indices in the kit's Liberty: the clock-to-Q table, the 2-D
+# constraint tables, the pulse-width table and the input power table
+proc aglet::char::flop::kit_grids {libtext cellname} {
+    set start [string first "cell (\"$cellname\")" $libtext]
+    if {$start < 0} {
+        error "kit Liberty has no cell $cellname"
+    }
+    set end [string first "\n    cell (" $libtext [expr {$start + 10}]]
+    if {$end < 0} {
+        set end [string length $libtext]
+    }
+    set text [string range $libtext $start $end]
+    set grids [dict create clock [aglet::char::kit_grid $text $cellname]]
+    foreach {key pattern count} {
+        constraint {(?:rise|fall)_constraint \("vio[^"]*"\)} 2
+        pulse {(?:rise|fall)_constraint \("constraint_[^"]*"\)} 1
+        power {(?:rise|fall)_power \("power_inputs[^"]*"\)} 1
+    } {
+        if {![regexp -indices $pattern $text at]} {
+            error "kit Liberty has no $key table for $cellname"
+        }
+        set chunk [string range $text [lindex $at 0] [expr {[lindex $at 0] + 600}]]
+        set found {}
+        for {set i 1} {$i <= $count} {incr i} {
+            if {![regexp "index_$i\\(\"(\[^\"\]*)\"\\)" $chunk - values]} {
+                error "cannot read index_$i of $cellname's $key table"
+            }
+            lappend found [lmap value [split $values ,] {aglet::char::key [aglet::char::require_number "kit index of $cellname" [string trim $value]]}]
+        }
+        dict set grids $key $found
+    }
+    return $grids
+}
+
+# characterisation
+
+# Every flop target at every corner: the states' transients, the leakage
+# operating points, then one batch of constraint tables, clock and clear
+# points and input toggles, then the points that bends add. targets: dicts of
+# id, cell, corner, deck, netlist and grids. Returns a dict of id to the
+# figures that library_cell takes, and the number of index points added.
+proc aglet::char::flop::characterise {targets run} {
+    # states and leakage
+    set jobs {}
+    set owners {}
+    foreach target $targets {
+        set cell [dict get $target cell]
+        set nets [inner_nets [aglet::char::slurp [dict get $target netlist]] [dict get $cell name]]
+        foreach state [states $cell] {
+            lappend jobs [state_job $cell [dict get $target deck] [dict get $target corner vdd] $state $nets]
+            lappend owners $target
+        }
+    }
+    set leak_jobs {}
+    set k 0
+    foreach job $jobs values [aglet::char::pool::run $jobs] target $owners {
+        lappend leak_jobs [leak_job [dict get $target cell] [dict get $target deck] [dict get $target corner vdd] \
+            $job $values [file join $run decks leak [incr k].sp]]
+    }
+    set results [dict create]
+    foreach job $leak_jobs values [aglet::char::pool::run $leak_jobs] target $owners {
+        dict set results [dict get $target id] leakage [aglet::char::when [dict get $job state]] \
+            [leak_figure $job $values [dict get $target cell]]
+    }
+
+    # constraint tables first, as they run longest, then every single run
+    set jobs {}
+    set owners {}
+    foreach target $targets {
+        set cell [dict get $target cell]
+        set deck [dict get $target deck]
+        set vdd [dict get $target corner vdd]
+        set grids [dict get $target grids]
+        lassign [dict get $grids constraint] related constrained
+        set load [expr {[lindex [dict get $grids clock] 1 0] * 1e-12}]
+        foreach {kind edge} {setup rise setup fall hold rise hold fall recovery {} removal {}} {
+            lappend jobs [table_job $cell $deck $vdd $kind $edge $related $constrained $load]
+            lappend owners [list [dict get $target id] table [string trim "$kind $edge"]]
+        }
+        set pulse [lindex [dict get $grids pulse] 0]
+        foreach kind {clock_high clock_low reset_low} {
+            lappend jobs [table_job $cell $deck $vdd $kind {} $pulse [lrange $pulse 0 0] $load]
+            lappend owners [list [dict get $target id] table $kind]
+        }
+    }
+    foreach target $targets {
+        set cell [dict get $target cell]
+        set deck [dict get $target deck]
+        set vdd [dict get $target corner vdd]
+        set grids [dict get $target grids]
+        lassign [dict get $grids clock] index1 index2
+        set mean [mean_leakage [dict get $results [dict get $target id] leakage]]
+        dict set results [dict get $target id] mean_leakage $mean
+        foreach point [aglet::char::first_points $index1 $index2] {
+            lassign $point slew load
+            lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+            lappend owners [list [dict get $target id] clock $point 0]
+            foreach level {0 1} {
+                lappend jobs [clear_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $level]
+                lappend owners [list [dict get $target id] clear $point $level]
+            }
+        }
+        set load [expr {[lindex $index2 0] * 1e-12}]
+        foreach pin [dict get $cell inputs] {
+            foreach slew [lindex [dict get $grids power] 0] {
+                foreach side {0 1} {
+                    lappend jobs [input_job $cell $deck $vdd $pin [expr {$slew * 1e-9}] $load $side]
+                    lappend owners [list [dict get $target id] input [list $pin $slew] $side]
+                }
+            }
+        }
+    }
+    set results [gather $jobs $owners [aglet::char::pool::run $jobs] $results]
+
+    # split intervals where the clock and clear tables bend
+    set added 0
+    set jobs {}
+    set owners {}
+    foreach target $targets {
+        set id [dict get $target id]
+        set cell [dict get $target cell]
+        set deck [dict get $target deck]
+        set vdd [dict get $target corner vdd]
+        lassign [dict get $target grids clock] index1 index2
+        foreach arc {clock clear} edges {{rise fall} fall} {
+            lassign [aglet::char::split_points [dict get $results $id points $arc] $index1 $index2 $edges] new1 new2 wanted
+            incr added [expr {[llength $new1] - [llength $index1] + [llength $new2] - [llength $index2]}]
+            dict set results $id index $arc [list $new1 $new2]
+            foreach point $wanted {
+                lassign $point slew load
+                if {$arc eq "clock"} {
+                    lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
+                    lappend owners [list $id clock $point 0]
+                } else {
+                    foreach level {0 1} {
+                        lappend jobs [clear_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $level]
+                        lappend owners [list $id clear $point $level]
+                    }
+                }
+            }
+        }
+    }
+    set results [gather $jobs $owners [aglet::char::pool::run $jobs] $results]
+    list $results $added
+}
+
+proc aglet::char::flop::mean_leakage {states} {
+    set total 0.0
+    dict for {when watts} $states {
+        set total [expr {$total + $watts}]
+    }
+    expr {$total / [dict size $states]}
+}
+
+# files each run's figures under its target
+proc aglet::char::flop::gather {jobs owners answers results} {
+    set sides [dict create]
+    foreach job $jobs owner $owners values $answers {
+        lassign $owner id what key side
+        switch -- $what {
+            table {
+                dict set results $id tables $key $values
+            }
+            clock {
+                set figures [clock_figures $job $values [dict get $results $id mean_leakage]]
+                dict set results $id points clock $key [list $figures]
+            }
+            clear {
+                dict set sides $id $key $side [clear_figures $job $values [dict get $results $id mean_leakage]]
+            }
+            input {
+                set figures [input_figures $job $values [dict get $results $id mean_leakage]]
+                dict set results $id inputs $key $side $figures
+            }
+            default {
+                error "unknown result kind $what"
+            }
+        }
+    }
+    dict for {id points} $sides {
+        dict for {key levels} $points {
+            dict set results $id points clear $key [list [dict get $levels 0] [dict get $levels 1]]
+        }
+    }
+    return $results
+}
+
+# the greatest of a figure over side states (side -> figures)
+proc aglet::char::flop::greatest {sides key} {
+    if {![dict size $sides]} {
+        error "no side state to choose from"
+    }
+    set best ""
+    dict for {side figures} $sides {
+        set value [dict get $figures $key]
+        if {$best eq "" || $value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# the cell as the Liberty writer takes it, from one target's figures
+proc aglet::char::flop::library_cell {cell area result grids} {
+    lassign [pins $cell] clock data reset
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set flop [dict get $cell flop]
+
+    set power [dict create]
+    dict for {when watts} [dict get $result leakage] {
+        dict set power $when [expr {$watts * 1e9}]
+    }
+
+    # input capacitance at the slew nearest the stated one, and input power,
+    # each the greatest over side states
+    set slews [lindex [dict get $grids power] 0]
+    set nearest [lindex $slews 0]
+    foreach slew $slews {
+        if {abs($slew - $aglet::char::capacitance_slew) < abs($nearest - $aglet::char::capacitance_slew)} {
+            set nearest $slew
+        }
+    }
+    set inputs [dict create]
+    set input_power [dict create]
+    foreach pin [dict get $cell inputs] {
+        set rise {}
+        set fall {}
+        foreach slew $slews {
+            set sides [dict get $result inputs [list $pin $slew]]
+            lappend rise [greatest $sides rise]
+            lappend fall [greatest $sides fall]
+        }
+        dict set input_power $pin [dict create index $slews rise $rise fall $fall]
+        set sides [dict get $result inputs [list $pin $nearest]]
+        dict set inputs $pin [list [greatest $sides caprise] [greatest $sides capfall]]
+    }
+
+    # clock-to-Q and clear
+    set arcs {}
+    lassign [dict get $result index clock] index1 index2
+    set points [dict get $result points clock]
+    set record [dict create from $clock type rising_edge sense non_unate index1 $index1 index2 $index2]
+    foreach edge {rise fall} {
+        foreach quantity {delay slew energy} {
+            dict set record ${edge}_$quantity [aglet::char::table_of $points $index1 $index2 $edge $quantity]
+        }
+    }
+    lappend arcs $record
+    set max_capacitance [lindex $index2 end]
+    set max_transition [lindex $index1 end]
+    lassign [dict get $result index clear] index1 index2
+    set points [dict get $result points clear]
+    set record [dict create from $reset type clear sense positive_unate index1 $index1 index2 $index2]
+    foreach quantity {delay slew energy} {
+        dict set record fall_$quantity [aglet::char::table_of $points $index1 $index2 fall $quantity]
+    }
+    lappend arcs $record
+    set outputs [dict create $output [dict create function [dict get $flop state] arcs $arcs \
+        max_capacitance $max_capacitance]]
+
+    # constraints
+    lassign [dict get $grids constraint] related constrained
+    set tables [dict get $result tables]
+    set constraints {}
+    foreach {pin type rise fall} [list \
+        $data setup_rising {setup rise} {setup fall} \
+        $data hold_rising {hold rise} {hold fall} \
+        $reset recovery_rising recovery {} \
+        $reset removal_rising removal {}] {
+        set group [dict create pin $pin related $clock type $type index1 $related index2 $constrained]
+        dict set group rise [dict get $tables $rise rows]
+        if {$fall ne ""} {
+            dict set group fall [dict get $tables $fall rows]
+        }
+        lappend constraints $group
+    }
+    set pulse [lindex [dict get $grids pulse] 0]
+    foreach {pin rise fall} [list $clock clock_high clock_low $reset {} reset_low] {
+        set group [dict create pin $pin related $pin type min_pulse_width index1 $pulse]
+        foreach edge {rise fall} name [list $rise $fall] {
+            if {$name ne ""} {
+                dict set group $edge [lmap row [dict get $tables $name rows] {lindex $row 0}]
+            }
+        }
+        lappend constraints $group
+    }
+    set steps {}
+    dict for {name table} $tables {
+        lappend steps {*}[dict get $table steps]
+    }
+
+    dict create name [dict get $cell name] area $area inputs $inputs outputs $outputs leakage $power \
+        max_transition $max_transition flop $flop clock $clock input_power $input_power \
+        constraints $constraints searches [llength $steps] search_steps [tcl::mathop::+ {*}$steps]
+}

@@ -1,0 +1,406 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach file {char pool arcs tables flop liberty libread} {
+    source [file join $root char $file.tcl]
+}
+set cases [file join $here cases flop]
+set dffr [aglet::char::read_char [file join $root cells DFFR_X1 DFFR_X1.char]]
+
+# Answers every step of a search as a cell whose boundary lies at boundary
+# (s) would: a trial at or past it passes. sense -1 turns the cell round.
+proc drive {job boundary {sense 1} {nominal 1.5e-10}} {
+    for {set count 0} {$count < 100} {incr count} {
+        if {[dict get $job phase] eq "nominal"} {
+            set values {}
+            foreach name [dict get $job measures] {
+                dict set values $name $nominal
+            }
+        } else {
+            set pass [expr {$sense * ([dict get $job x] - $boundary) >= -1e-18}]
+            set values [answers $job $pass]
+        }
+        lassign [aglet::char::flop::search_step $job $values] what value
+        if {$what eq "done"} {
+            return $value
+        }
+        set job $value
+    }
+    error "the search did not end in 100 steps"
+}
+
+# the measures of a trial as a cell that passes or fails would print them
+proc answers {job pass} {
+    set vdd [dict get $job vdd]
+    set parts [dict get $job plan parts]
+    set values {}
+    foreach name [dict get $job measures] {
+        regexp {^([a-z]+)(\d+)$} $name - what k
+        set good [expr {[dict get [lindex $parts [expr {$k - 1}]] value] * $vdd}]
+        switch -- $what {
+            peak {dict set values $name [expr {$pass ? 0.0 : $vdd}]}
+            default {dict set values $name [expr {$pass ? $good : $vdd - $good}]}
+        }
+    }
+    return $values
+}
+
+proc search {kind {edge rise}} {
+    global dffr
+    set search [dict create kind $kind related 1e-11 constrained 1e-11 load 5e-16]
+    if {$kind in {setup hold}} {
+        dict set search edge $edge
+    }
+    aglet::char::flop::search_job $dffr deck.sp 1.8 $search \
+        [dict get $aglet::char::flop::first_centre $kind]
+}
+
+# the search
+
+test search-1.1 {the bracket halves to 1 ps in a counted number of steps} -body {
+    aglet::char::flop::halvings
+} -result 9
+
+test search-1.2 {a boundary inside the first bracket is found within 1 ps, in 2 + 9 trials} -body {
+    set found [drive [search setup] 0.1234e-9]
+    set error [expr {[dict get $found value] - 0.1234e-9}]
+    list [expr {$error >= 0 && $error <= 1e-12}] [dict get $found steps] [dict get $found moves]
+} -result {1 11 0}
+
+test search-1.3 {a boundary a bracket above takes one move more} -body {
+    set found [drive [search setup] 0.6e-9]
+    list [expr {abs([dict get $found value] - 0.6e-9) <= 1e-12}] [dict get $found steps] [dict get $found moves]
+} -result {1 12 1}
+
+# the first bracket is -0.15 to 0.35 ns; four moves reach -2.15 and 2.35 ns
+test search-1.4 {a boundary just inside the highest bracket is found} -body {
+    set found [drive [search setup] 2.3495e-9]
+    list [expr {abs([dict get $found value] - 2.3495e-9) <= 1e-12}] [dict get $found steps] [dict get $found moves]
+} -result {1 15 4}
+
+test search-1.5 {a boundary just past the highest bracket fails} -body {
+    drive [search setup] 2.3505e-9
+} -returnCodes error -result {no boundary in the bracket 1.85 to 2.35 ns after 4 moves: the cell fails at both ends}
+
+test search-1.6 {a boundary just inside the lowest bracket is found} -body {
+    set found [drive [search setup] -2.1495e-9]
+    list [expr {abs([dict get $found value] + 2.1495e-9) <= 1e-12}] [dict get $found moves]
+} -result {1 4}
+
+test search-1.7 {a boundary just past the lowest bracket fails} -body {
+    drive [search setup] -2.1505e-9
+} -returnCodes error -result {no boundary in the bracket -2.15 to -1.65 ns after 4 moves: the cell works at both ends}
+
+test search-1.8 {a cell that works only at short offsets fails} -body {
+    drive [search hold fall] 0.0 -1
+} -returnCodes error -result {the bracket -0.25 to 0.25 ns is reversed: the cell works at its low end and fails at its high end}
+
+test search-1.9 {a cell that never works does not converge and fails} -body {
+    drive [search recovery] 1.0
+} -returnCodes error -result {no boundary in the bracket 1.75 to 2.25 ns after 4 moves: the cell fails at both ends}
+
+test search-1.10 {a pulse that works at zero width fails, since the bracket cannot go below it} -body {
+    drive [search clock_high] -1e-9
+} -returnCodes error -result {no boundary in the bracket 0 to 0.5 ns after 0 moves: the cell works at both ends}
+
+test search-1.11 {removal needs no nominal run, so 2 + 9 trials} -body {
+    set found [drive [search removal] 0.2e-9]
+    list [expr {abs([dict get $found value] - 0.2e-9) <= 1e-12}] [dict get $found steps]
+} -result {1 11}
+
+test search-1.12 {a nominal delay that is not positive fails} -body {
+    drive [search setup] 0.1e-9 1 -1e-12
+} -returnCodes error -result {nominal delay nominal1 is -1e-12 s}
+
+test search-1.13 {a garbled measure ends the search, never a pass} -setup {
+    set job [search setup]
+    set aglet::char::pool::pending [list $job]
+    set aglet::char::pool::results [list {}]
+    set aglet::char::pool::failure ""
+} -body {
+    list [aglet::char::pool::finish 0 0 "nominal1 = 1.5e-1O"] $aglet::char::pool::failure
+} -result {done {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: measure nominal1 is not a number: 1.5e-1O}}
+
+test search-1.14 {a failed measure ends the search} -setup {
+    set job [search setup]
+    set aglet::char::pool::pending [list $job]
+    set aglet::char::pool::results [list {}]
+    set aglet::char::pool::failure ""
+} -body {
+    aglet::char::pool::finish 0 0 "Error: measure  nominal1  targ(TARG) : out of interval\nnominal1 = failed"
+    set aglet::char::pool::failure
+} -match glob -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: ngspice: Error: measure*}
+
+test search-1.15 {a search step's own error names the search} -setup {
+    set job [search setup]
+    set aglet::char::pool::pending [list $job]
+    set aglet::char::pool::results [list {}]
+    set aglet::char::pool::failure ""
+} -body {
+    aglet::char::pool::finish 0 0 "nominal1 = 0"
+    set aglet::char::pool::failure
+} -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: nominal delay nominal1 is 0 s}
+
+# the trial's verdict, just past each band
+proc verdict {values} {
+    set plan [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9]]]
+    aglet::char::flop::passed $plan 1.8 $values
+}
+
+test passed-1.1 {Q high at the end and past 50% when the delay is degraded passes} -body {
+    verdict {late1 0.901 end1 1.62}
+} -result 1
+
+test passed-1.2 {Q 1 mV under 50% at the degraded delay fails} -body {
+    verdict {late1 0.899 end1 1.8}
+} -result 0
+
+test passed-1.3 {Q 1 mV outside the band at the end fails} -body {
+    verdict {late1 1.8 end1 1.619}
+} -result 0
+
+test passed-1.4 {a peak 1 mV over the band disturbs a held Q} -body {
+    set plan [dict create parts [list [dict create value 0 reference 1e-9 end 2e-9 from 0.5e-9]]]
+    list [aglet::char::flop::passed $plan 1.8 {peak1 0.179 end1 0}] \
+        [aglet::char::flop::passed $plan 1.8 {peak1 0.181 end1 0}]
+} -result {1 0}
+
+# bracket centres
+
+set index {1e-11 5e-10 1.5e-9}
+
+test predict-1.1 {the first point takes the first centre} -body {
+    aglet::char::flop::predict {} $index $index 0 0 1e-10
+} -result 1e-10
+
+test predict-1.2 {the second point of a row takes the first} -body {
+    aglet::char::flop::predict {{0 0} 1e-10} $index $index 0 1 0
+} -result 1e-10
+
+test predict-1.3 {the third point of a row continues the line} -body {
+    format %.6g [aglet::char::flop::predict {{0 0} 1e-10 {0 1} 2e-10} $index $index 0 2 0]
+} -result 4.04082e-10
+
+test predict-1.4 {the third point of a column continues the line} -body {
+    format %.6g [aglet::char::flop::predict {{0 0} 1e-10 {1 0} 0.5e-10} $index $index 2 0 0]
+} -result -5.20408e-11
+
+test predict-1.5 {an inner point takes the plane of its neighbours} -body {
+    format %.6g [aglet::char::flop::predict {{0 0} 1e-10 {0 1} 2e-10 {1 0} 0.5e-10} $index $index 1 1 0]
+} -result 1.5e-10
+
+# waves
+
+test wave-1.1 {a pulse wider than its ramps is a trapezoid} -body {
+    aglet::char::flop::pulse 1.0 0.8 0.5 0 1
+} -result {{1.0 0.5 1} {1.8 0.5 0}}
+
+# the triangle's 50% points must lie the width apart, each on a full-slope ramp
+test wave-1.2 {a pulse narrower than its ramps is a triangle with its 50% points the width apart} -body {
+    lassign [aglet::char::flop::pulse 0.0 0.2 0.5 0 1] up down
+    lassign $up start1 ramp1 apex
+    lassign $down start2 ramp2 level
+    set first [expr {$start1 + 0.5 / $apex * $ramp1}]
+    set second [expr {$start2 + ($apex - 0.5) / $apex * $ramp2}]
+    list [format %.4f $first] [format %.4f $second] [format %.4f [expr {$apex / $ramp1}]] $level
+} -result {0.2500 0.4500 2.0000 0}
+
+test wave-1.3 {an edge that starts before the last one ends fails} -body {
+    aglet::char::flop::wave_commands CLK 1.8 0 {{1e-9 5e-10 1} {1.2e-9 1e-11 0}} 5e-9
+} -returnCodes error -result {CLK: edge 2 starts at 1.2 ns, before the last one ends at 1.5 ns}
+
+test wave-1.4 {more edges than the deck holds fail} -body {
+    aglet::char::flop::wave_commands D 1.8 0 [lrepeat 7 {1e-9 1e-11 1}] 5e-9
+} -returnCodes error -result {D: 7 edges, the deck holds 6}
+
+test wave-1.5 {unused edges wait past the run at the last level} -body {
+    lrange [aglet::char::flop::wave_commands D 1.8 0 {{1e-9 1e-11 1}} 5e-9] end-2 end
+} -match glob -result {{alterparam t_d_6=1.1*e-8} {alterparam r_d_6=1e-11} {alterparam v_d_6=1.8}}
+
+# states and nets
+
+test states-1.1 {twelve states, none with Q high under the clear} -body {
+    set states [aglet::char::flop::states $dffr]
+    list [llength $states] [llength [lsearch -all -inline $states {*RESET_B 0 Q 1}]]
+} -result {12 0}
+
+test nets-1.1 {the inner nets are the nets that are not ports} -body {
+    aglet::char::flop::inner_nets [aglet::char::slurp [file join $cases netlist.spice]] CELL
+} -result {cn m1}
+
+test nets-1.2 {a subcircuit with no inner net fails} -body {
+    aglet::char::flop::inner_nets ".subckt CELL A Y\nX0 Y A A A nfet\n.ends CELL" CELL
+} -returnCodes error -result {subcircuit CELL has no inner net}
+
+# cell descriptions
+
+test flopchar-1.1 {DFFR_X1's description is read} -body {
+    dict get $dffr flop
+} -result {state IQ clocked_on CLK next_state D clear !RESET_B reset RESET_B}
+
+foreach {name case message} {
+    1.2 active_high_clear.char {*the clear must be an active-low pin, as !PIN: RESET}
+    1.3 no_clear.char {*flop IQ: no -clear}
+    1.4 flop_arc.char {*a flop cell's arcs follow from its flop line; it takes no arc line}
+    1.5 not_state.char {*output Q: a flop cell's output is its state IQ, not 'D'}
+    1.6 shared_pin.char {*flop IQ: clock, data and clear must be three pins}
+    1.7 unknown_clock.char {*flop IQ: CK is not an input}
+} {
+    test flopchar-$name "a bad description fails: $case" -body {
+        aglet::char::read_char [file join $cases $case]
+    } -returnCodes error -match glob -result $message
+}
+
+# the kit's grids
+
+test grids-1.1 {dfrtp_1's grids in the kit's tt Liberty} -body {
+    set text [aglet::char::slurp [aglet::char::kit_liberty tt_025C_1v80]]
+    set grids [aglet::char::flop::kit_grids $text sky130_fd_sc_hd__dfrtp_1]
+    list [lmap index [dict get $grids clock] {llength $index}] [dict get $grids constraint] \
+        [dict get $grids pulse] [llength [lindex [dict get $grids power] 0]]
+} -result {{7 7} {{0.01 0.5 1.5} {0.01 0.5 1.5}} {{0.01 0.5 1.5}} 7}
+
+test grids-1.2 {a cell that the kit lacks fails} -body {
+    aglet::char::flop::kit_grids "library (x) {\n    cell (\"other\") {\n    }\n}" sky130_fd_sc_hd__dfrtp_1
+} -returnCodes error -result {kit Liberty has no cell sky130_fd_sc_hd__dfrtp_1}
+
+# the greatest over side states
+
+test greatest-1.1 {the greater of two sides, in both orders} -body {
+    list [aglet::char::flop::greatest {0 {rise 2.0} 1 {rise 3.0}} rise] \
+        [aglet::char::flop::greatest {0 {rise 3.0} 1 {rise 2.0}} rise]
+} -result {3.0 3.0}
+
+# Liberty
+
+proc flop_cell {rise} {
+    dict create name F area 25.0 inputs {CLK {1e-3 1e-3} D {1e-3 1e-3} RESET_B {2e-3 2e-3}} \
+        outputs {} leakage {!CLK 1.0} max_transition 1.5 \
+        flop {state IQ clocked_on CLK next_state D clear !RESET_B reset RESET_B} \
+        input_power {} \
+        constraints [list [dict create pin D related CLK type setup_rising index1 {0.01 0.5} index2 {0.01 0.5} \
+            rise $rise]]
+}
+
+test liberty-flop-1.1 {a flop is written with its ff group, clock pin and constraint template} -body {
+    set path [file join [tcltest::temporaryDirectory] flop.lib]
+    aglet::char::liberty::write $path [dict create name x source test \
+        corner [dict create name tt_025C_1v80 vdd 1.8 temp 25]] [list [flop_cell {{0.1 0.2} {0.3 0.4}}]]
+    set text [aglet::char::slurp $path]
+    file delete $path
+    list [regexp {ff \("IQ", "IQ_N"\) \{\s+clocked_on : "CLK";\s+next_state : "D";\s+clear : "!RESET_B";} $text] \
+        [regexp {pin \("CLK"\) \{\s+direction : "input";\s+clock : true;} $text] \
+        [regexp {lu_table_template \("constraint_2_2"\)} $text] \
+        [regexp {timing_type : "setup_rising";\s+rise_constraint \("constraint_2_2"\)} $text]
+} -result {1 1 1 1}
+
+test liberty-flop-1.2 {a constraint table with a short row fails} -body {
+    aglet::char::liberty::write [file join [tcltest::temporaryDirectory] short.lib] [dict create name x source test \
+        corner [dict create name tt_025C_1v80 vdd 1.8 temp 25]] [list [flop_cell {{0.1 0.2} {0.3}}]]
+} -returnCodes error -result {table rise_constraint: a row of 1 values for an index_2 of 2}
+
+# figures of the committed Liberty against hand figures and other decks
+
+set library [aglet::char::libread::parse [aglet::char::slurp [file join $root lib aglet__tt_025C_1v80.lib]]]
+set corner [dict get [aglet::char::read_corners [file join $root signoff aglet.limits.toml]] tt_025C_1v80]
+
+proc on_ngspice {jobs} {
+    global root
+    aglet::char::pool::start 1 [file join $root build test-flop w[pid]]
+    set code [catch {aglet::char::pool::run $jobs} result options]
+    aglet::char::pool::stop
+    return -options $options $result
+}
+
+proc leakage_of {cell when} {
+    global library
+    foreach group [aglet::char::libread::children [aglet::char::libread::child $library cell $cell] leakage_power] {
+        if {[aglet::char::libread::attribute $group when] eq $when} {
+            return [aglet::char::libread::attribute $group value]
+        }
+    }
+    error "$cell has no leakage for $when"
+}
+
+# With CLK low, D high and Q high, cn is high and cp low, m1 is low, s1 high
+# and s2 low. Four pfets are off with the full supply across them: MP1
+# (0.64 um, cp), MP2 (0.42 um, p0 = m1), MP9 and MP10 (0.42 um, s2). The
+# rest are on, or off in a stack, or nfets, each under a pA. The pfet_01v8's
+# off current is far from linear in W (280, 108 and 12.6 pA at 1.0, 0.64 and
+# 0.42 um), so each is simulated alone.
+test hand-2.1 {DFFR_X1 leakage with Q high against its four off pfets} -body {
+    set path [file join $root build test-flop offpfets.sp]
+    set lines [list "* off pfets" [aglet::char::header $corner] "vdd vdd 0 1.8"]
+    foreach name {a b} w {0.64 0.42} {
+        lappend lines "x$name d$name vdd vdd vdd sky130_fd_pr__pfet_01v8 w=$w l=0.15" "v$name d$name 0 0"
+    }
+    lappend lines .end
+    aglet::char::spit $path [join $lines \n]
+    set values [lindex [on_ngspice [list [dict create name offpfets deck [file normalize $path] \
+        commands {op "let off = i(va) + 3*i(vb)" "print off"} measures off]]] 0]
+    set hand [expr {[dict get $values off] * 1.8 * 1e9}]
+    set liberty [leakage_of DFFR_X1 !CLK&D&RESET_B&Q]
+    expr {abs($liberty - $hand) <= 0.1 * $hand ? "within 10%" : "Liberty $liberty nW, hand $hand nW"}
+} -result {within 10%}
+
+# A deck of its own, with plain sources, for setup with D rising at the
+# tables' first point: D rises the Liberty's setup before CLK and Q must
+# cross 50% within 1.1 times its settled clock-to-Q; 5 ps later it must not.
+test second-2.1 {DFFR_X1 setup for D rising at 10 ps slews against a deck of its own} -setup {
+    exec make -s -C $root build/extracted/DFFR_X1.spice
+} -body {
+    set timing [aglet::char::libread::timing_of [aglet::char::libread::child $library cell DFFR_X1] D setup_rising]
+    lassign [aglet::char::libread::table $timing rise_constraint] - - rows
+    set setup [expr {[lindex $rows 0 0] * 1e-9}]
+    set netlist [file normalize [file join $root build extracted DFFR_X1.spice]]
+    set ramp [expr {10e-12 / 0.6}]
+    set clock50 3e-9
+    set report {}
+    foreach name {settled at_setup short} offset [list 1e-9 $setup [expr {$setup - 5e-12}]] {
+        set d_start [expr {$clock50 - $offset - $ramp / 2}]
+        set path [file join $root build test-flop setup_$name.sp]
+        aglet::char::spit $path [join [list "* setup $name" [aglet::char::header $corner] \
+            ".include $netlist" \
+            "xdut clk d reset_b 0 0 vdd vdd q DFFR_X1" \
+            "vdd vdd 0 1.8" \
+            "vclk clk 0 pwl(0 0 [expr {$clock50 - $ramp / 2}] 0 [expr {$clock50 + $ramp / 2}] 1.8)" \
+            "vd d 0 pwl(0 0 $d_start 0 [expr {$d_start + $ramp}] 1.8)" \
+            "vreset_b reset_b 0 pwl(0 0 0.2n 0 [expr {0.2e-9 + $ramp}] 1.8)" \
+            "cq q 0 0.5f" .end] \n]
+        lappend jobs [dict create name setup_$name deck [file normalize $path] \
+            commands [list "tran 2p 5n" "meas tran crossing when v(q)=0.9 rise=1" "meas tran q_end find v(q) at=5n"] \
+            measures {crossing q_end}]
+    }
+    set values [on_ngspice [lrange $jobs 0 1]]
+    set nominal [expr {[dict get [lindex $values 0] crossing] - $clock50}]
+    set delay [expr {[dict get [lindex $values 1] crossing] - $clock50}]
+    lappend report [expr {$delay <= 1.1 * $nominal ? "works at the setup" : "degraded [expr {$delay / $nominal}] at the setup"}]
+    set job [lindex $jobs 2]
+    dict set job commands [list "tran 2p 5n" "meas tran q_late find v(q) at=[expr {$clock50 + 1.1 * $nominal}]"]
+    dict set job measures q_late
+    set late [dict get [lindex [on_ngspice [list $job]] 0] q_late]
+    lappend report [expr {$late < 0.9 ? "fails 5 ps short" : "still works 5 ps short"}]
+} -result {{works at the setup} {fails 5 ps short}}
+
+# Clock-to-Q at the datasheet's point, between grid points, against a direct
+# run of the characteriser's clock deck there.
+test second-2.2 {DFFR_X1 clock-to-Q at 50 ps and 10 fF against a simulation} -setup {
+    exec make -s -C $root build/extracted/DFFR_X1.spice
+} -body {
+    set deck [aglet::char::flop::deck $dffr $corner [file join $root build extracted DFFR_X1.spice] \
+        [file join $root build test-flop DFFR_X1.sp]]
+    set job [aglet::char::flop::clock_job $dffr $deck 1.8 50e-12 10e-15]
+    set figures [aglet::char::flop::clock_figures $job [lindex [on_ngspice [list $job]] 0] 0]
+    set timing [aglet::char::libread::timing [aglet::char::libread::child $library cell DFFR_X1] Q CLK]
+    set report {}
+    foreach edge {rise fall} type {cell_rise cell_fall} {
+        set table [aglet::char::libread::at $timing $type 0.05 0.01]
+        set simulated [dict get $figures $edge delay]
+        lappend report $edge [expr {abs($table - $simulated) <= 0.03 * $simulated ? "within 3%" : "table $table ns, ngspice $simulated ns"}]
+    }
+    return $report
+} -result {rise {within 3%} fall {within 3%}}
+
+cleanupTests

@@ -1,0 +1,62 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. layout route.tcl]
+
+# lengths in 5 nm units: li1 wires are 34 wide and keep 34 apart, so a wire's
+# centre must stay 51 from another net's li1
+
+test blocked-1.1 {a wire centre 51 from another net's shape is free, 50 is not} -body {
+    set board {{li other 100 100 120 180}}
+    set map [aglet::route::blocked $board li mine 17 300 300]
+    list [string index [lindex $map 140] 171] [string index [lindex $map 140] 170]
+} -result {0 1}
+
+test blocked-1.2 {the net's own shapes do not block it} -body {
+    set map [aglet::route::blocked {{li mine 100 100 120 180}} li mine 17 300 300]
+    string index [lindex $map 140] 110
+} -result 0
+
+test blocked-1.3 {a wire keeps half the spacing from the cell's side} -body {
+    set map [aglet::route::blocked {} li mine 17 300 300]
+    list [string index [lindex $map 10] 33] [string index [lindex $map 10] 34]
+} -result {1 0}
+
+test cells-1.1 {a wire fits a 34-wide li1 band only on its centre line} -body {
+    lsort -unique [lmap cell [aglet::route::cells_of {li 100 100 134 200}] {lindex $cell 1}]
+} -result 117
+
+test estimate-1.1 {the cheapest run to the nearest box} -body {
+    aglet::route::estimate {li 0 0} {{10 0 20 5} {3 4 5 6}} 10
+} -result 70
+
+test notch-1.1 {two pieces of a net 20 apart are joined} -body {
+    aglet::route::fill_notches {{li 0 0 34 100} {li 54 0 88 100}} {}
+} -result {{li 0 0 34 100} {li 54 0 88 100} {li 34 0 54 100}}
+
+test notch-1.2 {two pieces 34 apart are left alone} -body {
+    aglet::route::fill_notches {{li 0 0 34 100} {li 68 0 102 100}} {}
+} -result {{li 0 0 34 100} {li 68 0 102 100}}
+
+test notch-1.3 {a join thinner than the least width spans both shapes} -body {
+    lindex [aglet::route::fill_notches {{m1 0 0 58 58} {m1 81 40 139 98}} {}] end
+} -result {m1 58 0 81 98}
+
+test notch-1.4 {a join that would crowd another net is left out} -body {
+    aglet::route::fill_notches {{li 0 0 34 100} {li 54 0 88 100}} {} {{li 40 110 50 150}}
+} -result {{li 0 0 34 100} {li 54 0 88 100}}
+
+test net-1.1 {a wall of another net is passed over on met1} -body {
+    set board {{li a 40 40 74 74} {li a 240 40 274 74} {li wall 150 0 170 300}}
+    set shapes [aglet::route::net $board a {{{li 40 40 74 74}} {{li 240 40 274 74}}} 320 300]
+    lsort -unique [lmap shape $shapes {lindex $shape 0}]
+} -result {li m1 mcon}
+
+test net-1.2 {a terminal closed in by another net fails} -body {
+    set board {{li a 100 100 134 134} {li a 240 40 274 74}
+        {li wall 60 60 180 70} {li wall 60 164 180 174} {li wall 60 60 70 174} {li wall 170 60 180 174}
+        {m1 wall 0 0 319 299}}
+    aglet::route::net $board a {{{li 100 100 134 134}} {{li 240 40 274 74}}} 320 300
+} -returnCodes error -match glob -result {net a: no path to its terminal*}
+
+cleanupTests

@@ -17,9 +17,11 @@ Every template number and design-rule value that a generator uses is set once in
 | INV_X1 | 3 | 1.38 | 7.51 | Y = !A |
 | NAND2_X1 | 3 | 1.38 | 7.51 | Y = !(A & B) |
 | NOR2_X1 | 3 | 1.38 | 7.51 | Y = !(A \| B) |
+| DFFR_X1 | 10 | 4.60 | 25.02 | Q takes D on the rising edge of CLK; RESET_B low clears Q at once |
 | TAP | 1 | 0.46 | 2.50 | ties the N-well to VPWR and the substrate to VGND |
 
-The logic cells are as wide as the kit's inv_1, nand2_1 and nor2_1, at twice their height.
+The logic cells are as wide as the kit's inv_1, nand2_1 and nor2_1, at twice their height, and DFFR_X1 is
+half as wide as dfrtp_1.
 The X1 cells use sky130_fd_pr__nfet_01v8 of 0.65 um and sky130_fd_pr__pfet_01v8 of 1.00 um, with
 L = 0.15 um. Row cells hold no well taps. TAP cells are placed every 60 sites (27.6 um), so no diffusion
 lies more than 13.8 um from a tap contact, inside the 15 um of the latch-up rules LU.2 and LU.3.
@@ -50,6 +52,25 @@ most four, so the study never costs the library area. The longest extension at e
 The study's LOD steps, 0.49 and 1.18 um, add one and four sites, so the gap to the next cell's diffusion
 stays the baseline's. The TAP generator takes the N-well edge too (1.38 to 4.01 um), because a variant's
 neighbours in a row must carry its edge, or a step in the N-well at the tap leaves a notch under nwell.2a.
+
+### DFFR_X1
+
+DFFR_X1 is a master-slave flip-flop of 28 fets (cells/DFFR_X1/DFFR_X1.cdl). Two inverters make cn and cp
+from CLK. The master takes D through a clocked inverter while CLK is low and holds it with a clocked NAND
+of m2 and RESET_B, so RESET_B low clears the master when CLK is high. The slave takes m2 through a
+transmission gate while CLK is high and holds it with a clocked inverter, and its NAND of s1 and RESET_B
+drives Q through an output inverter, so RESET_B low clears Q in two gate delays. The clock inverters'
+pfets are 0.64 um, the output inverter's fets 0.65 and 1.00 um, and every other fet 0.42 um.
+
+The layout has four fet rows: an outer and an inner nfet row below the N-well edge and an inner and an outer
+pfet row above it. The master sits in the inner rows and the slave in the outer rows. Each pfet strip runs
+mirrored against the nfet strip beside it, so that cn, cp and RESET_B are each one poly line through all
+four rows, on eight gate columns from 0.470 to 4.050 um. The rows, columns and gate pads are set in
+layout/dffr.tcl. The signal nets between them are routed by layout/route.tcl, a maze router over li1, met1
+and met2 on the 5 nm grid that keeps each layer's width and spacing, contact spacing and a clearance round
+the pins. It routes one net after another in the order that layout/dffr.tcl gives, and writes
+layout/dffr_routes.tcl, which is committed; `make routes` runs it again in about 22 CPU-minutes. Three nets
+cross between the nfet and pfet halves on met2, so DFFR_X1's LEF obstructs met2 where they run.
 
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
 known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
@@ -87,6 +108,29 @@ ngspice error or unsettled output stops the run. For the three gates at both cor
 ngspice runs and 2.7 CPU-minutes, and adds 68 index points at bends (the clean-clone CI run of commit
 c25f22e).
 
+### Flip-flops
+
+A flip-flop's description names its state with a `flop` line (`flop IQ -clocked_on CLK -next_state D -clear
+!RESET_B`) and has no arc lines, since its arcs follow from it. Its deck drives every input with a
+piecewise-linear source of six edges, each with its own start, ramp and level, so one loaded deck serves
+every run.
+
+| item | choice |
+|---|---|
+| clock-to-Q | Q rises on one CLK edge and falls on the next, on dfrtp_1's cell_rise grid with midpoints and bends as above |
+| RESET_B-to-Q | Q falls as RESET_B falls, with CLK held low and high; each point takes the slower |
+| constraints | setup and hold of D rising and falling, recovery and removal of RESET_B, on dfrtp_1's 3 by 3 grid (CLK slew by the constrained pin's slew) |
+| pulse widths | CLK high, CLK low and RESET_B low, on dfrtp_1's 1-D grid; a pulse narrower than its ramps is a triangle whose 50% points lie the width apart |
+| works | Q is past 50% when its settled clock-to-Q (or RESET_B-to-Q) has grown by 10% and ends within 10% of the supply of its rail; for removal, Q stays within 10% of its rail |
+| search | one ngspice worker a table; a nominal run, then a bracket of 0.5 ns centred where the points found so far predict, slid by its width at most four times, then halved nine times to under 1 ps |
+| leakage | each of the 12 states of CLK, D, RESET_B and Q is set by a short transient whose final node voltages become the nodesets of the state's own operating point |
+| pin power | each input toggles with Q held, on the power index; the greatest over side states |
+| pin capacitance | from the same runs, at the slew nearest 50 ps, the greatest over side states |
+
+A search whose bracket holds no boundary after its moves, or that finds the cell working at the low end and
+failing at the high end, stops the run with the search named. CI prints the number of searches beside the
+run count.
+
 The Liberty files go to build/lib/aglet__CORNER.lib. char/verilog.tcl writes each cell's Verilog with a
 specify block whose delays are the tt tables' at 50 ps and 10 fF. char/datasheet.tcl writes a one-page
 datasheet, CELL.md, with a delay-against-load plot, CELL.svg, from both Liberty files. `make views` copies
@@ -101,6 +145,12 @@ runs them at both corners and prints every figure as a row without a limit. `mak
 reports/kit_comparison.md. The comparison is by simulation only, because the kit's Liberty lies a median
 15% from its own models.
 
+benches/kit_dffr.sp places DFFR_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same way, with CLK, D and RESET_B
+each through its own inv_1. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
+toggle, leakage holding Q high and low, and setup and hold of D rising and falling. The bench finds setup and
+hold by bisection in its own .control block, with the characteriser's definition, and reads the offsets at
+the cells' pins.
+
 The AGLET gates use sky130_fd_pr__pfet_01v8 where the kit's use pfet_01v8_hvt, so with every input high
 they leak about 186 times as much at tt (reports/kit_comparison.md). Their pull-up is faster, and their leakage with every input low
 is the kit's. In NAND2_X1 input A drives the nfet next to VGND, where nand2_1's A drives the one next to
@@ -113,6 +163,7 @@ Y, so the NAND2 bench compares the two stack positions.
     make char     # Liberty, Verilog and datasheets under build/
     make views    # copies the built LEF, Liberty, Verilog and datasheets over the committed ones
     make report   # the kit comparison from the last signoff run, to reports/kit_comparison.md
+    make routes   # routes DFFR_X1's signal nets again, to layout/dffr_routes.tcl
 
 `make test` prints each CI stage's CPU-minutes beside its budget, the total, and the wall time projected
 for 2 cores. A stage over its budget is named but does not fail the run, since CPU time varies between
