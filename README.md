@@ -104,9 +104,9 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
 loads a cell's deck once and moves between points with `alterparam` and `reset`, and any failed `.meas`,
-ngspice error or unsettled output stops the run. For the three gates at both corners it takes 1,464
-ngspice runs and 2.7 CPU-minutes, and adds 68 index points at bends (the clean-clone CI run of commit
-c25f22e).
+ngspice error or unsettled output stops the run. For the three gates and DFFR_X1 at both corners it takes
+3,933 ngspice runs, 126 constraint searches among them, and adds 76 index points at bends (the run of commit
+2da20c1).
 
 ### Flip-flops
 
@@ -149,7 +149,9 @@ benches/kit_dffr.sp places DFFR_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same w
 each through its own inv_1. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
 toggle, leakage holding Q high and low, and setup and hold of D rising and falling. The bench finds setup and
 hold by bisection in its own .control block, with the characteriser's definition, and reads the offsets at
-the cells' pins.
+the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 411 ps against dfrtp_1's 409 ps, its
+setup of D rising 49 ps against 71 ps and of D falling 118 ps against 103 ps, and it leaks 14 to 56 times as
+much, because its pfets are not hvt either (reports/kit_comparison.md).
 
 The AGLET gates use sky130_fd_pr__pfet_01v8 where the kit's use pfet_01v8_hvt, so with every input high
 they leak about 186 times as much at tt (reports/kit_comparison.md). Their pull-up is faster, and their leakage with every input low
