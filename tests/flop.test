@@ -358,6 +358,7 @@ test second-2.1 {DFFR_X1 setup for D rising at 10 ps slews against a deck of its
     set ramp [expr {10e-12 / 0.6}]
     set clock50 3e-9
     set report {}
+    set jobs {}
     foreach name {settled at_setup short} offset [list 1e-9 $setup [expr {$setup - 5e-12}]] {
         set d_start [expr {$clock50 - $offset - $ramp / 2}]
         set path [file join $root build test-flop setup_$name.sp]
