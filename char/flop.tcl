@@ -184,6 +184,11 @@ proc aglet::char::flop::run_commands {cell vdd plan} {
     return $commands
 }
 
+# the transient of waves whose edges ramp in r, under a load, with its step
+proc aglet::char::flop::ramp_commands {cell vdd waves stop load r} {
+    run_commands $cell $vdd [dict create waves $waves stop $stop load $load step [time_step $r $load]]
+}
+
 # state set-up
 
 # Q brought to a value with CLK low, D at that value and RESET_B high; the
@@ -668,9 +673,7 @@ proc aglet::char::flop::clock_job {cell deck vdd slew load} {
         $clock [list 0 [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]] \
         $data [list 1 [list [list $data_edge $quick_slew 0]]] \
         $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
-    set step [time_step $r $load]
-    set plan [dict create waves $waves stop $stop load $load step $step]
-    set commands [run_commands $cell $vdd $plan]
+    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
     set names {}
     measure_edge commands names $q $vdd rise [expr {$t1 + $r / 2}] $t1 rise
     measure_window commands names $c rise $t1 $t2
@@ -703,9 +706,7 @@ proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
         $clock [list 0 $clock_edges] \
         $data [list 1 {}] \
         $reset [list 1 [list [list $t1 $r 0] [list $t2 $r 1]]]]
-    set step [time_step $r $load]
-    set plan [dict create waves $waves stop $stop load $load step $step]
-    set commands [run_commands $cell $vdd $plan]
+    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
     set names {}
     set n [aglet::char::node $reset]
     measure_edge commands names $q $vdd fall [expr {$t1 + $r / 2}] $t1 fall
@@ -802,9 +803,7 @@ proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
         error "$pin is not an input of the flop"
     }
     set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
-    set step [time_step $r $load]
-    set plan [dict create waves $waves stop $stop load $load step $step]
-    set commands [run_commands $cell $vdd $plan]
+    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
     set names {}
     set n [aglet::char::node $pin]
     measure_window commands names $n rise $t1 $t2

@@ -188,23 +188,23 @@ proc aglet::char::libread::table {group type} {
     list $index1 $index2 $rows
 }
 
-# the timing group of an output pin for one related pin
-proc aglet::char::libread::timing {cell pin from} {
-    foreach group [children [child $cell pin $pin] timing] {
-        if {[attribute $group related_pin] eq $from} {
+# the first group of a kind under a pin whose attribute has a value
+proc aglet::char::libread::pin_group {cell pin kind attribute value what} {
+    foreach group [children [child $cell pin $pin] $kind] {
+        if {[attribute $group $attribute] eq $value} {
             return $group
         }
     }
-    error "Liberty: [lindex [dict get $cell args] 0] has no timing from $from to $pin"
+    error "Liberty: [lindex [dict get $cell args] 0] has no $what"
+}
+
+# the timing group of an output pin for one related pin
+proc aglet::char::libread::timing {cell pin from} {
+    pin_group $cell $pin timing related_pin $from "timing from $from to $pin"
 }
 
 proc aglet::char::libread::power {cell pin from} {
-    foreach group [children [child $cell pin $pin] internal_power] {
-        if {[attribute $group related_pin] eq $from} {
-            return $group
-        }
-    }
-    error "Liberty: [lindex [dict get $cell args] 0] has no internal power from $from to $pin"
+    pin_group $cell $pin internal_power related_pin $from "internal power from $from to $pin"
 }
 
 proc aglet::char::libread::at {group type slew load} {
@@ -214,12 +214,7 @@ proc aglet::char::libread::at {group type slew load} {
 
 # the timing group of a pin by its timing type
 proc aglet::char::libread::timing_of {cell pin type} {
-    foreach group [children [child $cell pin $pin] timing] {
-        if {[attribute $group timing_type] eq $type} {
-            return $group
-        }
-    }
-    error "Liberty: [lindex [dict get $cell args] 0] has no $type timing on $pin"
+    pin_group $cell $pin timing timing_type $type "$type timing on $pin"
 }
 
 # a one-dimensional table's value at a point of its index

@@ -169,7 +169,7 @@ proc aglet::char::pool::send_job {index commands} {
 
 # A job with a next command is a search: next gets the job and its values and
 # returns {done RESULT} or {more JOB}, whose commands run on the same worker.
-proc aglet::char::pool::finish {index number text} {
+proc aglet::char::pool::finish {number text} {
     variable pending
     variable results
     variable failure
@@ -215,7 +215,7 @@ proc aglet::char::pool::readable {index} {
             set text [join [dict get $worker lines] \n]
             dict set worker lines {}
             lset workers $index $worker
-            if {$failure eq "" && [finish $index $number $text] eq "more"} {
+            if {$failure eq "" && [finish $number $text] eq "more"} {
                 send_job $index [dict get [lindex $pending $number] commands]
                 return
             }

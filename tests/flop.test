@@ -120,7 +120,7 @@ test search-1.13 {a garbled measure ends the search, never a pass} -setup {
     set aglet::char::pool::results [list {}]
     set aglet::char::pool::failure ""
 } -body {
-    list [aglet::char::pool::finish 0 0 "nominal1 = 1.5e-1O"] $aglet::char::pool::failure
+    list [aglet::char::pool::finish 0 "nominal1 = 1.5e-1O"] $aglet::char::pool::failure
 } -result {done {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: measure nominal1 is not a number: 1.5e-1O}}
 
 test search-1.14 {a failed measure ends the search} -setup {
@@ -129,7 +129,7 @@ test search-1.14 {a failed measure ends the search} -setup {
     set aglet::char::pool::results [list {}]
     set aglet::char::pool::failure ""
 } -body {
-    aglet::char::pool::finish 0 0 "Error: measure  nominal1  targ(TARG) : out of interval\nnominal1 = failed"
+    aglet::char::pool::finish 0 "Error: measure  nominal1  targ(TARG) : out of interval\nnominal1 = failed"
     set aglet::char::pool::failure
 } -match glob -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: ngspice: Error: measure*}
 
@@ -139,7 +139,7 @@ test search-1.15 {a search step's own error names the search} -setup {
     set aglet::char::pool::results [list {}]
     set aglet::char::pool::failure ""
 } -body {
-    aglet::char::pool::finish 0 0 "nominal1 = 0"
+    aglet::char::pool::finish 0 "nominal1 = 0"
     set aglet::char::pool::failure
 } -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: nominal delay nominal1 is 0 s}
 
