@@ -212,33 +212,19 @@ proc aglet::char::datasheet_arcs {cell} {
 
 # setup, hold, recovery, removal and pulse widths, both slews the stated one
 proc aglet::char::constraint_rows {cell libraries} {
-    variable stated_slew
     set name [dict get $cell name]
-    lassign [flop::pins $cell] clock data reset
     set rows {}
-    foreach {label pin type table} [list \
-        "setup, $data rising" $data setup_rising rise_constraint \
-        "setup, $data falling" $data setup_rising fall_constraint \
-        "hold, $data rising" $data hold_rising rise_constraint \
-        "hold, $data falling" $data hold_rising fall_constraint \
-        "recovery, $reset rising" $reset recovery_rising rise_constraint \
-        "removal, $reset rising" $reset removal_rising rise_constraint \
-        "pulse width, $clock high" $clock min_pulse_width rise_constraint \
-        "pulse width, $clock low" $clock min_pulse_width fall_constraint \
-        "pulse width, $reset low" $reset min_pulse_width fall_constraint] {
-        set row "| $label (ps) |"
-        dict for {corner library} $libraries {
-            set group [libread::timing_of [libread::child $library cell $name] $pin $type]
-            if {$type eq "min_pulse_width"} {
-                set value [libread::row_at $group $table $stated_slew]
-            } else {
-                set value [libread::at $group $table $stated_slew $stated_slew]
+    dict for {corner library} $libraries {
+        set k 0
+        foreach {key label value} [constraint_figures $cell [libread::child $library cell $name]] {
+            if {![dict exists $rows $k]} {
+                dict set rows $k "| $label (ps) |"
             }
-            append row " [sig [expr {$value * 1e3}]] |"
+            dict append rows $k " [sig [expr {$value * 1e3}]] |"
+            incr k
         }
-        lappend rows $row
     }
-    return $rows
+    dict values $rows
 }
 
 proc aglet::char::delay_curves {cell libraries} {
