@@ -1,4 +1,4 @@
-CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP
+CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP FILL1
 CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
@@ -12,7 +12,7 @@ LIBS := $(CORNERS:%=build/lib/aglet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CHAR_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cells routes check-views char views signoff report test test-tcl clean
+.PHONY: all cells routes check-views char views block signoff report test test-tcl clean
 
 all: signoff
 
@@ -60,7 +60,30 @@ views: cells char
 	@for cell in $(CHAR_CELLS); do cp build/datasheets/$$cell.md build/datasheets/$$cell.svg cells/$$cell/; done
 	@mkdir -p lib && cp $(LIBS) lib/
 
-signoff: cells check-views char
+# the routed block
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+BLOCK_TOP := counter
+BLOCK_LIB := build/lib/aglet__tt_025C_1v80.lib
+BLOCK_LEFS := $(TECH_LEF) tech/site.lef $(CELLS:%=build/lef/%.lef)
+
+build/block/synth.v: block/rtl/$(BLOCK_TOP).v block/flow/synth.tcl $(BLOCK_LIB)
+	@mkdir -p build/block
+	TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_LIB=$(BLOCK_LIB) BLOCK_RTL=$< BLOCK_NETLIST=$@ \
+		yosys -q -l build/block/synth.log -c block/flow/synth.tcl > /dev/null || (tail -20 build/block/synth.log; exit 1)
+
+build/block/final.odb build/block/final.def &: build/block/synth.v block/flow/flow.tcl block/flow/plan.tcl tech/template.tcl \
+		tech/site.lef $(CELLS:%=build/lef/%.lef)
+	BLOCK_TOP=$(BLOCK_TOP) BLOCK_OUT=build/block BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_LEFS="$(CELLS:%=build/lef/%.lef)" \
+		BLOCK_LIB=$(BLOCK_LIB) BLOCK_NETLIST=$< openroad -exit -no_init block/flow/flow.tcl \
+		> build/block/flow.log 2>&1 || (tail -30 build/block/flow.log; exit 1)
+
+build/block/final.gds: build/block/final.def block/flow/stream.tcl $(GDS)
+	tclsh block/flow/stream.tcl $< $(BLOCK_TOP) "$(GDS)" "$(BLOCK_LEFS)" $@ > build/block/stream.log 2>&1 \
+		|| (tail -20 build/block/stream.log; exit 1)
+
+block: build/block/final.gds
+
+signoff: cells check-views char block
 	signoff run signoff/aglet.toml
 
 # the kit comparison from the benches of the last signoff run

@@ -8,8 +8,8 @@ simulated, and each stands on signoff/pending with its rule. F1 to F5 come from 
 change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
 of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, C2 and
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
-abutment check once DFFR_X1 joined the library, and K1 by the
-kit-comparison benches.
+abutment check once DFFR_X1 joined the library, K1 by the
+kit-comparison benches, and B1 and L2 by the first routed block.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -278,6 +278,27 @@ A row's status says whether its test or run exists in the project yet.
        PSDM 5.06 to 5.44 um), and its taps start nsdm.2 + psd.5b from the rails, so their own implant
        still encloses them.
      - signoff's abutment check on every pair and flip of the row cells
+     - exists
+   * - B1
+     - high
+     - OpenROAD's tapcell was given the project's tap pitch, 27.6 um, as its distance. It staggers
+       neighbouring rows by that distance and gives an inner row one tap every two distances, so the first
+       block had four taps in six rows, two rows had none, and Magic found 96 LU.3 and 90 LU.2 faults.
+     - block/flow/plan.tcl gives tapcell half the pitch, refused past LU.2 and LU.3. After tapcell the flow
+       finds, for every row and each of its wells, the farthest point from a tap in that row or in the row
+       that shares the well, and stops if it is 15 um or more.
+     - tests/block.test (block-2, block-4); signoff's routed check (drc) in every CI run
+     - exists
+   * - L2
+     - high
+     - In the first block the detailed router left 12 met1 spacing faults and a short at DFFR_X1's RESET_B
+       pin. The pin's own cell boxed it in: s2's met2 ran 0.145 um from its centre, so no via1 fitted over it,
+       and met1 of other nets stood within one track on three sides.
+     - layout/route.tcl keeps, round each pin of DFFR_X1, room for a block router's mcon landing on met1
+       and a via1's pad on met2, so the router can leave on met2 or stack to met3. DFFR_X1's nets were
+       routed again under that rule.
+     - tests/route.test (keepout-1.1); the block flow stops on any router violation; signoff's routed
+       check in every CI run
      - exists
    * - K1
      - medium

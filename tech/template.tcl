@@ -79,6 +79,12 @@ namespace eval aglet::tech {
         met2.2      0.14
         met2.4      0.055
         met2.5      0.085
+        met3.1      0.30
+        met3.2      0.30
+        met4.1      0.30
+        met4.2      0.30
+        met5.1      1.60
+        met5.2      1.60
         LU.2        15.0
         LU.3        15.0
     }
@@ -88,6 +94,18 @@ namespace eval aglet::tech {
 
     # 60 sites put every diffusion within 13.8 um of a tap, inside LU.2 and LU.3
     variable tap_pitch_sites 60
+
+    # routing tracks of a block from the first track crossing: layer, vertical
+    # track step in sites, horizontal track step in track pitches, and the
+    # width and spacing rules that bound the step
+    variable routing_tracks {
+        li1  1 1  li.1 li.3
+        met1 1 1  met1.1 met1.2
+        met2 1 1  met2.1 met2.2
+        met3 2 2  met3.1 met3.2
+        met4 2 2  met4.1 met4.2
+        met5 8 10 met5.1 met5.2
+    }
 }
 
 proc aglet::tech::on_grid {value} {
@@ -149,4 +167,43 @@ proc aglet::tech::check_tap_pitch {pitch_sites} {
         error "tap pitch of $pitch_sites sites leaves diffusion $reach um from a tap, LU.2 and LU.3 need under $limit"
     }
     return $reach
+}
+
+# make_tracks arguments of each routing layer: layer x_offset x_pitch y_offset y_pitch
+proc aglet::tech::tracks {{table ""}} {
+    variable routing_tracks
+    variable rule
+    variable site_width
+    variable track_pitch
+    variable track_x0
+    variable track_y0
+    if {$table eq ""} {
+        set table $routing_tracks
+    }
+    if {[llength $table] == 0 || [llength $table] % 5} {
+        error "a routing track entry needs a layer, two steps and two rules: $table"
+    }
+    set result {}
+    foreach {layer x_step y_step width space} $table {
+        foreach step [list $x_step $y_step] {
+            if {![string is integer -strict $step] || $step < 1} {
+                error "$layer: a track step must be a whole number, one or more: $step"
+            }
+        }
+        foreach name [list $width $space] {
+            if {![info exists rule($name)]} {
+                error "$layer: no rule $name in the template"
+            }
+        }
+        set least [expr {$rule($width) + $rule($space)}]
+        set x_pitch [expr {round($x_step * $site_width * 1000) / 1000.0}]
+        set y_pitch [expr {round($y_step * $track_pitch * 1000) / 1000.0}]
+        foreach {pitch axis} [list $x_pitch x $y_pitch y] {
+            if {$pitch < $least - 1e-9} {
+                error "$layer: $axis track pitch of $pitch um is under $width plus $space ($least um)"
+            }
+        }
+        lappend result [list $layer $track_x0 $x_pitch $track_y0 $y_pitch]
+    }
+    return $result
 }

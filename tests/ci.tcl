@@ -220,6 +220,38 @@ proc aglet::ci::char_summary {path} {
     list $runs $workers $added $searches
 }
 
+# the block flow's summary: cells by type, core, cell area, utilisation and
+# tap reach, as one line
+proc aglet::ci::block_summary {path} {
+    if {![file exists $path]} {
+        error "the block flow left no summary: $path"
+    }
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set cells {}
+    set figures [dict create]
+    foreach line $lines {
+        if {[regexp {^cells (\S+) (\d+)$} $line - name count]} {
+            lappend cells "$count $name"
+        } elseif {[regexp {^(core_um2|cell_area_um2|utilisation_pct|tap_reach_um) ([0-9.]+)$} $line - key value]} {
+            dict set figures $key $value
+        } else {
+            error "cannot read the block summary: $line"
+        }
+    }
+    foreach key {core_um2 cell_area_um2 utilisation_pct tap_reach_um} {
+        if {![dict exists $figures $key]} {
+            error "the block summary has no $key"
+        }
+    }
+    if {![llength $cells]} {
+        error "the block summary lists no cells"
+    }
+    format "%s; core %s um2, cells %s um2, utilisation %s%%, taps reach %s um" [join $cells {, }] \
+        {*}[lmap key {core_um2 cell_area_um2 utilisation_pct tap_reach_um} {dict get $figures $key}]
+}
+
 proc aglet::ci::signoff_verdict {text} {
     set last [lindex [split [string trim $text] \n] end]
     expr {[string match "SIGNOFF PASS *" $last] || [string match "SIGNOFF OPEN *" $last]}
@@ -276,6 +308,17 @@ proc aglet::ci::main {} {
     }
 
     stage signoff {
+        set cpu [child_seconds]
+        set wall [clock milliseconds]
+        lassign [run make -s block] code text
+        note [expr {$code == 0}] "the routed block"
+        puts [format "block flow: %.2f CPU-min, %.2f min wall" \
+            [expr {([child_seconds] - $cpu) / 60.0}] [expr {([clock milliseconds] - $wall) / 60000.0}]]
+        if {[catch {block_summary build/block/summary} summary]} {
+            note 0 $summary
+        } else {
+            puts "block: $summary"
+        }
         lassign [run signoff run signoff/aglet.toml] code text
         note [signoff_verdict $text] "signoff run signoff/aglet.toml"
     }

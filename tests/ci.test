@@ -165,4 +165,20 @@ test ci-7.5 {this process's own stat parses} -body {
     string is double -strict [aglet::ci::child_seconds]
 } -result 1
 
+test ci-8.1 {the block summary is one line} -body {
+    aglet::ci::block_summary $cases/block_summary
+} -result {8 DFFR_X1, 120 FILL1, 11 INV_X1, 12 TAP; core 1801.73 um2, cells 470.45 um2, utilisation 26.1%, taps reach 14.030 um}
+
+test ci-8.2 {a summary without utilisation fails} -body {
+    aglet::ci::block_summary $cases/block_summary_short
+} -returnCodes error -result {the block summary has no utilisation_pct}
+
+test ci-8.3 {a garbled figure fails} -body {
+    aglet::ci::block_summary $cases/block_summary_garbled
+} -returnCodes error -result {cannot read the block summary: utilisation_pct 26.1%}
+
+test ci-8.4 {no summary fails} -body {
+    aglet::ci::block_summary $cases/none
+} -returnCodes error -match glob -result {the block flow left no summary*}
+
 cleanupTests

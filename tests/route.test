@@ -59,4 +59,8 @@ test net-1.2 {a terminal closed in by another net fails} -body {
     aglet::route::net $board a {{{li 100 100 134 134}} {{li 240 40 274 74}}} 320 300
 } -returnCodes error -match glob -result {net a: no path to its terminal*}
 
+test keepout-1.1 {a pin keeps a met1 landing and a via1's met2 pad} -body {
+    aglet::route::pin_keepout {{RESET_B 3.45 3.57 3 input}}
+} -result {{m1 RESET_B 3.220 3.340 3.680 3.800} {m2 RESET_B 3.290 3.410 3.610 3.730}}
+
 cleanupTests

@@ -18,12 +18,12 @@ module DFFR_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
 
     // aglet__tt_025C_1v80, input slew 0.05 ns, load 0.01 pF
     specify
-        (posedge CLK => (Q +: D)) = (0.4346, 0.3913);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.2219, 0.2219);
-        $setuphold(posedge CLK, posedge D, 0.0533, -0.0130);
+        (posedge CLK => (Q +: D)) = (0.4305, 0.3903);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.2220, 0.2220);
+        $setuphold(posedge CLK, posedge D, 0.0543, -0.0131);
         $setuphold(posedge CLK, negedge D, 0.1365, -0.0051);
-        $recrem(posedge RESET_B, posedge CLK, -0.1819, 0.2420);
-        $width(posedge CLK, 0.2027);
+        $recrem(posedge RESET_B, posedge CLK, -0.1814, 0.2430);
+        $width(posedge CLK, 0.1998);
         $width(negedge CLK, 0.3044);
         $width(negedge RESET_B, 0.2857);
     endspecify

@@ -1,0 +1,15 @@
+yosys -import
+
+set top $::env(BLOCK_TOP)
+set lib $::env(BLOCK_LIB)
+
+read_verilog -sv $::env(BLOCK_RTL)
+synth -flatten -top $top
+dfflibmap -liberty $lib
+abc -liberty $lib -script {+strash;dc2;map;topo}
+opt_clean -purge
+
+# TIEHI and TIELO are not drawn yet, so a constant fails at link_design
+hilomap -singleton -hicell TIEHI HI -locell TIELO LO
+stat -liberty $lib
+write_verilog -noattr -noexpr -nohex -nodec $::env(BLOCK_NETLIST)

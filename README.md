@@ -19,12 +19,17 @@ Every template number and design-rule value that a generator uses is set once in
 | NOR2_X1 | 3 | 1.38 | 7.51 | Y = !(A \| B) |
 | DFFR_X1 | 10 | 4.60 | 25.02 | Q takes D on the rising edge of CLK; RESET_B low clears Q at once |
 | TAP | 1 | 0.46 | 2.50 | ties the N-well to VPWR and the substrate to VGND |
+| FILL1 | 1 | 0.46 | 2.50 | fills a gap in a row; holds no device |
 
 The logic cells are as wide as the kit's inv_1, nand2_1 and nor2_1, at twice their height, and DFFR_X1 is
 half as wide as dfrtp_1.
 The X1 cells use sky130_fd_pr__nfet_01v8 of 0.65 um and sky130_fd_pr__pfet_01v8 of 1.00 um, with
 L = 0.15 um. Row cells hold no well taps. TAP cells are placed every 60 sites (27.6 um), so no diffusion
 lies more than 13.8 um from a tap contact, inside the 15 um of the latch-up rules LU.2 and LU.3.
+FILL1 carries the rails, the N-well and both implants of the logic cells and nothing else, so that they
+run unbroken across a gap between cells. It has no Liberty and no bench, because it holds no device, and
+its Verilog is an empty module with its supply ports, as TAP's is. TAP and FILL1 get the areaid.standardc
+marker from a mask hint, since Magic writes it only over standard-cell fets.
 
 In the baseline each fet row sits 0.44 um from its rail (nfet diffusion from 0.44 to 1.09 um, pfet
 diffusion from 4.00 to 5.00 um), and the diffusion runs 0.26 um past the outer gates. That is the shortest
@@ -67,9 +72,10 @@ pfet row above it. The master sits in the inner rows and the slave in the outer 
 mirrored against the nfet strip beside it, so that cn, cp and RESET_B are each one poly line through all
 four rows, on eight gate columns from 0.470 to 4.050 um. The rows, columns and gate pads are set in
 layout/dffr.tcl. The signal nets between them are routed by layout/route.tcl, a maze router over li1, met1
-and met2 on the 5 nm grid that keeps each layer's width and spacing, contact spacing and a clearance round
-the pins. It routes one net after another in the order that layout/dffr.tcl gives, and writes
-layout/dffr_routes.tcl, which is committed; `make routes` runs it again in about 22 CPU-minutes. Three nets
+and met2 on the 5 nm grid that keeps each layer's width and spacing and contact spacing. Round each pin it
+leaves room for a block router's mcon landing on met1 and a via1's pad on met2, so that a block can reach
+the pin from met2 or met3. It routes one net after another in the order that layout/dffr.tcl gives, and
+writes layout/dffr_routes.tcl, which is committed; `make routes` runs it again in about 25 CPU-minutes. Three nets
 cross between the nfet and pfet halves on met2, so DFFR_X1's LEF obstructs met2 where they run.
 
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
@@ -149,7 +155,7 @@ benches/kit_dffr.sp places DFFR_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same w
 each through its own inv_1. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
 toggle, leakage holding Q high and low, and setup and hold of D rising and falling. The bench finds setup and
 hold by bisection in its own .control block, with the characteriser's definition, and reads the offsets at
-the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 411 ps against dfrtp_1's 409 ps, its
+the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 408.5 ps against dfrtp_1's 409.1 ps, its
 setup of D rising 49 ps against 71 ps and of D falling 118 ps against 103 ps, and it leaks 14 to 56 times as
 much, because its pfets are not hvt either (reports/kit_comparison.md).
 
@@ -158,13 +164,54 @@ they leak about 186 times as much at tt (reports/kit_comparison.md). Their pull-
 is the kit's. In NAND2_X1 input A drives the nfet next to VGND, where nand2_1's A drives the one next to
 Y, so the NAND2 bench compares the two stack positions.
 
+## The routed block
+
+block/rtl/counter.v is an 8-bit counter with an enable, an active-low asynchronous reset and a carry
+output. It is small, but it uses every row cell drawn so far, and `make block` takes it to GDS in about
+15 CPU-seconds.
+
+| step | tool | what it does |
+|---|---|---|
+| block/flow/synth.tcl | Yosys | maps to the tt Liberty: flip-flops to DFFR_X1, logic with ABC to INV_X1, NAND2_X1 and NOR2_X1 |
+| block/flow/flow.tcl | OpenROAD | floorplan on `aglet_site`, tracks, pins, taps, supply grid, placement, routing and fill |
+| block/flow/stream.tcl | KLayout | streams the routed DEF with the cells' own GDS to build/block/final.gds |
+
+ABC maps with its older `map` command, because its default mapper stops on a library without a buffer.
+The map holds no tie cell yet, so a constant in the design names TIEHI or TIELO and fails at
+`link_design`.
+
+The core is two tap pitches wide by six rows (55.2 by 32.64 um), with a margin of ten sites and one row
+inside a die of 64.4 by 43.52 um. Routing tracks come from tech/template.tcl: every layer's first track is
+the first pin crossing (0.23, 0.17), and each layer's pitch is a whole number of sites across and of track
+pitches up, no less than its width and spacing rules allow. OpenROAD's tapcell staggers neighbouring rows
+by the distance it is given and places one tap every two distances in an inner row, so the flow gives it
+half the tap pitch. The flow then finds, for every row and each of its wells, the farthest point from a tap
+in that row or in the row that shares the well, and stops at 15 um (LU.2 and LU.3). The supply grid is
+the met1 rails, 1.6 um met4 straps every 27.6 um and 1.6 um met5 straps every 27.2 um, which carry the
+block's VPWR and VGND pins. Signals route on met1 to met4. The detailed router stops after 12 passes,
+and any violation it leaves fails the flow. FILL1 then fills every gap, so the N-well and implants run
+unbroken along each row.
+
+| figure | value |
+|---|---|
+| logic cells | 44: 8 DFFR_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1 |
+| TAP and FILL1 | 12 and 520 |
+| cell area | 470.45 um2, 26.1% of the core |
+| farthest point from a tap | 14.03 um |
+| signal wire | 647 um (335 on met1, 250 on met2, 61 on met3), 276 vias |
+
+signoff's routed check reads build/block/final.odb and final.gds. It finds every row cell in the block as
+it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS
+(346 devices). It does not judge the block's timing, antennas or density, and the flow does not time it.
+
 ## Use
 
-    make          # draws and characterises the cells, checks their views, and runs signoff
+    make          # draws and characterises the cells, checks their views, routes the block, and runs signoff
     make test     # the tcltest suites, then the same build and signoff, as CI runs it
     make char     # Liberty, Verilog and datasheets under build/
     make views    # copies the built LEF, Liberty, Verilog and datasheets over the committed ones
     make report   # the kit comparison from the last signoff run, to reports/kit_comparison.md
+    make block    # the routed block, to build/block/final.odb, final.def and final.gds
     make routes   # routes DFFR_X1's signal nets again, to layout/dffr_routes.tcl
 
 `make test` prints each CI stage's CPU-minutes beside its budget, the total, and the wall time projected
@@ -182,7 +229,8 @@ built views, and signoff compares each with the one just built.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | characterisation (char/), and run by signoff for its simulations |
 | Netgen, KLayout | run by signoff for LVS and DRC |
-| Yosys, OpenROAD, OpenSTA | the routed block and the tile (not built yet) |
+| Yosys, OpenROAD | the routed block; the tile (not built yet) |
+| KLayout | streams the routed block to GDS with OpenROAD-flow-scripts' def2stream.py, run where it is installed ($FLOW_HOME/util) |
 | tclsh 8.6 with tcllib, GNU make | every script and the tests (tcltest) |
 
 The kit is sky130A under `$PDK_ROOT`, with the models in libs.tech/combined/sky130.lib.spice. .ci/run

@@ -11,9 +11,9 @@ DFFR_X1 is a D flip-flop: Q takes D on the rising edge of CLK, and RESET_B low c
 
 | pin | direction | function | capacitance at tt_025C_1v80 (fF) | capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
-| CLK | input | | 1.50 | 1.46 |
+| CLK | input | | 1.49 | 1.46 |
 | D | input | | 1.71 | 1.67 |
-| RESET_B | input | | 2.78 | 2.70 |
+| RESET_B | input | | 2.77 | 2.70 |
 | Q | output | IQ | | |
 
 VPWR and VPB are the supply and N-well, VGND and VNB the ground and substrate.
@@ -24,23 +24,23 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| CLK to Q delay, output rising (ps) | 435 | 685 |
-| CLK to Q delay, output falling (ps) | 391 | 609 |
+| CLK to Q delay, output rising (ps) | 430 | 678 |
+| CLK to Q delay, output falling (ps) | 390 | 607 |
 | CLK to Q slew, output rising (ps) | 109 | 150 |
 | CLK to Q slew, output falling (ps) | 75.4 | 112 |
-| CLK to Q internal energy, rise plus fall (fJ) | 78.5 | 63.1 |
+| CLK to Q internal energy, rise plus fall (fJ) | 78.1 | 62.8 |
 | RESET_B to Q delay, output falling (ps) | 222 | 321 |
-| RESET_B to Q slew, output falling (ps) | 80.3 | 117 |
-| RESET_B to Q internal energy, fall (fJ) | 34.0 | 26.9 |
-| setup, D rising (ps) | 53.3 | 95.5 |
-| setup, D falling (ps) | 136 | 215 |
-| hold, D rising (ps) | -13.0 | -24.3 |
-| hold, D falling (ps) | -5.11 | 10.9 |
-| recovery, RESET_B rising (ps) | -182 | -260 |
-| removal, RESET_B rising (ps) | 242 | 352 |
-| pulse width, CLK high (ps) | 203 | 334 |
-| pulse width, CLK low (ps) | 304 | 477 |
-| pulse width, RESET_B low (ps) | 286 | 405 |
+| RESET_B to Q slew, output falling (ps) | 80.6 | 118 |
+| RESET_B to Q internal energy, fall (fJ) | 33.7 | 26.7 |
+| setup, D rising (ps) | 54.3 | 96.5 |
+| setup, D falling (ps) | 137 | 215 |
+| hold, D rising (ps) | -13.1 | -24.3 |
+| hold, D falling (ps) | -5.12 | 10.9 |
+| recovery, RESET_B rising (ps) | -181 | -260 |
+| removal, RESET_B rising (ps) | 243 | 353 |
+| pulse width, CLK high (ps) | 200 | 329 |
+| pulse width, CLK low (ps) | 304 | 476 |
+| pulse width, RESET_B low (ps) | 286 | 404 |
 | leakage, !CLK&!D&!RESET_B&!Q (pW) | 914 | 5820 |
 | leakage, !CLK&!D&RESET_B&!Q (pW) | 914 | 5820 |
 | leakage, !CLK&!D&RESET_B&Q (pW) | 458 | 3418 |
