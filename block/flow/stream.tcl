@@ -1,5 +1,3 @@
-# streams the routed DEF with the cells' own GDS through KLayout
-
 namespace eval aglet::stream {
     # LEF layer, GDS layer, and whether it is a cut
     variable layers {

@@ -6,6 +6,9 @@ set lib $::env(BLOCK_LIB)
 read_verilog -sv $::env(BLOCK_RTL)
 synth -flatten -top $top
 dfflibmap -liberty $lib
+
+# ABC's default mapper (&nf) stops on a library without a buffer, which this
+# one does not hold yet; the older map needs none
 abc -liberty $lib -script {+strash;dc2;map;topo}
 opt_clean -purge
 
