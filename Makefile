@@ -1,5 +1,5 @@
-CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP FILL1
-CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1
+CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP FILL1 INV_X4 BUF_X8 TIEHI TIELO
+CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 INV_X4 BUF_X8 TIEHI TIELO
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
 LAYOUT_SOURCES := tech/template.tcl $(wildcard layout/*.tcl)
@@ -50,14 +50,16 @@ $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char)
 build/verilog/%.v: cells/$$*/$$*.char build/lib/aglet__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl char/char.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/verilog.tcl build/lib/aglet__tt_025C_1v80.lib $*
 
-build/datasheets/%.md build/datasheets/%.svg: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) char/datasheet.tcl char/verilog.tcl char/libread.tcl char/arcs.tcl char/flop.tcl
+build/datasheets/%.md: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) reports/kit_comparison.md char/datasheet.tcl char/comparison.tcl \
+		char/char.tcl char/verilog.tcl char/libread.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/datasheet.tcl $(LIBS:%=-lib %) $*
 
 char: $(LIBS) $(VERILOG) $(DATASHEETS)
 
 views: cells char
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
-	@for cell in $(CHAR_CELLS); do cp build/datasheets/$$cell.md build/datasheets/$$cell.svg cells/$$cell/; done
+	@for cell in $(CHAR_CELLS); do cp build/datasheets/$$cell.md cells/$$cell/; \
+		if grep -q "($$cell.svg)" build/datasheets/$$cell.md; then cp build/datasheets/$$cell.svg cells/$$cell/; fi; done
 	@mkdir -p lib && cp $(LIBS) lib/
 
 # the routed block

@@ -94,6 +94,25 @@ proc aglet::char::leakage_job {cell deckpath vdd state} {
         commands $commands measures {leak_power}
 }
 
+# ngspice resolves each supply current only to abstol, so a power under
+# abstol times the supply for each of VPWR and VPB is written as 0. The tie
+# cells, whose junctions all sit at zero bias, measure there at either sign.
+proc aglet::char::resolved_leakage {watts vdd} {
+    variable options
+    require_number leakage $watts
+    if {![regexp {abstol=(\S+)} $options - abstol]} {
+        error "the simulator options set no abstol: $options"
+    }
+    set floor [expr {2 * $abstol * $vdd}]
+    if {abs($watts) < $floor} {
+        return 0.0
+    }
+    if {$watts < 0} {
+        error "leakage of $watts W is negative beyond ngspice's resolution of $floor W"
+    }
+    return $watts
+}
+
 # One transient: the arc's input rises at t1 and falls at t2, the side inputs
 # hold their state. Delays, slews, supply charge and input charge of both
 # output edges come from the one run.

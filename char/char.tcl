@@ -235,6 +235,10 @@ proc aglet::char::read_char {path} {
     if {![llength [dict get $cell outputs]]} {
         error "$path: no output"
     }
+    if {[constant $cell]} {
+        check_constant $cell $path
+        return $cell
+    }
     if {[llength [dict get $cell flop]]} {
         check_flop $cell
     } else {
@@ -331,12 +335,55 @@ proc aglet::char::char_output {path pin function} {
     if {$pin in [dict get $reading inputs] || [dict exists [dict get $reading outputs] $pin]} {
         error "pin $pin given twice"
     }
+    if {[string trim $function] eq ""} {
+        error "output $pin: no function"
+    }
+    if {[regexp {^\s*[0-9]+\s*$} $function]} {
+        set function [string trim $function]
+        if {$function ni {0 1}} {
+            error "output $pin: a constant output is 0 or 1, not '$function'"
+        }
+        dict set reading outputs $pin $function
+        return
+    }
     set names [dict get $reading inputs]
     if {[llength [dict get $reading flop]]} {
         lappend names [dict get $reading flop state]
     }
     function_expr $function $names
     dict set reading outputs $pin $function
+}
+
+# A tie cell's outputs are all constants, 0 or 1, and it has neither inputs
+# nor arcs. A constant beside a function of inputs is refused.
+proc aglet::char::constant {cell} {
+    set outputs [dict get $cell outputs]
+    if {![dict size $outputs]} {
+        return 0
+    }
+    foreach function [dict values $outputs] {
+        if {$function in {0 1}} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc aglet::char::check_constant {cell path} {
+    dict for {pin function} [dict get $cell outputs] {
+        if {$function ni {0 1}} {
+            error "$path: output $pin is a function of inputs beside a constant output"
+        }
+    }
+    if {[llength [dict get $cell inputs]]} {
+        error "$path: a constant cell has no input: [join [dict get $cell inputs] {, }]"
+    }
+    if {[llength [dict get $cell arcs]]} {
+        error "$path: a constant cell takes no arc line"
+    }
+    if {[llength [dict get $cell flop]]} {
+        error "$path: a constant cell takes no flop line"
+    }
 }
 
 # arc FROM TO SENSE ?-side {PIN=VALUE ...}? ...
@@ -424,12 +471,10 @@ proc aglet::char::state_key {state pins} {
 
 # index_1 and index_2 of the first cell_rise table of a cell in a kit Liberty file
 proc aglet::char::kit_grid {libtext cellname} {
-    set start [string first "cell (\"$cellname\")" $libtext]
-    if {$start < 0} {
-        error "kit Liberty has no cell $cellname"
-    }
+    set start [kit_cell $libtext $cellname]
     set at [string first "cell_rise (" $libtext $start]
-    if {$at < 0} {
+    set next [string first "cell (\"" $libtext [expr {$start + 1}]]
+    if {$at < 0 || ($next >= 0 && $at > $next)} {
         error "kit Liberty has no cell_rise table for $cellname"
     }
     set chunk [string range $libtext $at [expr {$at + 2000}]]
@@ -445,6 +490,15 @@ proc aglet::char::kit_grid {libtext cellname} {
         lappend grid $values
     }
     return $grid
+}
+
+# where a cell's group starts in a kit Liberty file
+proc aglet::char::kit_cell {libtext cellname} {
+    set start [string first "cell (\"$cellname\")" $libtext]
+    if {$start < 0} {
+        error "kit Liberty has no cell $cellname"
+    }
+    return $start
 }
 
 proc aglet::char::kit_liberty {corner_name} {

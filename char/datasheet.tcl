@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char libread verilog arcs flop} {
+foreach file {char libread verilog arcs flop comparison} {
     source [file join $root char $file.tcl]
 }
 
@@ -93,7 +93,13 @@ proc aglet::char::datasheet {cell libraries area size} {
     }
     set kit [dict get $cell kit]
     set flop [dict get $cell flop]
-    if {[llength $flop]} {
+    if {[constant $cell]} {
+        set held {}
+        dict for {pin function} [dict get $cell outputs] {
+            lappend held "$pin at $function ([expr {$function ? {VPWR} : {VGND}}])"
+        }
+        lappend lines "$name holds [join $held { and }]. Its kit counterpart is $kit."
+    } elseif {[llength $flop]} {
         lappend lines "$name is a D flip-flop: [lindex [dict keys [dict get $cell outputs]] 0] takes [dict get $flop next_state] on the rising edge of [dict get $flop clocked_on], and [dict get $flop reset] low clears it at once. Its kit counterpart in the comparison benches is $kit."
     } else {
         lappend lines "$name computes [join $functions {, }]. Its kit counterpart in the comparison benches is $kit."
@@ -101,6 +107,10 @@ proc aglet::char::datasheet {cell libraries area size} {
     lappend lines "" "| area (um2) | width (um) | height (um) |" "|---|---|---|"
     lassign $size width height
     lappend lines "| [format %.4f $area] | [format %.2f $width] | [format %.2f $height] |" ""
+    if {[constant $cell]} {
+        lappend lines {*}[constant_sheet $cell $libraries]
+        return [join $lines \n]
+    }
 
     # pins
     lappend lines "## Pins" ""
@@ -198,6 +208,69 @@ proc aglet::char::datasheet {cell libraries area size} {
     join $lines \n
 }
 
+# pins and leakage of a tie cell, which has no arc to time or plot
+proc aglet::char::constant_sheet {cell libraries} {
+    set name [dict get $cell name]
+    set lines [list "## Pins" "" "| pin | direction | function |" "|---|---|---|"]
+    dict for {pin function} [dict get $cell outputs] {
+        lappend lines "| $pin | output | $function |"
+    }
+    lappend lines "" "VPWR and VPB are the supply and N-well, VGND and VNB the ground and substrate." ""
+    lappend lines "## Power" ""
+    lappend lines "The leakage is the DC power drawn from VPWR and VPB with the output unloaded, read from the Liberty files:" ""
+    set header "| figure |"
+    set rule "|---|"
+    set row "| leakage (pW) |"
+    set floor 0
+    dict for {corner library} $libraries {
+        set value [libread::attribute [libread::child $library cell $name] cell_leakage_power]
+        append header " $corner |"
+        append rule "---|"
+        append row " [sig [expr {$value * 1e3}]] |"
+        if {$value == 0} {
+            set floor 1
+        }
+    }
+    lappend lines $header $rule $row
+    if {$floor} {
+        variable options
+        regexp {abstol=(\S+)} $options - abstol
+        lappend lines "" "A leakage of 0 lies below what ngspice resolves at the characteriser's abstol of $abstol A, since every junction in the cell sits at zero bias."
+    }
+    return $lines
+}
+
+# leakage against the kit's cell, from the committed kit comparison
+proc aglet::char::kit_lines {name report} {
+    set ratios [leakage_ratios $report $name]
+    set lines [list "## Against the kit" ""]
+    if {![llength $ratios]} {
+        lappend lines "The kit-comparison bench prints no leakage ratio for $name, because neither it nor the kit's cell draws a current that ngspice resolves with the output unloaded."
+        return $lines
+    }
+    set corners {}
+    set table [dict create]
+    foreach entry $ratios {
+        lassign $entry corner kit label ratio
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        dict set table [list $kit [regsub { \(pA\)$} $label ""]] $corner $ratio
+    }
+    lappend lines "Leakage of $name over its kit counterpart's, from the kit-comparison benches (reports/kit_comparison.md):" ""
+    lappend lines "| figure | kit cell | [join $corners { | }] |" "|---|---|[string repeat ---| [llength $corners]]"
+    dict for {key values} $table {
+        lassign $key kit label
+        set row "| $label | $kit |"
+        foreach corner $corners {
+            append row " [expr {[dict exists $values $corner] ? [dict get $values $corner] : {}}] |"
+        }
+        lappend lines $row
+    }
+    lappend lines "" "The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's."
+    return $lines
+}
+
 # the delay arcs a datasheet lists, with the tables each has
 proc aglet::char::datasheet_arcs {cell} {
     set all {cell_rise cell_fall rise_transition fall_transition}
@@ -266,11 +339,17 @@ proc aglet::char::datasheet_main {argv} {
         set corner [libread::attribute $library default_operating_conditions]
         dict set libraries $corner $library
     }
+    set report [slurp reports/kit_comparison.md]
     foreach name $argv {
         set cell [read_char cells/$name/$name.char]
         set size [lef_size build/lef/$name.lef $name]
         set area [expr {[lindex $size 0] * [lindex $size 1]}]
-        spit build/datasheets/$name.md [datasheet $cell $libraries $area $size]
+        spit build/datasheets/$name.md "[datasheet $cell $libraries $area $size]\n\n[join [kit_lines $name $report] \n]"
+        if {[constant $cell]} {
+            file delete build/datasheets/$name.svg
+            puts "wrote build/datasheets/$name.md"
+            continue
+        }
         lassign [delay_curves $cell $libraries] title curves
         spit build/datasheets/$name.svg "<!-- generated by char/datasheet.tcl from the Liberty files -->\n[plot $title $curves]"
         puts "wrote build/datasheets/$name.md and $name.svg"

@@ -211,7 +211,9 @@ proc aglet::char::liberty::cell {cell} {
     dict for {when value} $leakage {
         lappend out "        leakage_power () \{"
         lappend out "            value : [number $value];"
-        lappend out "            when : \"$when\";"
+        if {$when ne ""} {
+            lappend out "            when : \"$when\";"
+        }
         lappend out "        \}"
         set total [expr {$total + $value}]
     }
@@ -225,7 +227,7 @@ proc aglet::char::liberty::cell {cell} {
         }
         lappend out "        \}"
     }
-    set max_slew [dict get $cell max_transition]
+    set max_slew [expr {[dict exists $cell max_transition] ? [dict get $cell max_transition] : ""}]
     set flop [expr {[dict exists $cell flop] ? [dict get $cell flop] : ""}]
     if {$flop ne ""} {
         set state [dict get $flop state]
@@ -270,8 +272,12 @@ proc aglet::char::liberty::cell {cell} {
         lappend out "        pin (\"$pin\") \{"
         lappend out "            direction : \"output\";"
         lappend out "            function : \"[dict get $output function]\";"
-        lappend out "            max_capacitance : [number [dict get $output max_capacitance]];"
-        lappend out "            max_transition : [number $max_slew];"
+        if {[dict exists $output max_capacitance]} {
+            lappend out "            max_capacitance : [number [dict get $output max_capacitance]];"
+        }
+        if {$max_slew ne ""} {
+            lappend out "            max_transition : [number $max_slew];"
+        }
         lappend out "            related_power_pin : \"VPWR\";"
         lappend out "            related_ground_pin : \"VGND\";"
         foreach arc [dict get $output arcs] {

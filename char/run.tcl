@@ -6,6 +6,9 @@ foreach file {char pool arcs tables liberty flop} {
 # the cell as the Liberty writer takes it, from one corner's plans
 proc aglet::char::library_cell {cell area plan leakage} {
     variable capacitance_slew
+    if {[constant $cell]} {
+        return [constant_library_cell $cell $area $leakage]
+    }
     set name [dict get $cell name]
     set inputs [dict create]
     set outputs [dict create]
@@ -56,13 +59,26 @@ proc aglet::char::library_cell {cell area plan leakage} {
             error "$name: input $pin starts no arc, so it has no capacitance"
         }
     }
-    # nW
+    dict create name $name area $area inputs $inputs outputs $outputs leakage [nanowatts $leakage] \
+        max_transition $max_transition
+}
+
+# A tie cell has its functions and its leakage. A constant output never
+# switches, so it has no slew or load limit.
+proc aglet::char::constant_library_cell {cell area leakage} {
+    set outputs [dict create]
+    dict for {pin function} [dict get $cell outputs] {
+        dict set outputs $pin [dict create function $function arcs {}]
+    }
+    dict create name [dict get $cell name] area $area inputs {} outputs $outputs leakage [nanowatts $leakage]
+}
+
+proc aglet::char::nanowatts {leakage} {
     set power [dict create]
     dict for {when watts} $leakage {
         dict set power $when [expr {$watts * 1e9}]
     }
-    dict create name $name area $area inputs $inputs outputs $outputs leakage $power \
-        max_transition $max_transition
+    return $power
 }
 
 proc aglet::char::main {argv} {
@@ -100,9 +116,14 @@ proc aglet::char::main {argv} {
                     grids [flop::kit_grids $kit [dict get $cell kit]]]
                 continue
             }
+            if {[constant $cell]} {
+                kit_cell $kit [dict get $cell kit]
+                set grid {}
+            } else {
+                set grid [lmap index [kit_grid $kit [dict get $cell kit]] {lmap value $index {key $value}}]
+            }
             lappend targets [dict create id [list $corner_name $name] cell $cell corner $corner \
-                deck [deck $cell $corner $netlist $deckpath] \
-                grid [lmap index [kit_grid $kit [dict get $cell kit]] {lmap value $index {key $value}}]]
+                deck [deck $cell $corner $netlist $deckpath] grid $grid]
         }
     }
 

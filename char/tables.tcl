@@ -144,12 +144,16 @@ proc aglet::char::characterise {targets} {
         set vdd [dict get $target corner vdd]
         foreach state [states [dict get $cell inputs]] {
             lappend jobs [leakage_job $cell [dict get $target deck] $vdd $state]
-            lappend owners [list [dict get $target id] [when $state]]
+            lappend owners [list [dict get $target id] [when $state] $vdd]
         }
     }
     set leakage [dict create]
-    foreach owner $owners values [pool::run $jobs] {
-        dict set leakage {*}$owner [dict get $values leak_power]
+    foreach owner $owners job $jobs values [pool::run $jobs] {
+        lassign $owner id when vdd
+        if {[catch {resolved_leakage [dict get $values leak_power] $vdd} watts]} {
+            error "[dict get $job name]: $watts"
+        }
+        dict set leakage $id $when $watts
     }
 
     # grid and midpoints

@@ -305,9 +305,9 @@ A row's status says whether its test or run exists in the project yet.
      - The X1 gates' pull-up is sky130_fd_pr__pfet_01v8 where the kit's inv_1, nand2_1 and nor2_1 use
        pfet_01v8_hvt. With every input high INV_X1 draws 280 pA against inv_1's 1.5 pA at tt, and NAND2_X1
        560 pA against 3.0 pA. The rise delay is 18% to 23% shorter at tt.
-     - Not changed in this step: the device type is the schematic's, and the LDE study compares variants
-       of one schematic. A library that wants the kit's leakage needs hvt pull-ups in every cell, and that
-       choice is still open.
-     - benches/kit_inv.sp, kit_nand2.sp and kit_nor2.sp print the leakage ratios at both corners in every
-       CI run; reports/kit_comparison.md
-     - open; the figures are printed
+     - Kept, because the template fixes sky130_fd_pr__nfet_01v8 and pfet_01v8 as the devices of both
+       sides, and the LDE study compares variants of one schematic. Every datasheet states its cell's
+       leakage against the kit's from the kit-comparison benches.
+     - benches/kit_*.sp print the leakage ratios at both corners in every CI run;
+       reports/kit_comparison.md; the datasheets
+     - closed

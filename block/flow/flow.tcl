@@ -68,7 +68,28 @@ add_pdn_connect -grid core -layers {met4 met5}
 pdngen
 
 # placement
+create_clock -name clk -period 10 [get_ports clk]
+set_wire_rc -signal -layer met2
+set_wire_rc -clock -layer met3
 global_placement -density 0.6
+detailed_placement
+
+# clock tree: the inverters on the clock take INV_X4, and the tree BUF_X8
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "INV_X1"} {
+        continue
+    }
+    set output [$inst findITerm Y]
+    foreach sink [[$output getNet] getITerms] {
+        if {[[$sink getMTerm] getName] eq "CLK"} {
+            replace_cell [$inst getName] INV_X4
+            break
+        }
+    }
+}
+clock_tree_synthesis -root_buf BUF_X8 -buf_list BUF_X8
+set_propagated_clock [all_clocks]
+global_connect
 detailed_placement
 check_placement -verbose
 
@@ -86,6 +107,7 @@ if {$violations > 0} {
 
 # fill
 filler_placement FILL1
+global_connect
 check_placement -verbose
 
 write_db $out/final.odb

@@ -1,10 +1,13 @@
-// counts enabled clock edges; carry is high on the last count before wrap
+// counts enabled clock edges; carry is high on the last count before wrap,
+// held takes the count on the falling edge, and id is the block's code
 module counter (
     input  wire       clk,
     input  wire       reset_b,
     input  wire       en,
     output reg  [7:0] count,
-    output wire       carry
+    output wire       carry,
+    output reg  [7:0] held,
+    output wire [1:0] id
 );
     always @(posedge clk or negedge reset_b)
         if (!reset_b)
@@ -12,5 +15,15 @@ module counter (
         else if (en)
             count <= count + 8'd1;
 
+    // one inverter for the falling-edge flops, which the clock tree sizes
+    wire clk_n = ~clk;
+
+    always @(posedge clk_n or negedge reset_b)
+        if (!reset_b)
+            held <= 8'd0;
+        else
+            held <= count;
+
     assign carry = en & (&count);
+    assign id = 2'b10;
 endmodule

@@ -20,6 +20,10 @@ Every template number and design-rule value that a generator uses is set once in
 | DFFR_X1 | 10 | 4.60 | 25.02 | Q takes D on the rising edge of CLK; RESET_B low clears Q at once |
 | TAP | 1 | 0.46 | 2.50 | ties the N-well to VPWR and the substrate to VGND |
 | FILL1 | 1 | 0.46 | 2.50 | fills a gap in a row; holds no device |
+| INV_X4 | 3 | 1.38 | 7.51 | Y = !A, four times INV_X1's drive |
+| BUF_X8 | 6 | 2.76 | 15.01 | X = A, eight times INV_X1's drive |
+| TIEHI | 3 | 1.38 | 7.51 | HI = 1 |
+| TIELO | 3 | 1.38 | 7.51 | LO = 0 |
 
 The logic cells are as wide as the kit's inv_1, nand2_1 and nor2_1, at twice their height, and DFFR_X1 is
 half as wide as dfrtp_1.
@@ -57,6 +61,32 @@ most four, so the study never costs the library area. The longest extension at e
 The study's LOD steps, 0.49 and 1.18 um, add one and four sites, so the gap to the next cell's diffusion
 stays the baseline's. The TAP generator takes the N-well edge too (1.38 to 4.01 um), because a variant's
 neighbours in a row must carry its edge, or a step in the N-well at the tap leaves a notch under nwell.2a.
+
+### INV_X4 and BUF_X8
+
+The drive cells are drawn by layout/drive.tcl from the same pieces as the X1 cells, with fingers of
+1.30 um (nfet) and 2.00 um (pfet), twice the X1 widths, which the double-height row holds with room for
+the pads between the rows. INV_X4 is two such fingers a side sharing the output's contact, so it has
+inv_4's total widths (2.6 and 4.0 um) in inv_4's width of 1.38 um. Its input pad sits outside the left
+gate, and a poly bar under the output strap takes it to the right gate.
+
+BUF_X8 is one strip a side of five gates: one finger drives the inner node xb from A, and four drive X
+from xb, which is buf_8's output stage (5.2 and 8.0 um) and two thirds of its first stage. The output
+gates share one poly plate between the rows. xb's drains sit at the strip's left end, beside A's gate,
+so a strap between them in li1 would box in A's pad; xb reaches the plate's contact over a met1 wire
+instead, the only met1 in the cell besides the rails. BUF_X8 is 6 sites, buf_8's area.
+
+### TIEHI and TIELO
+
+A tie cell's output reaches its rail through a fet whose gate is held by a second, diode-connected fet,
+never through a gate tied to a rail. In TIEHI a diode-connected nfet (0.65 um, two fingers) holds the gate
+of a pfet (2.0 um, two fingers) from VPWR to HI at VGND; TIELO is its mirror, a diode-connected pfet
+(1.0 um, two fingers) on the gate of an nfet (0.65 um, two fingers) from LO to VGND. The output fets are
+wide enough to hold the output within 10% of its rail while it sources or sinks 100 uA at ss_100C_1v60.
+Each is 3 sites. Their description gives the output a constant (`output HI {1}`), and their Liberty has
+that function and no arc. Every junction in a tie cell sits at zero bias, so its DC leakage lies below
+what ngspice resolves at the characteriser's abstol, and a power under twice abstol times the supply is
+written as 0.
 
 ### DFFR_X1
 
@@ -159,6 +189,23 @@ the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 408.5 ps ag
 setup of D rising 49 ps against 71 ps and of D falling 118 ps against 103 ps, and it leaks 14 to 56 times as
 much, because its pfets are not hvt either (reports/kit_comparison.md).
 
+benches/kit_inv4.sp and kit_buf8.sp place INV_X4 and BUF_X8 beside sky130_fd_sc_hd__inv_1 and beside the
+kit's cell of the same drive (inv_4 or buf_8), each driven as in the gate benches. Every cell is simulated
+at 10 fF and at four or eight times that, so that load and drive scale together, and each load has its own
+copy of the cell. The benches print the gate benches' figures at each load, with leakage read once from the
+10 fF copy. INV_X4 at 40 fF is 10% faster on the rise and 16% faster on the fall than four INV_X1 at 10 fF
+each, because its fets are two fingers twice as wide as INV_X1's that share their diffusion.
+
+benches/kit_tie.sp places TIEHI and TIELO beside an inv_1 whose input is tied to VGND or VPWR and beside
+sky130_fd_sc_hd__conb_1, and solves the operating point. Each output sources (HI) or sinks (LO) 100 uA from
+an ideal current source, and the bench prints its voltage and its drop from its own rail, with the ratio of
+the drops. With no load every output lies within a few nV of its rail, so that ratio is of the swing from
+the other rail. The tie cells and conb_1 bias no junction or channel with no load, and their supply current
+is solver residue below the 1 fA abstol, so it is printed without a ratio. At ss the inv_1 cannot source
+100 uA, and the current source pulls its output to -0.62 V, where its nfet's drain junction conducts.
+
+FILL1 holds no device, so it has no bench.
+
 The AGLET gates use sky130_fd_pr__pfet_01v8 where the kit's use pfet_01v8_hvt, so with every input high
 they leak about 186 times as much at tt (reports/kit_comparison.md). Their pull-up is faster, and their leakage with every input low
 is the kit's. In NAND2_X1 input A drives the nfet next to VGND, where nand2_1's A drives the one next to
@@ -167,18 +214,18 @@ Y, so the NAND2 bench compares the two stack positions.
 ## The routed block
 
 block/rtl/counter.v is an 8-bit counter with an enable, an active-low asynchronous reset and a carry
-output. It is small, but it uses every row cell drawn so far, and `make block` takes it to GDS in about
-15 CPU-seconds.
+output. A second register takes the count on the falling edge of the clock, and a 2-bit code drives two
+output pins from tie cells. It is small, but it uses every row cell drawn so far, and `make block` takes
+it to GDS in about 20 CPU-seconds.
 
 | step | tool | what it does |
 |---|---|---|
-| block/flow/synth.tcl | Yosys | maps to the tt Liberty: flip-flops to DFFR_X1, logic with ABC to INV_X1, NAND2_X1 and NOR2_X1 |
-| block/flow/flow.tcl | OpenROAD | floorplan on `aglet_site`, tracks, pins, taps, supply grid, placement, routing and fill |
+| block/flow/synth.tcl | Yosys | maps to the tt Liberty: flip-flops to DFFR_X1, logic with ABC, constants to TIEHI and TIELO |
+| block/flow/flow.tcl | OpenROAD | floorplan on `aglet_site`, tracks, pins, taps, supply grid, placement, clock tree, routing and fill |
 | block/flow/stream.tcl | KLayout | streams the routed DEF with the cells' own GDS to build/block/final.gds |
 
-ABC maps with its older `map` command, because its default mapper stops on a library without a buffer.
-The map holds no tie cell yet, so a constant in the design names TIEHI or TIELO and fails at
-`link_design`.
+dfflibmap gives each falling-edge flop its own clock inverter, so the flow merges them into one. ABC maps
+with its older `map` command, which maps for area, so the logic takes the X1 cells.
 
 The core is two tap pitches wide by six rows (55.2 by 32.64 um), with a margin of ten sites and one row
 inside a die of 64.4 by 43.52 um. Routing tracks come from tech/template.tcl: every layer's first track is
@@ -188,23 +235,36 @@ by the distance it is given and places one tap every two distances in an inner r
 half the tap pitch. The flow then finds, for every row and each of its wells, the farthest point from a tap
 in that row or in the row that shares the well, and stops at 15 um (LU.2 and LU.3). The supply grid is
 the met1 rails, 1.6 um met4 straps every 27.6 um and 1.6 um met5 straps every 27.2 um, which carry the
-block's VPWR and VGND pins. Signals route on met1 to met4. The detailed router stops after 12 passes,
-and any violation it leaves fails the flow. FILL1 then fills every gap, so the N-well and implants run
-unbroken along each row.
+block's VPWR and VGND pins.
+
+After placement the inverter on the clock is resized to INV_X4, and the clock tree is built from BUF_X8,
+one tree for the rising-edge flops and one behind the inverter. OpenROAD balances the two trees' latency
+with BUF_X8 delay buffers and an INV_X4 dummy load. Signals route on met1 to met4. The detailed router
+stops after 12 passes, and any violation it leaves fails the flow. FILL1 then fills every gap, so the
+N-well and implants run unbroken along each row.
 
 | figure | value |
 |---|---|
-| logic cells | 44: 8 DFFR_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1 |
-| TAP and FILL1 | 12 and 520 |
-| cell area | 470.45 um2, 26.1% of the core |
+| logic cells | 68: 16 DFFR_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1, 2 INV_X4, 12 BUF_X8, TIEHI, TIELO |
+| TAP and FILL1 | 12 and 356 |
+| cell area | 880.84 um2, 48.9% of the core |
 | farthest point from a tap | 14.03 um |
-| signal wire | 647 um (335 on met1, 250 on met2, 61 on met3), 276 vias |
+| signal wire | 1,381 um (541 on met1, 592 on met2, 247 on met3), 477 vias |
 
 signoff's routed check reads build/block/final.odb and final.gds. It finds every row cell in the block as
-it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS
-(346 devices). It does not judge the block's timing, antennas or density, and the flow does not time it.
+it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS. It does
+not judge the block's timing, antennas or density, and the flow does not time it.
 
 ## Use
+
+On a fresh machine with the EDA tools below on the path and `PDK_ROOT` set, install the rest from
+Debian's packages and run the main job, then the tests:
+
+    apt-get update && apt-get install -y tcl tcllib make rsync patch git
+    make
+    make test
+
+The other targets:
 
     make          # draws and characterises the cells, checks their views, routes the block, and runs signoff
     make test     # the tcltest suites, then the same build and signoff, as CI runs it

@@ -42,3 +42,14 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 The internal energy excludes the load's CV2 and leakage. The delay at other loads is plotted below, at the same input slew.
 
 ![delay against load](NAND2_X1.svg)
+
+## Against the kit
+
+Leakage of NAND2_X1 over its kit counterpart's, from the kit-comparison benches (reports/kit_comparison.md):
+
+| figure | kit cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| leakage «1» | sky130_fd_sc_hd__nand2_1 | 186.1 | 1791 |
+| leakage «0» | sky130_fd_sc_hd__nand2_1 | 0.9956 | 1.0 |
+
+The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.

@@ -1,0 +1,1 @@
+| INV_X1 | sky130_fd_sc_hd__inv_1 | leakage «1» (pA) | 280.2 | 1.506 | 186.1 |
