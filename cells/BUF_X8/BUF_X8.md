@@ -37,4 +37,13 @@ The internal energy excludes the load's CV2 and leakage. The delay at other load
 
 ## Against the kit
 
-The kit-comparison bench prints no leakage ratio for BUF_X8, because neither it nor the kit's cell draws a current that ngspice resolves with the output unloaded.
+Leakage of BUF_X8 over its kit counterpart's, from the kit-comparison benches (reports/kit_comparison.md):
+
+| figure | kit cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| leakage «1» | sky130_fd_sc_hd__inv_1 | 247.0 | 837.8 |
+| leakage «0» | sky130_fd_sc_hd__inv_1 | 12816 | 1917 |
+| leakage «1» | sky130_fd_sc_hd__buf_8 | 68.39 | 65.25 |
+| leakage «0» | sky130_fd_sc_hd__buf_8 | 119.6 | 424.6 |
+
+The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.
