@@ -9,7 +9,8 @@ change, and W1 is that change itself. P1 was found by the project's own test of 
 of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, C2 and
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
 abutment check once DFFR_X1 joined the library, K1 by the
-kit-comparison benches, and B1 and L2 by the first routed block.
+kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
+drive cells were added and joined the block.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -299,6 +300,37 @@ A row's status says whether its test or run exists in the project yet.
        routed again under that rule.
      - tests/route.test (keepout-1.1); the block flow stops on any router violation; signoff's routed
        check in every CI run
+     - exists
+   * - C4
+     - medium
+     - The characteriser's reader of the kit's grid searched on past the named cell, so a kit cell with no
+       cell_rise table (conb_1, the tie cells' counterpart) would have taken the next cell's grid without
+       a word.
+     - The search stays inside the named cell's group, and a cell without a grid gets none.
+     - tests/tie.test (tie-3.3, tie-3.4)
+     - exists
+   * - B2
+     - medium
+     - Yosys's dfflibmap gave each of the eight falling-edge flops its own INV_X1 on the clock, eight
+       unsized inverters in the clock path.
+     - opt_merge after dfflibmap leaves one inverter, which the flow resizes to INV_X4 before the clock
+       tree is built.
+     - the block summary that CI prints (two INV_X4: the inverter and the tree's dummy load)
+     - exists
+   * - B3
+     - high
+     - The clock-tree buffers were added after global_connect, so their VPB and VNB pins were on no net.
+       signoff's routed LVS found 25 nfet and 25 pfet bodies unmatched.
+     - global_connect runs again after the clock tree and after fill.
+     - signoff's routed check (lvs) in every CI run
+     - exists
+   * - L3
+     - medium
+     - layout/drive.tcl took the cell's width as a parameter, but its pads and straps are placed for 3 and
+       6 sites. Drawn one site wider (the goal check's scratch run), INV_X4 left an output contact off Y
+       and BUF_X8 shorted A to X.
+     - The widths are the generator's own values and not a parameter.
+     - signoff's drc and lvs of INV_X4 and BUF_X8 in every CI run
      - exists
    * - K1
      - medium
