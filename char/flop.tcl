@@ -13,8 +13,14 @@ namespace eval aglet::char::flop {
     variable undisturbed 0.10
 
     # searches: a bracket of 0.5 ns halved to 1 ps, which may first slide by
-    # its width this many times toward the boundary
+    # its width this many times toward the boundary. A point on the table's
+    # edge whose centre continues a line of two found points starts from a
+    # bracket of 0.2 ns, and an inner point, whose centre is the plane of its
+    # three found neighbours, from one of 40 ps. A narrower bracket also
+    # shortens every trial's timeline.
     variable bracket 0.5e-9
+    variable line_bracket 0.2e-9
+    variable near_bracket 40e-12
     variable resolution 1e-12
     variable moves 4
 
@@ -393,32 +399,47 @@ proc aglet::char::flop::passed {plan vdd values} {
 # searches
 
 # halvings that bring the bracket to the resolution
-proc aglet::char::flop::halvings {} {
+proc aglet::char::flop::halvings {{width ""}} {
     variable bracket
     variable resolution
-    expr {int(ceil(log($bracket / $resolution) / log(2) - 1e-9))}
+    if {$width eq ""} {
+        set width $bracket
+    }
+    expr {int(ceil(log($width / $resolution) / log(2) - 1e-9))}
 }
 
-# A search job: a nominal run where the kind needs one, the two ends of the
-# bracket, then halvings. Every step is one transient on the same worker. The
-# timeline of every trial leaves room for the farthest the bracket can slide.
-proc aglet::char::flop::search_job {cell deck vdd search centre} {
+# A search job: a nominal run where the kind needs one and none is given, the
+# two ends of the bracket, then halvings. Every step is one transient on the
+# same worker. The timeline of every trial leaves room for the farthest the
+# bracket can slide.
+proc aglet::char::flop::search_job {cell deck vdd search centre {width ""} {nominal ""}} {
     variable bracket
     variable moves
     variable nominal_margin
+    if {$width eq ""} {
+        set width $bracket
+    }
     set pulse [expr {[dict get $search kind] in {clock_high clock_low reset_low}}]
-    set low [expr {$centre - $bracket / 2}]
+    set low [expr {$centre - $width / 2}]
     if {$pulse} {
         set low [expr {max(0.0, $low)}]
     }
-    set high [expr {$low + $bracket}]
-    set reach [expr {$moves * $bracket}]
+    set high [expr {$low + $width}]
+    set reach [expr {$moves * $width}]
     dict set search low [expr {$pulse ? 0.0 : $low - $reach}]
-    dict set search nominal [expr {$high + $reach + $nominal_margin}]
+
+    # the nominal input settles a whole ramp before the margin, however
+    # narrow the bracket
+    set settled [expr {max($reach, [ramp [dict get $search constrained]])}]
+    dict set search nominal [expr {$high + $settled + $nominal_margin}]
     set job [dict create name "[dict get $cell name] [describe $search]" deck $deck \
         next aglet::char::flop::search_step cell $cell vdd $vdd search $search \
-        low $low high $high steps 0 moves 0 nominal {}]
+        low $low high $high width $width steps 0 moves 0 nominal {}]
     if {[dict get $search kind] eq "removal"} {
+        return [trial $job ends_low $low]
+    }
+    if {$nominal ne ""} {
+        dict set job nominal $nominal
         return [trial $job ends_low $low]
     }
     set plan [plan $cell $search [dict get $search nominal]]
@@ -456,8 +477,6 @@ proc aglet::char::flop::trial {job phase x} {
 # of the bracket pass or both fail, the bracket slides one width toward the
 # boundary, reusing the end it leaves; past the allowed moves that is an error.
 proc aglet::char::flop::search_step {job values} {
-    variable bracket
-    variable moves
     set vdd [dict get $job vdd]
     switch -- [dict get $job phase] {
         nominal {
@@ -495,8 +514,8 @@ proc aglet::char::flop::search_step {job values} {
 }
 
 proc aglet::char::flop::check_ends {job} {
-    variable bracket
     variable moves
+    set bracket [dict get $job width]
     set low [dict get $job low]
     set high [dict get $job high]
     set low_passed [dict get $job low_passed]
@@ -511,7 +530,8 @@ proc aglet::char::flop::check_ends {job} {
     set where [expr {$low_passed ? "works at both ends" : "fails at both ends"}]
     set floor [dict get $job search low]
     if {[dict get $job moves] >= $moves || ($low_passed && $low <= $floor + 1e-15)} {
-        error "no boundary in the bracket $shown after [dict get $job moves] moves: the cell $where"
+        return -code error -errorcode {AGLET NO_BOUNDARY} \
+            "no boundary in the bracket $shown after [dict get $job moves] moves: the cell $where"
     }
     dict incr job moves
     if {$low_passed} {
@@ -585,7 +605,21 @@ proc aglet::char::flop::table_job {cell deck vdd kind edge index1 index2 load} {
     start_point $job
 }
 
-proc aglet::char::flop::start_point {table} {
+# the bracket of a point by what its centre is predicted from
+proc aglet::char::flop::bracket_for {i j} {
+    variable bracket
+    variable line_bracket
+    variable near_bracket
+    if {$i > 0 && $j > 0} {
+        return $near_bracket
+    }
+    if {$i + $j >= 2} {
+        return $line_bracket
+    }
+    return $bracket
+}
+
+proc aglet::char::flop::start_point {table {wide 0}} {
     set at [dict size [dict get $table found]]
     lassign [lindex [dict get $table points] $at] i j
     set index1 [dict get $table index1]
@@ -599,22 +633,44 @@ proc aglet::char::flop::start_point {table} {
     }
     set centre [predict [dict get $table found] [lmap v $index1 {expr {$v * 1e-9}}] \
         [lmap v $index2 {expr {$v * 1e-9}}] $i $j [dict get $table first]]
-    set search_job [search_job [dict get $table cell] [dict get $table deck] [dict get $table vdd] $search $centre]
+    set width [expr {$wide ? "" : [bracket_for $i $j]}]
+
+    # The nominal run holds the constrained input long settled, so its
+    # delays depend on the related slew alone and serve the whole row.
+    set nominal [expr {[dict exists $table nominals $i] ? [dict get $table nominals $i] : ""}]
+    set search_job [search_job [dict get $table cell] [dict get $table deck] [dict get $table vdd] $search $centre \
+        $width $nominal]
     set job [dict merge $search_job [dict create table $table next aglet::char::flop::table_step]]
     return $job
 }
 
+# A point whose narrow bracket finds no boundary within its moves is
+# searched once more from the wide bracket.
 proc aglet::char::flop::table_step {job values} {
+    variable bracket
     set table [dict get $job table]
     set search [dict remove $job table]
     dict set search next aglet::char::flop::search_step
-    lassign [search_step $search $values] what value
+    if {[catch {search_step $search $values} result options]} {
+        if {[dict get $options -errorcode] ne {AGLET NO_BOUNDARY} || [dict get $search width] >= $bracket} {
+            return -options $options $result
+        }
+        dict set table retried [dict get $search steps]
+        return [list more [start_point $table 1]]
+    }
+    lassign $result what value
     if {$what eq "more"} {
         return [list more [dict merge $value [dict create table $table next aglet::char::flop::table_step]]]
     }
     set at [dict size [dict get $table found]]
-    dict set table found [lindex [dict get $table points] $at] [dict get $value value]
-    dict lappend table steps [dict get $value steps]
+    set point [lindex [dict get $table points] $at]
+    dict set table found $point [dict get $value value]
+    set retried [expr {[dict exists $table retried] ? [dict get $table retried] : 0}]
+    dict lappend table steps [expr {[dict get $value steps] + $retried}]
+    dict unset table retried
+    if {[dict get $value nominal] ne ""} {
+        dict set table nominals [lindex $point 0] [dict get $value nominal]
+    }
     if {[dict size [dict get $table found]] < [llength [dict get $table points]]} {
         return [list more [start_point $table]]
     }

@@ -2,6 +2,50 @@ namespace eval aglet::char::pool {
     variable workers {}
     variable runs 0
     variable marker @@aglet_done
+
+    # cell -> {ngspice runs, worker CPU seconds}
+    variable spent {}
+}
+
+# user and system time of a worker's ngspice, in s, from /proc
+proc aglet::char::pool::cpu_seconds {channel} {
+    set path /proc/[lindex [pid $channel] 0]/stat
+    if {[catch {open $path} f]} {
+        error "cannot read the CPU time of an ngspice worker: $f"
+    }
+    set stat [read $f]
+    close $f
+    set fields [split [string trim [string range $stat [expr {[string last ) $stat] + 2}] end]]]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12]}]
+    expr {$ticks / double([clock_ticks])}
+}
+
+proc aglet::char::pool::clock_ticks {} {
+    variable ticks
+    if {![info exists ticks]} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    return $ticks
+}
+
+# the worker's time since its last mark, to the cell it last worked for
+proc aglet::char::pool::charge {index {cell ""} {count 0}} {
+    variable workers
+    variable spent
+    set worker [lindex $workers $index]
+    set now [cpu_seconds [dict get $worker channel]]
+    if {[dict exists $worker cell] && [dict get $worker cell] ne ""} {
+        set owner [dict get $worker cell]
+        lassign [expr {[dict exists $spent $owner] ? [dict get $spent $owner] : {0 0.0}}] runs seconds
+        dict set spent $owner [list $runs [expr {$seconds + $now - [dict get $worker mark]}]]
+    }
+    if {$cell ne ""} {
+        lassign [expr {[dict exists $spent $cell] ? [dict get $spent $cell] : {0 0.0}}] runs seconds
+        dict set spent $cell [list [expr {$runs + $count}] $seconds]
+    }
+    dict set worker mark $now
+    dict set worker cell $cell
+    lset workers $index $worker
 }
 
 # one ngspice in pipe mode a worker, each in its own run folder
@@ -43,6 +87,9 @@ proc aglet::char::pool::start {count dir} {
 
 proc aglet::char::pool::stop {} {
     variable workers
+    for {set index 0} {$index < [llength $workers]} {incr index} {
+        catch {charge $index}
+    }
     foreach worker $workers {
         set channel [dict get $worker channel]
         catch {puts $channel quit; flush $channel}
@@ -153,12 +200,17 @@ proc aglet::char::pool::dispatch {index} {
 proc aglet::char::pool::send_job {index commands} {
     variable workers
     variable runs
-    set channel [dict get [lindex $workers $index] channel]
+    variable pending
+    set worker [lindex $workers $index]
+    set channel [dict get $worker channel]
+    set count 0
     foreach command $commands {
         if {[regexp {^(tran|op|dc)\M} $command]} {
-            incr runs
+            incr count
         }
     }
+    incr runs $count
+    charge $index [lindex [dict get [lindex $pending [dict get $worker job]] name] 0] $count
     fconfigure $channel -blocking 0
     fileevent $channel readable [list [namespace current]::readable $index]
     foreach command $commands {

@@ -148,6 +148,7 @@ proc aglet::char::main {argv} {
     incr added $flop_added
 
     set searches 0
+    set search_runs 0
     dict for {corner_name corner} $corners {
         set library_cells [dict create]
         foreach target $targets plan $plans {
@@ -168,6 +169,7 @@ proc aglet::char::main {argv} {
                 [tcl::mathop::* {*}[lef_size build/lef/$name.lef $name]] \
                 [dict get $flop_figures [dict get $target id]] [dict get $target grids]]
             incr searches [dict get $library_cell searches]
+            incr search_runs [dict get $library_cell search_steps]
             dict set library_cells $name $library_cell
         }
         set path build/lib/aglet__$corner_name.lib
@@ -176,7 +178,15 @@ proc aglet::char::main {argv} {
             [lmap name $cellnames {dict get $library_cells $name}]
         puts "wrote $path"
     }
-    spit $run/summary "runs $pool::runs workers $workers added $added searches $searches"
+    set lines [list "runs $pool::runs workers $workers added $added searches $searches search_runs $search_runs"]
+    foreach name $cellnames {
+        if {![dict exists $pool::spent $name]} {
+            error "the pool ran nothing for $name"
+        }
+        lassign [dict get $pool::spent $name] count seconds
+        lappend lines [format "cell %s %d %.1f" $name $count $seconds]
+    }
+    spit $run/summary [join $lines \n]
     puts [format "characterisation: %d ngspice runs on %d workers, %d index points added at bends, %d searches, %.1f s" \
         $pool::runs $workers $added $searches [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

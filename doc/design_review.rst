@@ -10,7 +10,7 @@ of their ranges. C1 was found while building the characteriser, by comparing its
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
 abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
-drive cells were added and joined the block.
+drive cells were added and joined the block, and C5 while the flop searches were made cheaper.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -308,6 +308,16 @@ A row's status says whether its test or run exists in the project yet.
        a word.
      - The search stays inside the named cell's group, and a cell without a grid gets none.
      - tests/tie.test (tie-3.3, tie-3.4)
+     - exists
+   * - C5
+     - medium
+     - A search's nominal run placed the constrained input's edge a fixed 0.5 ns past the bracket's reach.
+       Once inner points took a 40 ps bracket, a RESET_B pulse of 2.5 ns slew in its nominal run never
+       cleared Q, and the measure failed. The wide bracket had hidden the same fault at 5 ns slews, where
+       the nominal RESET_B edge was still moving at the clock, so recovery at ss read up to 37 ps high.
+     - The nominal input settles a whole ramp of its own slew, or the bracket's reach if longer, before
+       the 0.5 ns margin.
+     - tests/flop.test (search-2.5); signoff's arcs check of DFFR_X1's recovery tables
      - exists
    * - B2
      - medium

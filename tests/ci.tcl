@@ -206,18 +206,31 @@ proc aglet::ci::judge_misses {failures misses} {
 }
 
 # the characteriser's summary: ngspice runs, workers, points added at bends,
-# constraint searches
+# constraint searches and their trial runs, then each cell's runs and worker
+# CPU seconds
 proc aglet::ci::char_summary {path} {
     if {![file exists $path]} {
         error "the characteriser left no summary: $path"
     }
     set f [open $path]
-    set text [string trim [read $f]]
+    set lines [split [string trim [read $f]] \n]
     close $f
-    if {![regexp {^runs (\d+) workers (\d+) added (\d+) searches (\d+)$} $text - runs workers added searches] || $runs == 0} {
-        error "cannot read the characteriser's summary: $text"
+    set first [lindex $lines 0]
+    if {![regexp {^runs (\d+) workers (\d+) added (\d+) searches (\d+) search_runs (\d+)$} $first - \
+            runs workers added searches search_runs] || $runs == 0} {
+        error "cannot read the characteriser's summary: $first"
     }
-    list $runs $workers $added $searches
+    set cells {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^cell (\S+) (\d+) ([0-9]+(?:\.[0-9]+)?)$} $line - name count seconds]} {
+            error "cannot read the characteriser's summary: $line"
+        }
+        lappend cells $name $count $seconds
+    }
+    if {![llength $cells]} {
+        error "the characteriser's summary names no cell"
+    }
+    list $runs $workers $added $searches $search_runs $cells
 }
 
 # the block flow's summary: cells by type, core, cell area, utilisation and
@@ -302,8 +315,12 @@ proc aglet::ci::main {} {
         if {[catch {char_summary build/char/run/summary} summary]} {
             note 0 $summary
         } else {
-            lassign $summary runs workers added searches
-            puts "characterisation: $runs ngspice runs on $workers workers, $added index points added at bends, $searches constraint searches"
+            lassign $summary runs workers added searches search_runs cells
+            set mean [expr {$searches ? [format "%.1f" [expr {double($search_runs) / $searches}]] : "no"}]
+            puts "characterisation: $runs ngspice runs on $workers workers, $added index points added at bends, $searches constraint searches of $mean runs each"
+            foreach {name count seconds} $cells {
+                puts [format "  %s: %d ngspice runs, %.2f CPU-min" $name $count [expr {$seconds / 60.0}]]
+            }
         }
     }
 

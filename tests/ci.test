@@ -126,24 +126,32 @@ proc summary {text} {
 }
 
 test ci-8.1 {the characteriser's summary is read} -body {
-    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126"]
-} -result {1464 8 68 126}
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126 search_runs 1100\ncell INV_X1 300 61.5\ncell DFFR_X1 1164 900.0"]
+} -result {1464 8 68 126 1100 {INV_X1 300 61.5 DFFR_X1 1164 900.0}}
+
+test ci-8.6 {a garbled cell line fails} -body {
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126 search_runs 1100\ncell DFFR_X1 1164 9OO.0"]
+} -returnCodes error -result {cannot read the characteriser's summary: cell DFFR_X1 1164 9OO.0}
+
+test ci-8.7 {a summary that names no cell fails} -body {
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126 search_runs 1100"]
+} -returnCodes error -result {the characteriser's summary names no cell}
 
 test ci-8.2 {no summary fails} -body {
     aglet::ci::char_summary [file join [tcltest::temporaryDirectory] absent]
 } -returnCodes error -match glob -result {the characteriser left no summary*}
 
 test ci-8.3 {a garbled summary fails} -body {
-    aglet::ci::char_summary [summary "runs 1464 workers eight added 68 searches 126"]
-} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers eight added 68 searches 126}
+    aglet::ci::char_summary [summary "runs 1464 workers eight added 68 searches 126 search_runs 1100\ncell DFFR_X1 1464 900.0"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers eight added 68 searches 126 search_runs 1100}
 
 test ci-8.4 {a summary of no runs fails} -body {
-    aglet::ci::char_summary [summary "runs 0 workers 8 added 0 searches 0"]
-} -returnCodes error -result {cannot read the characteriser's summary: runs 0 workers 8 added 0 searches 0}
+    aglet::ci::char_summary [summary "runs 0 workers 8 added 0 searches 0 search_runs 0\ncell DFFR_X1 0 0.0"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 0 workers 8 added 0 searches 0 search_runs 0}
 
-test ci-8.5 {a summary without the search count fails} -body {
-    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68"]
-} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers 8 added 68}
+test ci-8.5 {a summary without the search runs fails} -body {
+    aglet::ci::char_summary [summary "runs 1464 workers 8 added 68 searches 126\ncell DFFR_X1 1464 900.0"]
+} -returnCodes error -result {cannot read the characteriser's summary: runs 1464 workers 8 added 68 searches 126}
 
 test ci-7.1 {child CPU time is read from /proc stat} -body {
     aglet::ci::parse_stat "42 (tcl sh) S 1 42 42 0 -1 4194560 900 0 0 0 7 3 250 50 20 0 1 0 5" 100
@@ -165,19 +173,19 @@ test ci-7.5 {this process's own stat parses} -body {
     string is double -strict [aglet::ci::child_seconds]
 } -result 1
 
-test ci-8.1 {the block summary is one line} -body {
+test ci-9.1 {the block summary is one line} -body {
     aglet::ci::block_summary $cases/block_summary
 } -result {8 DFFR_X1, 120 FILL1, 11 INV_X1, 12 TAP; core 1801.73 um2, cells 470.45 um2, utilisation 26.1%, taps reach 14.030 um}
 
-test ci-8.2 {a summary without utilisation fails} -body {
+test ci-9.2 {a summary without utilisation fails} -body {
     aglet::ci::block_summary $cases/block_summary_short
 } -returnCodes error -result {the block summary has no utilisation_pct}
 
-test ci-8.3 {a garbled figure fails} -body {
+test ci-9.3 {a garbled figure fails} -body {
     aglet::ci::block_summary $cases/block_summary_garbled
 } -returnCodes error -result {cannot read the block summary: utilisation_pct 26.1%}
 
-test ci-8.4 {no summary fails} -body {
+test ci-9.4 {no summary fails} -body {
     aglet::ci::block_summary $cases/none
 } -returnCodes error -match glob -result {the block flow left no summary*}
 

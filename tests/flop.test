@@ -143,6 +143,106 @@ test search-1.15 {a search step's own error names the search} -setup {
     set aglet::char::pool::failure
 } -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: nominal delay nominal1 is 0 s}
 
+# narrower brackets
+
+test bracket-1.1 {the first point and its two neighbours take the wide bracket} -body {
+    lmap point {{0 0} {0 1} {1 0}} {aglet::char::flop::bracket_for {*}$point}
+} -result {0.5e-9 0.5e-9 0.5e-9}
+
+test bracket-1.2 {a line of two points gives 0.2 ns, a plane of three 40 ps} -body {
+    lmap point {{0 2} {2 0} {1 1} {2 2}} {aglet::char::flop::bracket_for {*}$point}
+} -result {0.2e-9 0.2e-9 40e-12 40e-12}
+
+test bracket-1.3 {40 ps halves to 1 ps in 6 steps} -body {
+    aglet::char::flop::halvings 40e-12
+} -result 6
+
+test search-2.1 {a boundary inside a 40 ps bracket is found within 1 ps in 2 + 6 trials} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind setup edge rise related 1e-11 constrained 1e-11 load 5e-16] 0.1e-9 40e-12]
+    set found [drive $job 0.1137e-9]
+    set error [expr {[dict get $found value] - 0.1137e-9}]
+    list [expr {$error >= 0 && $error <= 1e-12}] [dict get $found steps] [dict get $found moves]
+} -result {1 8 0}
+
+test search-2.2 {a 40 ps bracket slides by its own width} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind setup edge rise related 1e-11 constrained 1e-11 load 5e-16] 0.1e-9 40e-12]
+    set found [drive $job 0.155e-9]
+    list [expr {abs([dict get $found value] - 0.155e-9) <= 1e-12}] [dict get $found moves]
+} -result {1 1}
+
+test search-2.3 {past four moves of 40 ps the search gives up with its own error code} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind setup edge rise related 1e-11 constrained 1e-11 load 5e-16] 0.1e-9 40e-12]
+    catch {drive $job 0.3e-9} message options
+    list [dict get $options -errorcode] $message
+} -result {{AGLET NO_BOUNDARY} {no boundary in the bracket 0.24 to 0.28 ns after 4 moves: the cell fails at both ends}}
+
+test search-2.4 {a given nominal skips the nominal run} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind setup edge rise related 1e-11 constrained 1e-11 load 5e-16] 0.1e-9 "" {nominal1 1.5e-10}]
+    list [dict get $job phase] [dict get $job nominal]
+} -result {ends_low {nominal1 1.5e-10}}
+
+test search-2.5 {the nominal input settles a whole ramp before its margin} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind setup edge rise related 1e-11 constrained 1.5e-9 load 5e-16] 0.1e-9 40e-12]
+    set ramp [aglet::char::flop::ramp 1.5e-9]
+    expr {abs([dict get $job search nominal] - (0.12e-9 + $ramp + $aglet::char::flop::nominal_margin)) < 1e-15}
+} -result 1
+
+# Answers a whole table's searches as a cell whose boundaries lie at the
+# given times, one a point in the table's order.
+proc drive_table {job boundaries} {
+    for {set count 0} {$count < 300} {incr count} {
+        if {[dict get $job phase] eq "nominal"} {
+            set values {}
+            foreach name [dict get $job measures] {
+                dict set values $name 1.5e-10
+            }
+        } else {
+            set boundary [lindex $boundaries [dict size [dict get $job table found]]]
+            set values [answers $job [expr {[dict get $job x] - $boundary >= -1e-18}]]
+        }
+        lassign [[dict get $job next] $job $values] what value
+        if {$what eq "done"} {
+            return $value
+        }
+        set job $value
+    }
+    error "the table did not end in 300 steps"
+}
+
+test table-1.1 {a point the line misses is searched again from the wide bracket, its trials counted together} -body {
+    set job [aglet::char::flop::table_job $dffr deck.sp 1.8 clock_high {} {0.01 0.5 1.5} {0.01} 5e-16]
+    set done [drive_table $job {0.2e-9 0.3e-9 1.6e-9}]
+    set found [lmap row [dict get $done rows] boundary {0.2 0.3 1.6} {
+        expr {[lindex $row 0] - $boundary >= 0 && [lindex $row 0] - $boundary <= 1e-3}
+    }]
+    list $found [dict get $done steps]
+} -result {{1 1 1} {11 11 19}}
+
+test table-1.2 {a row's later points reuse its nominal run} -body {
+    set job [aglet::char::flop::table_job $dffr deck.sp 1.8 setup rise {0.01 0.5} {0.01 0.5} 5e-16]
+    set nominals 0
+    set boundaries {0.1e-9 0.12e-9 0.09e-9 0.11e-9}
+    for {set count 0} {$count < 300} {incr count} {
+        if {[dict get $job phase] eq "nominal"} {
+            incr nominals
+            set values [dict create nominal1 1.5e-10]
+        } else {
+            set boundary [lindex $boundaries [dict size [dict get $job table found]]]
+            set values [answers $job [expr {[dict get $job x] - $boundary >= -1e-18}]]
+        }
+        lassign [[dict get $job next] $job $values] what job
+        if {$what eq "done"} {
+            break
+        }
+    }
+    set nominals
+} -result 2
+
 # the trial's verdict, just past each band
 proc verdict {values} {
     set plan [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9]]]

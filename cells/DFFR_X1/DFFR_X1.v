@@ -20,9 +20,9 @@ module DFFR_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
     specify
         (posedge CLK => (Q +: D)) = (0.4305, 0.3903);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2220, 0.2220);
-        $setuphold(posedge CLK, posedge D, 0.0543, -0.0131);
+        $setuphold(posedge CLK, posedge D, 0.0542, -0.0131);
         $setuphold(posedge CLK, negedge D, 0.1365, -0.0051);
-        $recrem(posedge RESET_B, posedge CLK, -0.1814, 0.2430);
+        $recrem(posedge RESET_B, posedge CLK, -0.1817, 0.2429);
         $width(posedge CLK, 0.1998);
         $width(negedge CLK, 0.3044);
         $width(negedge RESET_B, 0.2857);

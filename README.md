@@ -255,6 +255,54 @@ signoff's routed check reads build/block/final.odb and final.gds. It finds every
 it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS. It does
 not judge the block's timing, antennas or density, and the flow does not time it.
 
+### Metastability
+
+benches/meta_dffr.sp places two copies each of DFFR_X1 and sky130_fd_sc_hd__dfrtp_1, both extracted by
+signoff, one copy for D rising and one for D falling. Each copy has CLK and D driven through its own inv_1,
+RESET_B held high and 10 fF on Q. A first CLK edge sets Q to the old value of D, and D then changes near a
+second edge. The D sources are tanh steps rather than piecewise-linear corners, because a corner is a
+breakpoint that moves the time steps with the offset and scatters the balance point by tenths of a
+picosecond. Every run uses a maximum time step of 3 ps and reads Q 4.5 ns after the edge. A Q that is not
+within a tenth of the supply of a rail by then stops the bench.
+
+The bench finds the data-to-clock offset t0 at which the master balances by bisection in 28 runs. The
+first two runs check that the bracket of -0.2 to 0.3 ns passes at its high end and fails at its low end,
+and 26 halvings then bring it to 0.0075 fs. t0 is the offset at the pins, 50% to 50%, in the last run
+that took the new value. Clock-to-Q is then measured at 21 offsets t0 + d, a quarter decade apart from
+1 fs to 100 ps, where every copy takes the new value. The bench writes the bisection record, the
+clock-to-Q points and, from the passing search run nearest the balance point, the master's differential
+voltage (m1 less m2 in DFFR_X1, a_543_47 less a_761_289 in the extracted dfrtp_1).
+
+char/meta.tcl, the bench's post script, checks the record against the halving rule and fits tau twice:
+
+| method | rule |
+|---|---|
+| clock-to-Q | points are taken in order of d up to the first whose clock-to-Q is within 10% of that at 100 ps; a region is a run of five or more consecutive points whose local slopes against ln(d) are positive and agree within 5% (largest over smallest); tau is the least-squares slope over the steepest region |
+| growth | the derivative of the master's differential voltage is fitted, since the balance point is not at zero difference; resolution is the last time the voltage lies more than half its final value from it, and tau is the inverse slope of ln of the derivative against time while the derivative rises from 1/100 to 1/10 of its value at resolution |
+
+The steepest region is taken because a large imbalance resolves faster than the small-signal gain of the
+latch allows, so every departure from the exponential region flattens the curve. The two methods must
+agree within 25% for every cell, edge and corner, or the post script exits non-zero and the bench fails.
+
+The figures below come from signoff sim runs of the bench on the layouts of commit 8024337.
+
+| figure | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| DFFR_X1 tau, clock-to-Q (ps) | 64.1 | 61.9 | 116.6 | 121.4 |
+| DFFR_X1 tau, growth (ps) | 66.4 | 66.4 | 117.8 | 124.9 |
+| DFFR_X1 t0 (ps) | 39.1 | 93.5 | 71.1 | 142.6 |
+| dfrtp_1 tau, clock-to-Q (ps) | 75.6 | 74.2 | 184.2 | 183.7 |
+| dfrtp_1 tau, growth (ps) | 75.7 | 80.9 | 173.1 | 197.8 |
+| dfrtp_1 t0 (ps) | 51.0 | 88.4 | 105.0 | 157.0 |
+| DFFR_X1 over dfrtp_1, tau | 0.85 | 0.84 | 0.63 | 0.66 |
+
+DFFR_X1 resolves faster than dfrtp_1, most of all at ss, where the kit's hvt pfets slow the latch. The
+hand check in tests/meta.test takes DFFR_X1's master from its schematic at tt with CLK high, finds the
+balance point (m1 at 0.866 V, m2 at 0.837 V) and solves det(G + sC) = 0 from the latch's admittances at
+10 MHz. It gives 49.4 ps (gm of 111 uS over 4.2 fF), against 64.1 ps fitted on the extracted cell, which
+adds the wiring capacitance. The locked row meta.tau_ratio compares DFFRH_X1 with DFFR_X1 and stays
+pending until DFFRH_X1 is drawn. The bench takes about 2.1 CPU-minutes a corner in one ngspice (128 s at tt and at ss).
+
 ## Use
 
 On a fresh machine with the EDA tools below on the path and `PDK_ROOT` set, install the rest from

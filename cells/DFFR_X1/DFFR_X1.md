@@ -32,11 +32,11 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | RESET_B to Q delay, output falling (ps) | 222 | 321 |
 | RESET_B to Q slew, output falling (ps) | 80.6 | 118 |
 | RESET_B to Q internal energy, fall (fJ) | 33.7 | 26.7 |
-| setup, D rising (ps) | 54.3 | 96.5 |
+| setup, D rising (ps) | 54.2 | 96.5 |
 | setup, D falling (ps) | 137 | 215 |
 | hold, D rising (ps) | -13.1 | -24.3 |
-| hold, D falling (ps) | -5.12 | 10.9 |
-| recovery, RESET_B rising (ps) | -181 | -260 |
+| hold, D falling (ps) | -5.11 | 10.9 |
+| recovery, RESET_B rising (ps) | -182 | -261 |
 | removal, RESET_B rising (ps) | 243 | 353 |
 | pulse width, CLK high (ps) | 200 | 329 |
 | pulse width, CLK low (ps) | 304 | 476 |
