@@ -140,9 +140,11 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
 loads a cell's deck once and moves between points with `alterparam` and `reset`, and any failed `.meas`,
-ngspice error or unsettled output stops the run. For the three gates and DFFR_X1 at both corners it takes
-3,933 ngspice runs, 126 constraint searches among them, and adds 76 index points at bends (the run of commit
-2da20c1).
+ngspice error or unsettled output stops the run. For the eight characterised cells at both corners it
+takes 4,359 ngspice runs, 126 constraint searches of 10.3 runs each among them, and adds 107 index points
+at bends. The pool charges each worker's CPU time to the cell it works for, and CI prints every cell's runs
+and CPU-minutes. In the clean-clone CI run of cdaf5de DFFR_X1 took 2,291 runs and 30.3 CPU-min, and the
+seven other cells 10.5 CPU-min together.
 
 ### Flip-flops
 
@@ -158,14 +160,15 @@ every run.
 | constraints | setup and hold of D rising and falling, recovery and removal of RESET_B, on dfrtp_1's 3 by 3 grid (CLK slew by the constrained pin's slew) |
 | pulse widths | CLK high, CLK low and RESET_B low, on dfrtp_1's 1-D grid; a pulse narrower than its ramps is a triangle whose 50% points lie the width apart |
 | works | Q is past 50% when its settled clock-to-Q (or RESET_B-to-Q) has grown by 10% and ends within 10% of the supply of its rail; for removal, Q stays within 10% of its rail |
-| search | one ngspice worker a table; a nominal run, then a bracket of 0.5 ns centred where the points found so far predict, slid by its width at most four times, then halved nine times to under 1 ps |
+| search | one ngspice worker a table; a bracket centred where the points found so far predict, slid by its width at most four times, then halved to under 1 ps: 0.5 ns for a table's first point and its two neighbours, 0.2 ns for an edge point on a line of two found points, 40 ps for an inner point on the plane of three; a narrow bracket that finds no boundary is followed by a wide one |
+| nominal run | one for each related slew of a table, since the constrained input settles a whole ramp of its own slew, or the bracket's reach if longer, and 0.5 ns more before the clock |
 | leakage | each of the 12 states of CLK, D, RESET_B and Q is set by a short transient whose final node voltages become the nodesets of the state's own operating point |
 | pin power | each input toggles with Q held, on the power index; the greatest over side states |
 | pin capacitance | from the same runs, at the slew nearest 50 ps, the greatest over side states |
 
 A search whose bracket holds no boundary after its moves, or that finds the cell working at the low end and
-failing at the high end, stops the run with the search named. CI prints the number of searches beside the
-run count.
+failing at the high end, stops the run with the search named. CI prints the number of searches and their
+mean count of runs beside the run count.
 
 The Liberty files go to build/lib/aglet__CORNER.lib. char/verilog.tcl writes each cell's Verilog with a
 specify block whose delays are the tt tables' at 50 ps and 10 fF. char/datasheet.tcl writes a one-page
