@@ -10,7 +10,8 @@ of their ranges. C1 was found while building the characteriser, by comparing its
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
 abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
-drive cells were added and joined the block, and C5 while the flop searches were made cheaper.
+drive cells were added and joined the block, C5 while the flop searches were made cheaper, and M1 and
+M2 by the metastability bench while it was built.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -318,6 +319,24 @@ A row's status says whether its test or run exists in the project yet.
      - The nominal input settles a whole ramp of its own slew, or the bracket's reach if longer, before
        the 0.5 ns margin.
      - tests/flop.test (search-2.5); signoff's arcs check of DFFR_X1's recovery tables
+     - exists
+   * - M1
+     - high
+     - With piecewise-linear D edges every corner of a ramp is a breakpoint, which moves the time steps
+       with the offset. The balance point t0 scattered by about 0.3 ps, so offsets up to about 300 fs past
+       t0 resolved to the old value and the first decades of clock-to-Q against ln(d) were noise.
+     - The bench drives D with smooth tanh steps, which hold no breakpoint, and sets each offset with
+       alter on a vector, which keeps the precision that a substituted alterparam loses.
+     - tests/meta.test (the fit on the bench's points); the bench's 25% agreement of the two methods at
+       every corner in every CI run
+     - exists
+   * - M2
+     - medium
+     - At ss_100C_1v60 dfrtp_1 near balance needed about 3.5 ns to resolve, the length of the first read
+       window, so a point that had not resolved was counted as a fail.
+     - Q is read 4.5 ns after the edge, and a Q not within a tenth of the supply of a rail by then stops
+       the bench.
+     - the bench at ss_100C_1v60 in every CI run
      - exists
    * - B2
      - medium
