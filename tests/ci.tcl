@@ -208,13 +208,18 @@ proc aglet::ci::judge_misses {failures misses} {
 # the characteriser's summary: ngspice runs, workers, points added at bends,
 # constraint searches and their trial runs, then each cell's runs and worker
 # CPU seconds
-proc aglet::ci::char_summary {path} {
+proc aglet::ci::summary_lines {path maker} {
     if {![file exists $path]} {
-        error "the characteriser left no summary: $path"
+        error "$maker left no summary: $path"
     }
     set f [open $path]
     set lines [split [string trim [read $f]] \n]
     close $f
+    return $lines
+}
+
+proc aglet::ci::char_summary {path} {
+    set lines [summary_lines $path "the characteriser"]
     set first [lindex $lines 0]
     if {![regexp {^runs (\d+) workers (\d+) added (\d+) searches (\d+) search_runs (\d+)$} $first - \
             runs workers added searches search_runs] || $runs == 0} {
@@ -236,12 +241,7 @@ proc aglet::ci::char_summary {path} {
 # the block flow's summary: cells by type, core, cell area, utilisation and
 # tap reach, as one line
 proc aglet::ci::block_summary {path} {
-    if {![file exists $path]} {
-        error "the block flow left no summary: $path"
-    }
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
+    set lines [summary_lines $path "the block flow"]
     set cells {}
     set figures [dict create]
     foreach line $lines {
