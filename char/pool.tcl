@@ -9,15 +9,21 @@ namespace eval aglet::char::pool {
 
 # user and system time of a worker's ngspice, in s, from /proc
 proc aglet::char::pool::cpu_seconds {channel} {
-    set path /proc/[lindex [pid $channel] 0]/stat
-    if {[catch {open $path} f]} {
+    set process [lindex [pid $channel] 0]
+    if {![string is integer -strict $process]} {
+        error "cannot read the CPU time of an ngspice worker: its channel has no process"
+    }
+    if {[catch {open /proc/$process/stat} f]} {
         error "cannot read the CPU time of an ngspice worker: $f"
     }
     set stat [read $f]
     close $f
     set fields [split [string trim [string range $stat [expr {[string last ) $stat] + 2}] end]]]
-    set ticks [expr {[lindex $fields 11] + [lindex $fields 12]}]
-    expr {$ticks / double([clock_ticks])}
+    lassign [lrange $fields 11 12] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "cannot read the CPU time of an ngspice worker: $stat"
+    }
+    expr {($user + $system) / double([clock_ticks])}
 }
 
 proc aglet::char::pool::clock_ticks {} {
@@ -85,10 +91,17 @@ proc aglet::char::pool::start {count dir} {
     }
 }
 
-proc aglet::char::pool::stop {} {
+# Stopping after a failed run skips the last charges, so that the run's own
+# error is the one reported; a charge that fails otherwise fails the stop.
+proc aglet::char::pool::stop {{account 1}} {
     variable workers
-    for {set index 0} {$index < [llength $workers]} {incr index} {
-        catch {charge $index}
+    set failure ""
+    if {$account} {
+        for {set index 0} {$index < [llength $workers]} {incr index} {
+            if {[catch {charge $index} message] && $failure eq ""} {
+                set failure $message
+            }
+        }
     }
     foreach worker $workers {
         set channel [dict get $worker channel]
@@ -96,6 +109,9 @@ proc aglet::char::pool::stop {} {
         catch {close $channel}
     }
     set workers {}
+    if {$failure ne ""} {
+        error $failure
+    }
 }
 
 proc aglet::char::pool::send {index command} {

@@ -139,7 +139,7 @@ proc aglet::char::main {argv} {
             set flop_result [flop::characterise $flop_targets $run]
         }
     } message options]} {
-        pool::stop
+        pool::stop 0
         return -options $options $message
     }
     pool::stop

@@ -504,4 +504,17 @@ test second-2.2 {DFFR_X1 clock-to-Q at 50 ps and 10 fF against a simulation} -se
     return $report
 } -result {rise {within 3%} fall {within 3%}}
 
+test pool-2.1 {a worker whose CPU time cannot be read fails the stop, never a zero} -body {
+    set channel [open [info script]]
+    set aglet::char::pool::workers [list [dict create channel $channel deck "" cell DFFR_X1 mark 0.0]]
+    aglet::char::pool::stop
+} -returnCodes error -match glob -result {cannot read the CPU time of an ngspice worker: *}
+
+test pool-2.2 {after a failed run the stop skips the charges} -body {
+    set channel [open [info script]]
+    set aglet::char::pool::workers [list [dict create channel $channel deck "" cell DFFR_X1 mark 0.0]]
+    aglet::char::pool::stop 0
+    set aglet::char::pool::workers
+} -result {}
+
 cleanupTests
