@@ -1,7 +1,4 @@
 namespace eval aglet::char::flop {
-    # edges an input can make in one run
-    variable slots 6
-
     # slew of the edges that only set a state up, s
     variable quick_slew 1e-11
 
@@ -16,13 +13,16 @@ namespace eval aglet::char::flop {
     # its width this many times toward the boundary. A point on the table's
     # edge whose centre continues a line of two found points starts from a
     # bracket of 0.2 ns, and an inner point, whose centre is the plane of its
-    # three found neighbours, from one of 40 ps. A narrower bracket also
-    # shortens every trial's timeline.
+    # three found neighbours, from one of 40 ps.
     variable bracket 0.5e-9
     variable line_bracket 0.2e-9
     variable near_bracket 40e-12
     variable resolution 1e-12
     variable moves 4
+
+    # Q's level at the degraded delay within this share of the supply of a
+    # rail says little of how far the boundary lies
+    variable saturated 0.1
 
     # first bracket centres, s, and the nominal run's distance past the bracket
     variable first_centre {setup 0.1e-9 hold 0.0 recovery 0.0 removal 0.1e-9 clock_high 0.25e-9 clock_low 0.25e-9 reset_low 0.25e-9}
@@ -31,10 +31,12 @@ namespace eval aglet::char::flop {
     # time for Q to settle after the last edge of a part, s
     variable settle 1e-9
 
-    # largest time step of a search's trials, s; against 1 ps it moved one of
-    # nine constraints of DFFR_X1's schematic at tt by 1 ps and ran four
-    # times faster
-    variable search_step 5e-12
+    # Every transient's steps follow ngspice's truncation error under these
+    # tolerances, up to the largest step. The default charge tolerance,
+    # 1e-14 C, is more than a gate's charge here, so that the steps would
+    # stay at their largest through every edge.
+    variable options {chgtol=1e-17 trtol=1}
+    variable largest_step 1e-10
 }
 
 proc aglet::char::flop::ramp {slew} {
@@ -48,19 +50,12 @@ proc aglet::char::flop::window {slew load} {
     expr {[ramp $slew] + 1e-9 + 3e4 * $load}
 }
 
-# The combinational arcs' step with a floor of 2 ps: against 0.4 ps it moved
-# the clock-to-Q of DFFR_X1's schematic by 0.1 ps at the fastest point and ran
-# four times faster.
-proc aglet::char::flop::time_step {ramp load} {
-    expr {min(1e-11, max(2e-12, ($ramp + 1e4 * $load) / 50))}
-}
-
 # deck
 
-# every input a piecewise-linear source of slots edges, each with its own
-# start, ramp and level
+# Every input a piecewise-linear source, which each run sets with alter,
+# and the truncation error tolerances of the flop's runs.
 proc aglet::char::flop::deck {cell corner netlist path} {
-    variable slots
+    variable options
     set name [dict get $cell name]
     set text [aglet::char::slurp $netlist]
     set ports [aglet::char::subckt_ports $text $name]
@@ -69,18 +64,7 @@ proc aglet::char::flop::deck {cell corner netlist path} {
 
     set lines [list "* $name characterisation at [dict get $corner name]"]
     lappend lines [aglet::char::header $corner]
-    lappend lines ".param vdd=[dict get $corner vdd]"
-    foreach pin $inputs {
-        set n [aglet::char::node $pin]
-        set params "v_${n}_0=0"
-        for {set k 1} {$k <= $slots} {incr k} {
-            append params " t_${n}_$k=[expr {$k * 1e-6}] r_${n}_$k=1e-11 v_${n}_$k=0"
-        }
-        lappend lines ".param $params"
-    }
-    foreach pin $outputs {
-        lappend lines ".param cload_[aglet::char::node $pin]=1e-15"
-    }
+    lappend lines ".option $options"
     lappend lines ".include [file normalize $netlist]"
 
     set nodes {}
@@ -98,21 +82,16 @@ proc aglet::char::flop::deck {cell corner netlist path} {
     lappend lines "xdut $nodes $name"
     foreach {pin high} $aglet::char::supplies {
         if {$pin in $ports} {
-            lappend lines "v[aglet::char::node $pin] [aglet::char::node $pin] 0 [expr {$high ? {{vdd}} : 0}]"
+            lappend lines "v[aglet::char::node $pin] [aglet::char::node $pin] 0 [expr {$high ? [dict get $corner vdd] : 0}]"
         }
     }
     foreach pin $inputs {
         set n [aglet::char::node $pin]
-        set points "0 {v_${n}_0}"
-        for {set k 1} {$k <= $slots} {incr k} {
-            set before [expr {$k - 1}]
-            append points " {t_${n}_$k} {v_${n}_$before} {t_${n}_$k+r_${n}_$k} {v_${n}_$k}"
-        }
-        lappend lines "v$n $n 0 pwl($points)"
+        lappend lines "v$n $n 0 pwl(0 0 1e-6 0)"
     }
     foreach pin $outputs {
         set n [aglet::char::node $pin]
-        lappend lines "cload_$n $n 0 {cload_$n}"
+        lappend lines "cload_$n $n 0 1e-15"
     }
     lappend lines .end
     aglet::char::spit $path [join $lines \n]
@@ -120,36 +99,31 @@ proc aglet::char::flop::deck {cell corner netlist path} {
 }
 
 # A wave is an initial level (0 or 1) and edges {start ramp level}, the level
-# a share of the supply. Returns the alterparam commands for one pin; an edge
-# that starts before the last one ends is an error.
+# a share of the supply. Returns the alter command for one pin's source, whose
+# last level holds past the run's stop; an edge that starts before the last
+# one ends is an error.
 proc aglet::char::flop::wave_commands {pin vdd initial edges stop} {
-    variable slots
-    if {[llength $edges] > $slots} {
-        error "$pin: [llength $edges] edges, the deck holds $slots"
-    }
     set n [aglet::char::node $pin]
-    set commands [list "alterparam v_${n}_0=[expr {$initial * $vdd}]"]
-    set level $initial
+    set level [expr {$initial * $vdd}]
+    set points [list 0 $level]
     set free 0.0
     set k 0
     foreach edge $edges {
         incr k
-        lassign $edge start ramp level
+        lassign $edge start ramp share
         if {$start < $free - 1e-15} {
             error [format "%s: edge %d starts at %.4g ns, before the last one ends at %.4g ns" \
                 $pin $k [expr {$start * 1e9}] [expr {$free * 1e9}]]
         }
         # equal times would make ngspice warn about the piecewise-linear source
         set start [expr {max($start, $free + 1e-15)}]
-        lappend commands "alterparam t_${n}_$k=$start" "alterparam r_${n}_$k=$ramp" \
-            "alterparam v_${n}_$k=[expr {$level * $vdd}]"
         set free [expr {$start + $ramp}]
+        lappend points $start $level
+        set level [expr {$share * $vdd}]
+        lappend points $free $level
     }
-    for {incr k} {$k <= $slots} {incr k} {
-        lappend commands "alterparam t_${n}_$k=[expr {$stop + $k * 1e-9}]" "alterparam r_${n}_$k=1e-11" \
-            "alterparam v_${n}_$k=[expr {$level * $vdd}]"
-    }
-    return $commands
+    lappend points [expr {max($stop, $free) + 1e-9}] $level
+    list "alter @v$n\[pwl\] = \[ $points \]"
 }
 
 # A pulse of width (50% to 50%) between straight ramps; narrower than the
@@ -177,6 +151,7 @@ proc aglet::char::flop::pulse_pair {start width ramp from to} {
 
 # the transient of a plan: every input's wave, the load, then the run
 proc aglet::char::flop::run_commands {cell vdd plan} {
+    variable largest_step
     set stop [dict get $plan stop]
     set commands {}
     foreach pin [dict get $cell inputs] {
@@ -184,15 +159,14 @@ proc aglet::char::flop::run_commands {cell vdd plan} {
         lappend commands {*}[wave_commands $pin $vdd $initial $edges $stop]
     }
     set output [lindex [dict keys [dict get $cell outputs]] 0]
-    lappend commands "alterparam cload_[aglet::char::node $output]=[dict get $plan load]"
-    set step [dict get $plan step]
-    lappend commands reset "tran $step [expr {$stop + 1e-11}]"
+    lappend commands "alter cload_[aglet::char::node $output] = [dict get $plan load]"
+    lappend commands "tran 1e-11 [expr {$stop + 1e-11}] 0 $largest_step"
     return $commands
 }
 
-# the transient of waves whose edges ramp in r, under a load, with its step
-proc aglet::char::flop::ramp_commands {cell vdd waves stop load r} {
-    run_commands $cell $vdd [dict create waves $waves stop $stop load $load step [time_step $r $load]]
+# the transient of waves under a load
+proc aglet::char::flop::ramp_commands {cell vdd waves stop load} {
+    run_commands $cell $vdd [dict create waves $waves stop $stop load $load]
 }
 
 # state set-up
@@ -229,9 +203,11 @@ proc aglet::char::flop::pins {cell} {
 
 # constraint plans
 
-# A plan for one trial of a search at offset x (s): waves, load, stop, time
-# step, and its parts, each with the 50% time of the edge that Q
-# answers, the value Q must reach, and the end of the part.
+# A plan for one trial of a search at offset x (s): waves, load, stop and
+# its parts, each with the 50% time of the edge that Q answers, the value Q
+# must reach, and the end of the part. The constrained edge comes as soon
+# after the set-up as the offset lets it, so that a trial's timeline is as
+# long as its own offset needs.
 proc aglet::char::flop::plan {cell search x} {
     variable settle
     variable quick_slew
@@ -239,25 +215,24 @@ proc aglet::char::flop::plan {cell search x} {
     lassign [pins $cell] clock data reset
     set related [ramp [dict get $search related]]
     set own [ramp [dict get $search constrained]]
-    set low [dict get $search low]
-    set high [dict get $search nominal]
     switch -- $kind {
         setup {
             set value [expr {[dict get $search edge] eq "rise"}]
             lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
-            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $high)}]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $data [list [list [expr {$clock50 - $x - $own / 2}] $own $value]]]
             set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
             set parts [list [dict create reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
         }
         hold {
-            # the value captured is the one D leaves
+            # The value captured is the one D leaves, which has settled
+            # for the whole of settle before the clock edge starts
             set value [expr {[dict get $search edge] eq "fall"}]
             lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
             set waves [add_edges $waves $data [list [list [expr {$ready + 0.05e-9}] $quick_slew $value]]]
-            set ready [expr {$ready + 0.3e-9}]
-            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + max(0.0, -$low))}]
+            set ready [expr {$ready + 0.05e-9 + $quick_slew + $settle}]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 - $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $data [list [list [expr {$clock50 + $x - $own / 2}] $own [expr {!$value}]]]]
             set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
@@ -266,7 +241,7 @@ proc aglet::char::flop::plan {cell search x} {
         recovery {
             set ready 0.2e-9
             set waves [dict create $clock [list 0 {}] $data [list 1 {}] $reset [list 0 {}]]
-            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $high)}]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $reset [list [list [expr {$clock50 - $x - $own / 2}] $own 1]]]
             set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
@@ -275,7 +250,7 @@ proc aglet::char::flop::plan {cell search x} {
         removal {
             set ready 0.2e-9
             set waves [dict create $clock [list 0 {}] $data [list 1 {}] $reset [list 0 {}]]
-            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + max(0.0, -$low))}]
+            set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 - $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $reset [list [list [expr {$clock50 + $x - $own / 2}] $own 1]]]
             set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
@@ -326,9 +301,8 @@ proc aglet::char::flop::plan {cell search x} {
             error "unknown constraint kind $kind"
         }
     }
-    variable search_step
     dict create waves $waves parts $parts stop [dict get [lindex $parts end] end] \
-        load [dict get $search load] step $search_step
+        load [dict get $search load]
 }
 
 # measures of a nominal run: the delay of each part, 50% of its edge to 50% of Q
@@ -408,10 +382,49 @@ proc aglet::char::flop::halvings {{width ""}} {
     expr {int(ceil(log($width / $resolution) / log(2) - 1e-9))}
 }
 
+# The most trials a search may take from a bracket of width: its two ends,
+# a trial for each move, and three trials for each halving that the
+# narrowing's fallback guarantees.
+proc aglet::char::flop::trial_bound {{width ""}} {
+    variable moves
+    expr {2 + $moves + 3 * [halvings $width]}
+}
+
+# How far a trial is from the boundary, as a share of the supply: Q's
+# distance past 50% at the degraded delay toward the value it must reach,
+# or a held Q's distance under its band, the least over the parts; its sign
+# is the trial's verdict. A trial that fails though every part's share
+# passes (Q off its rail at the end) fails by the least share, 0.001, as
+# does a trial that passes with a share of 0.
+proc aglet::char::flop::margin {plan vdd values} {
+    variable undisturbed
+    set mid [expr {$vdd / 2.0}]
+    set least ""
+    set k 0
+    foreach part [dict get $plan parts] {
+        incr k
+        if {[dict exists $values peak$k]} {
+            set share [expr {($undisturbed * $vdd - [dict get $values peak$k]) / $vdd}]
+        } else {
+            set share [expr {([dict get $values late$k] - $mid) / $vdd}]
+            if {![dict get $part value]} {
+                set share [expr {-$share}]
+            }
+        }
+        if {$least eq "" || $share < $least} {
+            set least $share
+        }
+    }
+    set floor 1e-3
+    if {[passed $plan $vdd $values]} {
+        return [expr {max($least, $floor)}]
+    }
+    expr {min($least, -$floor)}
+}
+
 # A search job: a nominal run where the kind needs one and none is given, the
-# two ends of the bracket, then halvings. Every step is one transient on the
-# same worker. The timeline of every trial leaves room for the farthest the
-# bracket can slide.
+# two ends of the bracket, then narrowing trials. Every step is one transient
+# on the same worker.
 proc aglet::char::flop::search_job {cell deck vdd search centre {width ""} {nominal ""}} {
     variable bracket
     variable moves
@@ -490,6 +503,7 @@ proc aglet::char::flop::search_step {job values} {
         }
         ends_low {
             dict set job low_passed [passed [dict get $job plan] $vdd $values]
+            dict set job low_margin [margin [dict get $job plan] $vdd $values]
             if {[dict exists $job high_passed]} {
                 return [check_ends $job]
             }
@@ -497,20 +511,28 @@ proc aglet::char::flop::search_step {job values} {
         }
         ends_high {
             dict set job high_passed [passed [dict get $job plan] $vdd $values]
+            dict set job high_margin [margin [dict get $job plan] $vdd $values]
             return [check_ends $job]
         }
-        halve {
-            if {[passed [dict get $job plan] $vdd $values]} {
-                dict set job high [dict get $job x]
-            } else {
-                dict set job low [dict get $job x]
+        interpolate - halve {
+            set share [margin [dict get $job plan] $vdd $values]
+            set end [expr {$share > 0 ? "high" : "low"}]
+            set kept [expr {$end eq "high" ? "low" : "high"}]
+            dict set job $end [dict get $job x]
+            dict set job ${end}_margin $share
+            dict unset job ${end}_weight
+            # Illinois: an end kept a second time in a row counts half
+            if {[dict get $job moved] eq $end} {
+                dict set job ${kept}_weight [expr {[dict exists $job ${kept}_weight] ? [dict get $job ${kept}_weight] / 2.0 : 0.5}]
             }
+            dict set job moved $end
+            dict lappend job widths [expr {[dict get $job high] - [dict get $job low]}]
         }
         default {
             error "unknown search phase [dict get $job phase]"
         }
     }
-    next_halving $job
+    narrow $job
 }
 
 proc aglet::char::flop::check_ends {job} {
@@ -525,7 +547,10 @@ proc aglet::char::flop::check_ends {job} {
         error "the bracket $shown is reversed: the cell works at its low end and fails at its high end"
     }
     if {!$low_passed && $high_passed} {
-        return [next_halving [dict remove $job low_passed high_passed]]
+        set job [dict remove $job low_passed high_passed]
+        dict set job moved ""
+        dict set job widths [list [expr {$high - $low}]]
+        return [narrow $job]
     }
     set where [expr {$low_passed ? "works at both ends" : "fails at both ends"}]
     set floor [dict get $job search low]
@@ -537,23 +562,63 @@ proc aglet::char::flop::check_ends {job} {
     if {$low_passed} {
         dict set job high $low
         dict set job high_passed 1
+        dict set job high_margin [dict get $job low_margin]
         dict set job low [expr {max($floor, $low - $bracket)}]
         return [list more [trial $job ends_low [dict get $job low]]]
     }
     dict set job low $high
     dict set job low_passed 0
+    dict set job low_margin [dict get $job high_margin]
     dict set job high [expr {$high + $bracket}]
     dict unset job high_passed
     list more [trial $job ends_high [dict get $job high]]
 }
 
-proc aglet::char::flop::next_halving {job} {
-    if {[dict get $job high] - [dict get $job low] <= $aglet::char::flop::resolution * (1 + 1e-9)} {
-        return [list done [dict create value [dict get $job high] steps [dict get $job steps] \
+# The next trial inside the bracket. Where both ends' margins come from Q's
+# level at the degraded delay and neither lies within saturated of a rail,
+# the trial goes to the zero of the line through them (regula falsi, with the
+# Illinois rule's halving of an end kept twice in a row); a zero within the
+# resolution of an end moves to 0.9 of the resolution from that end, which
+# closes the bracket when the zero was right. Otherwise the trial halves the
+# bracket: in removal, whose held Q's peak jumps from its band to the rail
+# within a few ps; at a saturated end; and where the bracket has not halved
+# over the last two trials, so that every three trials halve it at least.
+proc aglet::char::flop::narrow {job} {
+    variable resolution
+    variable saturated
+    set low [dict get $job low]
+    set high [dict get $job high]
+    if {$high - $low <= $resolution * (1 + 1e-9)} {
+        return [list done [dict create value $high steps [dict get $job steps] \
             moves [dict get $job moves] nominal [dict get $job nominal]]]
     }
-    set middle [expr {([dict get $job low] + [dict get $job high]) / 2.0}]
-    list more [trial $job halve $middle]
+    if {[dict get $job steps] >= [trial_bound [dict get $job width]]} {
+        error [format "no boundary within 1 ps after %d trials: the bracket is %.4g to %.4g ns" \
+            [dict get $job steps] [expr {$low * 1e9}] [expr {$high * 1e9}]]
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set widths [dict get $job widths]
+    if {[llength $widths] >= 3 && [lindex $widths end] > [lindex $widths end-2] / 2.0} {
+        return [list more [trial $job halve $middle]]
+    }
+    set below [dict get $job low_margin]
+    set above [dict get $job high_margin]
+    if {[dict get $job search kind] eq "removal" || -$below >= 0.5 - $saturated || $above >= 0.5 - $saturated} {
+        return [list more [trial $job halve $middle]]
+    }
+    if {[dict exists $job low_weight]} {
+        set below [expr {$below * [dict get $job low_weight]}]
+    }
+    if {[dict exists $job high_weight]} {
+        set above [expr {$above * [dict get $job high_weight]}]
+    }
+    set zero [expr {($low * $above - $high * $below) / ($above - $below)}]
+    if {$zero - $low <= $high - $zero} {
+        set x [expr {$zero - $low < $resolution ? $low + 0.9 * $resolution : $zero}]
+    } else {
+        set x [expr {$high - $zero < $resolution ? $high - 0.9 * $resolution : $zero}]
+    }
+    list more [trial $job interpolate $x]
 }
 
 # constraint tables
@@ -729,7 +794,7 @@ proc aglet::char::flop::clock_job {cell deck vdd slew load} {
         $clock [list 0 [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]] \
         $data [list 1 [list [list $data_edge $quick_slew 0]]] \
         $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
-    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
+    set commands [ramp_commands $cell $vdd $waves $stop $load]
     set names {}
     measure_edge commands names $q $vdd rise [expr {$t1 + $r / 2}] $t1 rise
     measure_window commands names $c rise $t1 $t2
@@ -742,7 +807,9 @@ proc aglet::char::flop::clock_job {cell deck vdd slew load} {
         deck $deck commands $commands measures $names vdd $vdd load $load window $window quiet $quiet
 }
 
-# Q set high, CLK left at its side value, then RESET_B falls and rises.
+# Q set high, CLK left at its side value, then RESET_B falls. The run ends
+# with the window, since no figure needs RESET_B to rise again: the input
+# runs measure RESET_B's rising energy, with D low and Q held low.
 proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
     variable quick_slew
     lassign [pins $cell] clock data reset
@@ -757,19 +824,17 @@ proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
     }
     set t1 [expr {1.6e-9 + 3e4 * $load}]
     set t2 [expr {$t1 + $window}]
-    set stop [expr {$t2 + $window}]
     set waves [dict create \
         $clock [list 0 $clock_edges] \
         $data [list 1 {}] \
-        $reset [list 1 [list [list $t1 $r 0] [list $t2 $r 1]]]]
-    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
+        $reset [list 1 [list [list $t1 $r 0]]]]
+    set commands [ramp_commands $cell $vdd $waves $t2 $load]
     set names {}
     set n [aglet::char::node $reset]
     measure_edge commands names $q $vdd fall [expr {$t1 + $r / 2}] $t1 fall
     measure_window commands names $n fall $t1 $t2
-    measure_window commands names $n resetrise $t2 $stop
-    lappend commands "meas tran endfall find v($q) at=$t2" "meas tran endrise find v($q) at=$stop"
-    lappend names endfall endrise
+    lappend commands "meas tran endfall find v($q) at=$t2"
+    lappend names endfall
     dict create name "[dict get $cell name] $reset->Q $clock=$clock_level slew [format %.4g $slew] s load [format %.4g $load] F" \
         deck $deck commands $commands measures $names vdd $vdd load $load window $window
 }
@@ -816,7 +881,6 @@ proc aglet::char::flop::clock_figures {job values leak} {
 
 proc aglet::char::flop::clear_figures {job values leak} {
     settled $job $values fall 0
-    settled $job $values rise 0
     set vdd [dict get $job vdd]
     set window [dict get $job window]
     set delay [dict get $values delayfall]
@@ -859,7 +923,7 @@ proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
         error "$pin is not an input of the flop"
     }
     set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
-    set commands [ramp_commands $cell $vdd $waves $stop $load $r]
+    set commands [ramp_commands $cell $vdd $waves $stop $load]
     set names {}
     set n [aglet::char::node $pin]
     measure_window commands names $n rise $t1 $t2
@@ -957,7 +1021,7 @@ proc aglet::char::flop::state_job {cell deck vdd state nets} {
         }
         set stop [expr {$ready + 1.5e-9}]
     }
-    set plan [dict create waves $waves stop $stop load 0 step 1e-11]
+    set plan [dict create waves $waves stop $stop load 0]
     set commands [run_commands $cell $vdd $plan]
     set names {}
     set k 0
@@ -990,7 +1054,7 @@ proc aglet::char::flop::leak_job {cell deck vdd state_job values path} {
     foreach pin [dict get $cell inputs] {
         lappend commands {*}[wave_commands $pin $vdd [dict get $state $pin] {} 1e-6]
     }
-    lappend commands reset op \
+    lappend commands op \
         "let leak_power = -($vdd*i(vvpwr)+$vdd*i(vvpb))" "print leak_power" \
         "let q_level = v([aglet::char::node $output])" "print q_level"
     dict create name "[dict get $cell name] leakage [aglet::char::when $state]" deck [file normalize $path] \

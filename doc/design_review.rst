@@ -10,8 +10,9 @@ of their ranges. C1 was found while building the characteriser, by comparing its
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
 abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
-drive cells were added and joined the block, C5 while the flop searches were made cheaper, and M1 and
-M2 by the metastability bench while it was built.
+drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
+M2 by the metastability bench while it was built, and C6 and C7 when the flop runs were shortened and
+their time steps freed.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -319,6 +320,24 @@ A row's status says whether its test or run exists in the project yet.
      - The nominal input settles a whole ramp of its own slew, or the bracket's reach if longer, before
        the 0.5 ns margin.
      - tests/flop.test (search-2.5); signoff's arcs check of DFFR_X1's recovery tables
+     - exists
+   * - C6
+     - high
+     - Once each search trial's timeline followed its own offset, a hold trial's D, set 0.3 ns before the
+       clock edge started, had not settled into the master at ss: hold for D rising at 10 ps slews read
+       +10.7 ps against -23.4 ps before. The bracket's reach, which had set every trial's timeline, had
+       hidden the short gap.
+     - In a hold trial D settles for the whole of the 1 ns settle time before the clock edge starts.
+     - tests/flop.test (plan-1.1); signoff's arcs check of DFFR_X1's hold tables at both corners
+     - exists
+   * - C7
+     - medium
+     - Under ngspice's default charge tolerance, 1e-14 C, more than a gate's charge here, the step stayed
+       at its largest through every edge, so the run time went with the largest step alone. A trial run
+       with steps of 10 to 20 ps read Q's slew at the smallest loads up to 9% long.
+     - The flop's deck sets chgtol=1e-17 and trtol=1, so that the truncation error sets the steps, up to
+       100 ps.
+     - tests/flop.test (second-2.3: the clock runs against steps of at most 0.4 ps and 3 ps)
      - exists
    * - M1
      - high

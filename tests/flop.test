@@ -143,6 +143,169 @@ test search-1.15 {a search step's own error names the search} -setup {
     set aglet::char::pool::failure
 } -result {DFFR_X1 setup rise at slews 0.01 and 0.01 ns: nominal delay nominal1 is 0 s}
 
+# trial timelines
+
+test plan-1.1 {in a hold trial D has settled for the whole of settle before the clock starts, at any offset} -body {
+    lassign [aglet::char::flop::pins $dffr] clock data reset
+    set search [dict create kind hold edge rise related 1e-11 constrained 1e-11 load 5e-16]
+    lmap x {-0.3e-9 0.0 0.3e-9} {
+        set plan [aglet::char::flop::plan $dffr $search $x]
+        set before [lindex [dict get $plan waves $data] 1 0]
+        set clock_start [lindex [dict get $plan waves $clock] 1 end 0]
+        expr {$clock_start - ([lindex $before 0] + [lindex $before 1]) >= $aglet::char::flop::settle - 1e-15}
+    }
+} -result {1 1 1}
+
+test plan-1.2 {a setup trial's timeline grows with its own offset, not the bracket's reach} -body {
+    set search [dict create kind setup edge rise related 1e-11 constrained 1e-11 load 5e-16]
+    set near [dict get [aglet::char::flop::plan $dffr $search 0.1e-9] stop]
+    set far [dict get [aglet::char::flop::plan $dffr $search 0.6e-9] stop]
+    format %.4g [expr {($far - $near) * 1e9}]
+} -result 0.5
+
+test deck-1.1 {the flop's deck sets the truncation-error tolerances of its steps} -body {
+    set tt [dict get [aglet::char::read_corners [file join $root signoff aglet.limits.toml]] tt_025C_1v80]
+    set deck [aglet::char::flop::deck [dict replace $dffr name CELL] $tt [file join $cases netlist.spice] \
+        [file join $root build test-flop cell.sp]]
+    regexp -line -inline {^\.option chgtol=\S+ trtol=\S+$} [aglet::char::slurp $deck]
+} -result {{.option chgtol=1e-17 trtol=1}}
+
+# narrowing on Q's level
+
+# Answers a search as a cell whose Q, at the degraded delay, lies the share
+# level(x) of the supply past 50% toward the value it must reach, within the
+# rails; Q ends at the rail it reaches.
+proc drive_level {job level} {
+    for {set count 0} {$count < 100} {incr count} {
+        if {[dict get $job phase] eq "nominal"} {
+            set values [dict create nominal1 1.5e-10]
+        } else {
+            set vdd [dict get $job vdd]
+            set share [expr {max(-0.5, min(0.5, [apply $level [dict get $job x]]))}]
+            set values {}
+            set k 0
+            foreach part [dict get $job plan parts] {
+                incr k
+                set sign [expr {[dict get $part value] ? 1 : -1}]
+                dict set values late$k [expr {$vdd / 2.0 + $sign * $share * $vdd}]
+                set reached [expr {$share >= 0 ? [dict get $part value] : ![dict get $part value]}]
+                dict set values end$k [expr {$reached * $vdd}]
+            }
+        }
+        lassign [aglet::char::flop::search_step $job $values] what value
+        if {$what eq "done"} {
+            return $value
+        }
+        set job $value
+    }
+    error "the search did not end in 100 steps"
+}
+
+proc near_search {kind {edge rise}} {
+    global dffr
+    set search [dict create kind $kind related 1e-11 constrained 1e-11 load 5e-16]
+    if {$kind in {setup hold}} {
+        dict set search edge $edge
+    }
+    aglet::char::flop::search_job $dffr deck.sp 1.8 $search 0.1e-9 40e-12 {nominal1 1.5e-10}
+}
+
+test margin-1.1 {Q's distance past 50% toward its value, for either value} -body {
+    set rise [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9]]]
+    set fall [dict create parts [list [dict create value 0 reference 1e-9 end 2e-9]]]
+    list [format %.4f [aglet::char::flop::margin $rise 1.8 {late1 1.26 end1 1.8}]] \
+        [format %.4f [aglet::char::flop::margin $fall 1.8 {late1 1.26 end1 0}]]
+} -result {0.2000 -0.2000}
+
+test margin-1.2 {the least of two parts, in both orders} -body {
+    set plan [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9] \
+        [dict create value 0 reference 3e-9 end 4e-9]]]
+    list [format %.4f [aglet::char::flop::margin $plan 1.8 {late1 1.26 end1 1.8 late2 0.72 end2 0}]] \
+        [format %.4f [aglet::char::flop::margin $plan 1.8 {late1 0.99 end1 1.8 late2 0.36 end2 0}]]
+} -result {0.1000 0.0500}
+
+test margin-1.3 {a held Q's distance under its band} -body {
+    set plan [dict create parts [list [dict create value 0 reference 1e-9 end 2e-9 from 0.5e-9]]]
+    list [format %.4f [aglet::char::flop::margin $plan 1.8 {peak1 0.09 end1 0}]] \
+        [format %.4f [aglet::char::flop::margin $plan 1.8 {peak1 0.27 end1 0}]]
+} -result {0.0500 -0.0500}
+
+test margin-1.4 {Q past 50% in time but off its rail at the end fails by the least share} -body {
+    set plan [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9]]]
+    aglet::char::flop::margin $plan 1.8 {late1 1.26 end1 1.0}
+} -result -0.001
+
+test margin-1.5 {Q at exactly 50% passes by the least share} -body {
+    set plan [dict create parts [list [dict create value 1 reference 1e-9 end 2e-9]]]
+    aglet::char::flop::margin $plan 1.8 {late1 0.9 end1 1.8}
+} -result 0.001
+
+test narrow-1.1 {Q's level a line of the offset: found in 2 + 2 trials, the zero and one across it} -body {
+    set found [drive_level [near_search setup] {x {expr {($x - 0.1037e-9) * 1.5e10}}}]
+    set error [expr {[dict get $found value] - 0.1037e-9}]
+    list [expr {$error >= 0 && $error <= 1e-12}] [dict get $found steps]
+} -result {1 4}
+
+test narrow-1.2 {a curved level is found within 1 ps in fewer trials than halving takes} -body {
+    set found [drive_level [near_search hold fall] {x {expr {0.5 * tanh(($x - 0.1093e-9) * 4e10)}}}]
+    set error [expr {[dict get $found value] - 0.1093e-9}]
+    list [expr {$error >= 0 && $error <= 1e-12}] [expr {[dict get $found steps] < 2 + [aglet::char::flop::halvings 40e-12]}]
+} -result {1 1}
+
+test narrow-1.3 {a level that misleads the line is still found within the bound, by halving} -body {
+    # far past the boundary on the failing side the level says it is close
+    set found [drive_level [near_search setup] {x {expr {$x >= 0.1137e-9 ? 0.39 : -0.001}}}]
+    set error [expr {[dict get $found value] - 0.1137e-9}]
+    list [expr {$error >= 0 && $error <= 1e-12}] [expr {[dict get $found steps] <= [aglet::char::flop::trial_bound 40e-12]}] \
+        [expr {[dict get $found steps] > 2 + [aglet::char::flop::halvings 40e-12]}]
+} -result {1 1 1}
+
+test narrow-1.4 {the bound is the ends, the moves and three trials a halving} -body {
+    list [aglet::char::flop::trial_bound 40e-12] [aglet::char::flop::trial_bound]
+} -result {24 33}
+
+test narrow-1.5 {a search at its bound with the bracket still open fails} -body {
+    set job [near_search setup]
+    dict set job low 0.1e-9
+    dict set job high 0.11e-9
+    dict set job steps [aglet::char::flop::trial_bound 40e-12]
+    aglet::char::flop::narrow $job
+} -returnCodes error -result {no boundary within 1 ps after 24 trials: the bracket is 0.1 to 0.11 ns}
+
+test narrow-1.6 {a saturated end halves the bracket} -body {
+    set job [near_search setup]
+    foreach {key value} {low 0.08e-9 high 0.12e-9 low_margin -0.45 high_margin 0.2 moved "" steps 2} {
+        dict set job $key $value
+    }
+    dict set job widths [list 40e-12]
+    lassign [aglet::char::flop::narrow $job] what next
+    list [dict get $next phase] [format %.4g [dict get $next x]]
+} -result {halve 1e-10}
+
+test narrow-1.7 {removal, whose Q is held, always halves} -body {
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 \
+        [dict create kind removal related 1e-11 constrained 1e-11 load 5e-16] 0.1e-9 40e-12]
+    foreach {key value} {low 0.08e-9 high 0.12e-9 low_margin -0.01 high_margin 0.01 moved "" steps 2} {
+        dict set job $key $value
+    }
+    dict set job widths [list 40e-12]
+    lassign [aglet::char::flop::narrow $job] what next
+    list [dict get $next phase] [format %.4g [dict get $next x]]
+} -result {halve 1e-10}
+
+test narrow-1.8 {the zero within 1 ps of an end moves 0.9 ps from it, at either end} -body {
+    set job [near_search setup]
+    foreach {key value} {low 0.08e-9 high 0.12e-9 moved "" steps 2} {
+        dict set job $key $value
+    }
+    dict set job widths [list 40e-12]
+    set near_low [dict merge $job {low_margin -0.001 high_margin 0.2}]
+    set near_high [dict merge $job {low_margin -0.2 high_margin 0.001}]
+    lmap one [list $near_low $near_high] {
+        format %.4g [dict get [lindex [aglet::char::flop::narrow $one] 1] x]
+    }
+} -result {8.09e-11 1.191e-10}
+
 # narrower brackets
 
 test bracket-1.1 {the first point and its two neighbours take the wide bracket} -body {
@@ -311,13 +474,23 @@ test wave-1.3 {an edge that starts before the last one ends fails} -body {
     aglet::char::flop::wave_commands CLK 1.8 0 {{1e-9 5e-10 1} {1.2e-9 1e-11 0}} 5e-9
 } -returnCodes error -result {CLK: edge 2 starts at 1.2 ns, before the last one ends at 1.5 ns}
 
-test wave-1.4 {more edges than the deck holds fail} -body {
-    aglet::char::flop::wave_commands D 1.8 0 [lrepeat 7 {1e-9 1e-11 1}] 5e-9
-} -returnCodes error -result {D: 7 edges, the deck holds 6}
+test wave-1.4 {seven edges make one source of sixteen points, each edge a straight ramp} -body {
+    set edges {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend edges [list [expr {($k + 1) * 1e-9}] 1e-11 [expr {($k + 1) % 2}]]
+    }
+    set command [lindex [aglet::char::flop::wave_commands D 1.8 0 $edges 8e-9] 0]
+    regexp {^alter @vd\[pwl\] = \[ (.*) \]$} $command - points
+    list [expr {[llength $points] / 2}] [lrange $points 0 5] [format %.4g [lindex $points end-1]] [lindex $points end]
+} -result {16 {0 0.0 1e-9 0.0 1.01e-9 1.8} 9e-09 1.8}
 
-test wave-1.5 {unused edges wait past the run at the last level} -body {
-    lrange [aglet::char::flop::wave_commands D 1.8 0 {{1e-9 1e-11 1}} 5e-9] end-2 end
-} -match glob -result {{alterparam t_d_6=1.1*e-8} {alterparam r_d_6=1e-11} {alterparam v_d_6=1.8}}
+test wave-1.5 {the last level holds past the run} -body {
+    aglet::char::flop::wave_commands D 1.8 0 {{1e-9 1e-11 1}} 5e-9
+} -result {{alter @vd[pwl] = [ 0 0.0 1e-9 0.0 1.01e-9 1.8 6e-9 1.8 ]}}
+
+test wave-1.6 {a wave with no edge holds its first level} -body {
+    aglet::char::flop::wave_commands RESET_B 1.6 1 {} 2e-9
+} -match glob -result {{alter @vreset_b\[pwl\] = \[ 0 1.6 3.0*e-9 1.6 \]}}
 
 # states and nets
 
@@ -503,6 +676,34 @@ test second-2.2 {DFFR_X1 clock-to-Q at 50 ps and 10 fF against a simulation} -se
     }
     return $report
 } -result {rise {within 3%} fall {within 3%}}
+
+# The characteriser's runs take ngspice's truncation-error steps up to 100 ps;
+# the same clock runs with every step at most 0.4 ps (3 ps for the long run
+# under the largest load) must agree within 1 ps or 1%.
+test second-2.3 {clock-to-Q and Q's slew under the deck's steps against fixed fine steps} -setup {
+    exec make -s -C $root build/extracted/DFFR_X1.spice
+} -body {
+    set deck [aglet::char::flop::deck $dffr $corner [file join $root build extracted DFFR_X1.spice] \
+        [file join $root build test-flop DFFR_X1.sp]]
+    set jobs {}
+    foreach {slew load fine} {10e-12 0.5e-15 4e-13 1.5e-9 174.9e-15 3e-12} {
+        set job [aglet::char::flop::clock_job $dffr $deck 1.8 $slew $load]
+        lappend jobs $job
+        set commands [lmap command [dict get $job commands] {
+            expr {[regexp {^tran (\S+) (\S+)} $command - - stop] ? "tran $fine $stop" : $command}
+        }]
+        lappend jobs [dict replace $job commands $commands]
+    }
+    set report {}
+    foreach {coarse fine} [on_ngspice $jobs] {
+        foreach name {delayrise slewrise delayfall slewfall} {
+            set a [dict get $coarse $name]
+            set b [dict get $fine $name]
+            lappend report [expr {abs($a - $b) <= max(1e-12, 0.01 * $b) ? "agree" : "$name [expr {$a * 1e12}] against [expr {$b * 1e12}] ps"}]
+        }
+    }
+    lsort -unique $report
+} -result agree
 
 test pool-2.1 {a worker whose CPU time cannot be read fails the stop, never a zero} -body {
     set channel [open [info script]]

@@ -139,8 +139,8 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 | leakage | the DC power from VPWR and VPB in every input state; cell_leakage_power is their mean |
 
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
-loads a cell's deck once and moves between points with `alterparam` and `reset`, and any failed `.meas`,
-ngspice error or unsettled output stops the run. For the eight characterised cells at both corners it
+loads a cell's deck once and moves between points, a gate's deck with `alterparam` and `reset` and a
+flip-flop's with `alter` alone, and any failed `.meas`, ngspice error or unsettled output stops the run. For the eight characterised cells at both corners it
 takes 4,359 ngspice runs, 126 constraint searches of 10.3 runs each among them, and adds 107 index points
 at bends. The pool charges each worker's CPU time to the cell it works for, and CI prints every cell's runs
 and CPU-minutes. In the clean-clone CI run of cdaf5de DFFR_X1 took 2,291 runs and 30.3 CPU-min, and the
@@ -150,17 +150,23 @@ seven other cells 10.5 CPU-min together.
 
 A flip-flop's description names its state with a `flop` line (`flop IQ -clocked_on CLK -next_state D -clear
 !RESET_B`) and has no arc lines, since its arcs follow from it. Its deck drives every input with a
-piecewise-linear source of six edges, each with its own start, ramp and level, so one loaded deck serves
-every run.
+piecewise-linear source that each run sets whole with `alter @vPIN[pwl]`, and the load with `alter`, so
+one loaded deck serves every run with no `reset`. The deck's steps follow ngspice's truncation error with
+`chgtol=1e-17 trtol=1`, up to 100 ps: under the default charge tolerance, 1e-14 C, which is more than a
+gate's charge here, the steps stay at their largest through every edge. tests/flop.test holds the clock
+runs at 10 ps and 0.5 fF and at 1.5 ns and 174.9 fF against the same runs with every step at most 0.4 ps or
+3 ps: clock-to-Q and Q's slew agree within 1 ps or 1%.
 
 | item | choice |
 |---|---|
 | clock-to-Q | Q rises on one CLK edge and falls on the next, on dfrtp_1's cell_rise grid with midpoints and bends as above |
-| RESET_B-to-Q | Q falls as RESET_B falls, with CLK held low and high; each point takes the slower |
+| RESET_B-to-Q | Q falls as RESET_B falls, with CLK held low and high; each point takes the slower; the run ends with the window, RESET_B's rise being the input runs' |
 | constraints | setup and hold of D rising and falling, recovery and removal of RESET_B, on dfrtp_1's 3 by 3 grid (CLK slew by the constrained pin's slew) |
 | pulse widths | CLK high, CLK low and RESET_B low, on dfrtp_1's 1-D grid; a pulse narrower than its ramps is a triangle whose 50% points lie the width apart |
 | works | Q is past 50% when its settled clock-to-Q (or RESET_B-to-Q) has grown by 10% and ends within 10% of the supply of its rail; for removal, Q stays within 10% of its rail |
-| search | one ngspice worker a table; a bracket centred where the points found so far predict, slid by its width at most four times, then halved to under 1 ps: 0.5 ns for a table's first point and its two neighbours, 0.2 ns for an edge point on a line of two found points, 40 ps for an inner point on the plane of three; a narrow bracket that finds no boundary is followed by a wide one |
+| search | one ngspice worker a table; a bracket centred where the points found so far predict, slid by its width at most four times, then narrowed to under 1 ps: 0.5 ns for a table's first point and its two neighbours, 0.2 ns for an edge point on a line of two found points, 40 ps for an inner point on the plane of three; a narrow bracket that finds no boundary is followed by a wide one |
+| narrowing | a trial's margin is Q's level at the degraded delay, past 50% toward its value, as a share of the supply; the next trial goes to the zero of the line through the two ends' margins (regula falsi, Illinois rule), moved to 0.9 ps from an end when the zero lies within 1 ps of it; it halves the bracket instead in removal (a held Q's peak jumps), where an end's Q lies within 10% of a rail, and where the bracket has not halved over two trials; so a search takes at most its two ends, four moves and three trials a halving (24 from 40 ps, 33 from 0.5 ns) |
+| trial timeline | the constrained edge as soon after the set-up as the trial's own offset lets it; in a hold trial D has settled for 1 ns before the clock edge starts |
 | nominal run | one for each related slew of a table, since the constrained input settles a whole ramp of its own slew, or the bracket's reach if longer, and 0.5 ns more before the clock |
 | leakage | each of the 12 states of CLK, D, RESET_B and Q is set by a short transient whose final node voltages become the nodesets of the state's own operating point |
 | pin power | each input toggles with Q held, on the power index; the greatest over side states |
