@@ -18,14 +18,14 @@ module DFFR_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
 
     // aglet__tt_025C_1v80, input slew 0.05 ns, load 0.01 pF
     specify
-        (posedge CLK => (Q +: D)) = (0.4305, 0.3903);
+        (posedge CLK => (Q +: D)) = (0.4306, 0.3902);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2220, 0.2220);
-        $setuphold(posedge CLK, posedge D, 0.0542, -0.0131);
-        $setuphold(posedge CLK, negedge D, 0.1365, -0.0051);
-        $recrem(posedge RESET_B, posedge CLK, -0.1817, 0.2429);
-        $width(posedge CLK, 0.1998);
-        $width(negedge CLK, 0.3044);
-        $width(negedge RESET_B, 0.2857);
+        $setuphold(posedge CLK, posedge D, 0.0539, -0.0131);
+        $setuphold(posedge CLK, negedge D, 0.1365, -0.0047);
+        $recrem(posedge RESET_B, posedge CLK, -0.1820, 0.2429);
+        $width(posedge CLK, 0.1991);
+        $width(negedge CLK, 0.3039);
+        $width(negedge RESET_B, 0.2856);
     endspecify
 endmodule
 `endcelldefine

@@ -11,9 +11,9 @@ DFFR_X1 is a D flip-flop: Q takes D on the rising edge of CLK, and RESET_B low c
 
 | pin | direction | function | capacitance at tt_025C_1v80 (fF) | capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
-| CLK | input | | 1.49 | 1.46 |
-| D | input | | 1.71 | 1.67 |
-| RESET_B | input | | 2.77 | 2.70 |
+| CLK | input | | 1.50 | 1.48 |
+| D | input | | 1.71 | 1.68 |
+| RESET_B | input | | 2.78 | 2.74 |
 | Q | output | IQ | | |
 
 VPWR and VPB are the supply and N-well, VGND and VNB the ground and substrate.
@@ -24,23 +24,23 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| CLK to Q delay, output rising (ps) | 430 | 678 |
+| CLK to Q delay, output rising (ps) | 431 | 678 |
 | CLK to Q delay, output falling (ps) | 390 | 607 |
-| CLK to Q slew, output rising (ps) | 109 | 150 |
-| CLK to Q slew, output falling (ps) | 75.4 | 112 |
+| CLK to Q slew, output rising (ps) | 109 | 151 |
+| CLK to Q slew, output falling (ps) | 76.2 | 113 |
 | CLK to Q internal energy, rise plus fall (fJ) | 78.1 | 62.8 |
-| RESET_B to Q delay, output falling (ps) | 222 | 321 |
-| RESET_B to Q slew, output falling (ps) | 80.6 | 118 |
-| RESET_B to Q internal energy, fall (fJ) | 33.7 | 26.7 |
-| setup, D rising (ps) | 54.2 | 96.5 |
-| setup, D falling (ps) | 137 | 215 |
-| hold, D rising (ps) | -13.1 | -24.3 |
-| hold, D falling (ps) | -5.11 | 10.9 |
-| recovery, RESET_B rising (ps) | -182 | -261 |
-| removal, RESET_B rising (ps) | 243 | 353 |
-| pulse width, CLK high (ps) | 200 | 329 |
-| pulse width, CLK low (ps) | 304 | 476 |
-| pulse width, RESET_B low (ps) | 286 | 404 |
+| RESET_B to Q delay, output falling (ps) | 222 | 319 |
+| RESET_B to Q slew, output falling (ps) | 80.8 | 118 |
+| RESET_B to Q internal energy, fall (fJ) | 33.8 | 26.7 |
+| setup, D rising (ps) | 53.9 | 96.5 |
+| setup, D falling (ps) | 136 | 214 |
+| hold, D rising (ps) | -13.1 | -24.4 |
+| hold, D falling (ps) | -4.69 | 11.1 |
+| recovery, RESET_B rising (ps) | -182 | -262 |
+| removal, RESET_B rising (ps) | 243 | 354 |
+| pulse width, CLK high (ps) | 199 | 330 |
+| pulse width, CLK low (ps) | 304 | 475 |
+| pulse width, RESET_B low (ps) | 286 | 405 |
 | leakage, !CLK&!D&!RESET_B&!Q (pW) | 914 | 5820 |
 | leakage, !CLK&!D&RESET_B&!Q (pW) | 914 | 5820 |
 | leakage, !CLK&!D&RESET_B&Q (pW) | 458 | 3418 |
