@@ -12,7 +12,7 @@ LIBS := $(CORNERS:%=build/lib/aglet__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CHAR_CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cells routes check-views char views block signoff report test test-tcl clean
+.PHONY: all cells routes sizing check-views char views block signoff report test test-tcl clean
 
 all: signoff
 
@@ -28,6 +28,10 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 # about 20 CPU-minutes, so it runs only when asked
 routes:
 	tclsh layout/route.tcl
+
+# DFFRH_X1's sizing study on DFFR_X1's schematic, about 22 CPU-minutes (7 min on 8 cores); not run in CI
+sizing:
+	tclsh char/sizing.tcl
 
 build/pins/%.pins: build/gds/%.gds layout/pinlist.tcl
 	@mkdir -p build/pins build/log
