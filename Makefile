@@ -29,7 +29,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 routes:
 	tclsh layout/route.tcl
 
-# DFFRH_X1's sizing study on DFFR_X1's schematic, about 22 CPU-minutes (7 min on 8 cores); not run in CI
+# DFFRH_X1's sizing study on DFFR_X1's schematic, about 25 CPU-minutes (8 min on 8 cores); not run in CI
 sizing:
 	tclsh char/sizing.tcl
 

@@ -316,6 +316,41 @@ balance point (m1 at 0.866 V, m2 at 0.837 V) and solves det(G + sC) = 0 from the
 adds the wiring capacitance. The locked row meta.tau_ratio compares DFFRH_X1 with DFFR_X1 and stays
 pending until DFFRH_X1 is drawn. The bench takes about 2.1 CPU-minutes a corner in one ngspice (128 s at tt and at ss).
 
+### DFFRH_X1 sizing study
+
+DFFRH_X1 is to be DFFR_X1 with each latch's forward and feedback fets widened, for a shorter tau.
+char/sizing.tcl (`make sizing`, not run in CI) widens the master's inverter and clocked NAND (MN4 to MN7,
+MP4 to MP7) and the slave's NAND and clocked inverter (MN9 to MN12, MP9 to MP12) of DFFR_X1's schematic by
+1, 1.5, 2, 3 and 4, and measures at tt_025C_1v80 and ss_100C_1v60:
+
+- the master's tau on the flop, in a bench built as benches/meta_dffr.sp with ten copies (five multiples,
+  D rising and falling), CLK and D through the kit's inv_1, a bracket of -0.3 to 0.5 ns halved 27 times,
+  21 clock-to-Q points and both fits of char/meta.tcl;
+- the slave's tau on the slave latch alone (the clock inverters, the master's inverter driving m2, the
+  slave and Q's inverter), in the same bench with CLK falling as the test edge;
+- clock-to-Q, setup at 50 ps slews and 10 fF, the D and CLK pin capacitances and the clock energy (CLK's
+  rise plus fall with Q held), from the characteriser's own flop runs.
+
+The run of commit 1e8462b (reports/dffrh_sizing.md, 25 CPU-min) gives, for the master, Q rising and
+falling:
+
+| multiple | tau tt (ps) | tau ss (ps) | clock-to-Q rise tt (ps) | clock-to-Q rise ss (ps) | setup fall tt (ps) | clock energy tt (fJ) |
+|---|---|---|---|---|---|---|
+| 1 | 32.8 / 31.9 | 56.5 / 59.3 | 226.6 | 342.4 | 54.1 | 18.4 |
+| 1.5 | 28.8 / 27.9 | 43.7 / 44.9 | 231.5 | 339.7 | 76.6 | 20.9 |
+| 2 | no fit / 25.7 | 40.5 / 41.2 | 239.4 | 350.5 | 95.5 | 23.8 |
+| 3 | 23.7 / 23.4 | 37.5 / 37.1 | 262.5 | 384.3 | 131.2 | 28.7 |
+| 4 | 21.7 / 20.8 | 35.0 / 36.7 | 287.8 | 421.8 | 166.2 | 33.8 |
+
+The slave's tau falls alike, from 30.5 / 34.1 ps at 1 to 20.7 / 23.2 ps at 4 (tt). At 2, clock-to-Q is 5.6%
+over DFFR_X1's at tt and 2.4% at ss; at 3 it is 16% over, past the 10% allowed, so the study picks 2 for
+both latches, if DFFRH_X1 can be drawn at 2 within 12 sites (30.03 um2), and 1.5 otherwise. At 2 on the
+master, D rising at tt, char/meta.tcl's rule found no run of five points whose slopes agree within 5%, and
+the report lists that fit as failed. The schematic has no junction or wiring capacitance, so its taus are
+about half the extracted cell's: the same bench on build/extracted/DFFR_X1.spice at tt gives 64.3 and 62.2
+ps, against 64.1 and 61.9 from signoff's run of benches/meta_dffr.sp, and 32.8 and 32.0 ps on the
+schematic. DFFRH_X1 is not drawn yet (signoff/pending cells:DFFRH_X1).
+
 ## Use
 
 On a fresh machine with the EDA tools below on the path and `PDK_ROOT` set, install the rest from
