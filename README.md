@@ -349,7 +349,15 @@ master, D rising at tt, char/meta.tcl's rule found no run of five points whose s
 the report lists that fit as failed. The schematic has no junction or wiring capacitance, so its taus are
 about half the extracted cell's: the same bench on build/extracted/DFFR_X1.spice at tt gives 64.3 and 62.2
 ps, against 64.1 and 61.9 from signoff's run of benches/meta_dffr.sp, and 32.8 and 32.0 ps on the
-schematic. DFFRH_X1 is not drawn yet (signoff/pending cells:DFFRH_X1).
+schematic.
+
+DFFRH_X1 is not drawn yet (signoff/pending cells:DFFRH_X1). DFFR_X1's floorplan does not hold even 1.5:
+its full poly lines for cn, cp and RESET_B leave one strip between cp and RESET_B, 0.27 um wide at poly.2 from both, for four gates
+of three nets (MN4 on m1, MN6 and MP6 on m2, MP12 on s2), whose poly contacts sit in the channels between
+the fet rows. Widened to 0.63 um, MN4 and MN6 leave 0.86 um between the nfet rows, and licon.14 (0.19 um
+to diffusion) then allows contact centres only from 1.17 to 1.475 um, too little for the m1 and m2
+contacts with poly.2 between them; the pfet channel fails the same way for m2 and s2. DFFRH_X1 needs a
+floorplan of its own.
 
 ## Use
 
