@@ -93,6 +93,33 @@ proc aglet::dffr::run {index y1 y2} {
     poly [aglet::layout::round3 [expr {$x - $half}]] $y1 [aglet::layout::round3 [expr {$x + $half}]] $y2
 }
 
+# gate-length poly runs as {column y1 y2}: full lines, inner pieces across
+# the well, outer pieces
+proc aglet::dffr::poly_runs {} {
+    namespace upvar ::aglet::tech rule rule
+    set r3 aglet::layout::round3
+    set cap $rule(poly.8)
+    set bottom [$r3 [expr {0.265 - $cap}]]
+    set top [$r3 [expr {5.18 + $cap}]]
+    set n_inner [$r3 [expr {1.96 - $cap}]]
+    set p_inner [$r3 [expr {3.32 + $cap}]]
+    set p_clock [$r3 [expr {3.54 + $cap}]]
+    set runs {}
+    foreach index {0 2 4 6} {
+        lappend runs [list $index $bottom $top]
+    }
+    lappend runs [list 1 $bottom 1.14] [list 1 $n_inner $p_clock] [list 1 4.035 $top] \
+        [list 3 0.815 $p_inner] \
+        [list 5 $bottom 1.145] [list 5 1.5 $p_inner] [list 5 4.255 $top] \
+        [list 7 $bottom 1.535] [list 7 $n_inner 3.64] [list 7 4.255 $top]
+}
+
+# other poly as {x1 y1 x2 y2}: s2 joins c0 and MN12 in one piece under its
+# pad; the inner cn piece reaches the cn line across the well gap
+proc aglet::dffr::poly_rects {} {
+    list [list [column 0] 1.045 1.03 1.375] [list [column 1] 2.56 [column 2] 2.71]
+}
+
 # pads as {net x y li}, the li1 along x (h) or y (v)
 proc aglet::dffr::pads {} {
     return {
@@ -200,31 +227,13 @@ proc aglet::dffr::draw {name} {
         }
     }
 
-    # poly: full lines, inner pieces across the well, outer pieces
-    set cap $rule(poly.8)
-    set bottom [$r3 [expr {0.265 - $cap}]]
-    set top [$r3 [expr {5.18 + $cap}]]
-    foreach index {0 2 4 6} {
-        run $index $bottom $top
+    # poly: full lines, inner pieces across the well, outer pieces, joins
+    foreach piece [poly_runs] {
+        run {*}$piece
     }
-    set n_inner [$r3 [expr {1.96 - $cap}]]
-    set p_inner [$r3 [expr {3.32 + $cap}]]
-    set p_clock [$r3 [expr {3.54 + $cap}]]
-    run 1 $bottom 1.14
-    run 1 $n_inner $p_clock
-    run 1 4.035 $top
-    run 3 0.815 $p_inner
-    run 5 $bottom 1.145
-    run 5 1.5 $p_inner
-    run 5 4.255 $top
-    run 7 $bottom 1.535
-    run 7 $n_inner 3.64
-    run 7 4.255 $top
-
-    # s2 joins c0 and MN12 in one piece under its pad; the inner cn piece
-    # reaches the cn line across the well gap
-    poly [column 0] 1.045 1.03 1.375
-    poly [column 1] 2.56 [column 2] 2.71
+    foreach rect [poly_rects] {
+        poly {*}$rect
+    }
 
     foreach pad [pads] {
         lassign $pad net x y li

@@ -26,6 +26,19 @@ test cells-1.1 {a wire fits a 34-wide li1 band only on its centre line} -body {
     lsort -unique [lmap cell [aglet::route::cells_of {li 100 100 134 200}] {lindex $cell 1}]
 } -result 117
 
+test cells-1.2 {on a board, a shape's points stop at the board's edge} -body {
+    set ys [lsort -unique -integer [lmap cell [aglet::route::cells_of {li 100 280 134 320} 300 300] {lindex $cell 2}]]
+    list [lindex $ys 0] [lindex $ys end]
+} -result {297 299}
+
+test net-1.3 {a rail whose outer half lies off the board is reached from its inner half} -body {
+    # the rail's band runs past the board's top; a path that searches past
+    # the rail's near points must not step off the board
+    set board {{li rail 0 280 319 320} {li rail 150 10 184 44} {li wall 120 100 319 120} {m1 wall 0 90 319 130}}
+    set shapes [aglet::route::net $board rail {{{li 0 280 319 320}} {{li 150 10 184 44}}} 320 300]
+    expr {[llength $shapes] > 0}
+} -result 1
+
 test estimate-1.1 {the cheapest run to the nearest box} -body {
     aglet::route::estimate {li 0 0} {{10 0 20 5} {3 4 5 6}} 10
 } -result 70
