@@ -1,4 +1,4 @@
-Metastability of DFFR_X1 and sky130_fd_sc_hd__dfrtp_1
+Metastability of DFFR_X1, DFFRH_X1 and sky130_fd_sc_hd__dfrtp_1
 .option gmin=1e-15 abstol=1e-15 method=gear
 .csparam supply={vdd}
 .csparam half={vdd/2}
@@ -6,6 +6,7 @@ Metastability of DFFR_X1 and sky130_fd_sc_hd__dfrtp_1
 * supplies
 vdriver driver_supply 0 {vdd}
 vaglet aglet_supply 0 {vdd}
+vhigh high_supply 0 {vdd}
 vkit kit_supply 0 {vdd}
 vreset reset_b 0 {vdd}
 
@@ -17,6 +18,8 @@ vclock clock 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1.7n 0 1.8n {vdd} 2.2n {vdd} 2.3n 0
 * data leads ahead of the test edge, in ns, set by the control block
 vlead_aglet_rise lead_aglet_rise 0 0
 vlead_aglet_fall lead_aglet_fall 0 0
+vlead_high_rise lead_high_rise 0 0
+vlead_high_fall lead_high_fall 0 0
 vlead_kit_rise lead_kit_rise 0 0
 vlead_kit_fall lead_kit_fall 0 0
 
@@ -25,28 +28,38 @@ vlead_kit_fall lead_kit_fall 0 0
 * scatters the balance point by tenths of a picosecond
 bdata_aglet_rise data_aglet_rise 0 v={vdd/2}*(1 - tanh((time - 2.25n + v(lead_aglet_rise)*1n)/30p))
 bdata_aglet_fall data_aglet_fall 0 v={vdd/2}*(1 + tanh((time - 2.25n + v(lead_aglet_fall)*1n)/30p))
+bdata_high_rise data_high_rise 0 v={vdd/2}*(1 - tanh((time - 2.25n + v(lead_high_rise)*1n)/30p))
+bdata_high_fall data_high_fall 0 v={vdd/2}*(1 + tanh((time - 2.25n + v(lead_high_fall)*1n)/30p))
 bdata_kit_rise data_kit_rise 0 v={vdd/2}*(1 - tanh((time - 2.25n + v(lead_kit_rise)*1n)/30p))
 bdata_kit_fall data_kit_fall 0 v={vdd/2}*(1 + tanh((time - 2.25n + v(lead_kit_fall)*1n)/30p))
 
 * drivers
 xclock_aglet_rise clock 0 0 driver_supply driver_supply clk_aglet_rise sky130_fd_sc_hd__inv_1
 xclock_aglet_fall clock 0 0 driver_supply driver_supply clk_aglet_fall sky130_fd_sc_hd__inv_1
+xclock_high_rise clock 0 0 driver_supply driver_supply clk_high_rise sky130_fd_sc_hd__inv_1
+xclock_high_fall clock 0 0 driver_supply driver_supply clk_high_fall sky130_fd_sc_hd__inv_1
 xclock_kit_rise clock 0 0 driver_supply driver_supply clk_kit_rise sky130_fd_sc_hd__inv_1
 xclock_kit_fall clock 0 0 driver_supply driver_supply clk_kit_fall sky130_fd_sc_hd__inv_1
 xdata_aglet_rise data_aglet_rise 0 0 driver_supply driver_supply d_aglet_rise sky130_fd_sc_hd__inv_1
 xdata_aglet_fall data_aglet_fall 0 0 driver_supply driver_supply d_aglet_fall sky130_fd_sc_hd__inv_1
+xdata_high_rise data_high_rise 0 0 driver_supply driver_supply d_high_rise sky130_fd_sc_hd__inv_1
+xdata_high_fall data_high_fall 0 0 driver_supply driver_supply d_high_fall sky130_fd_sc_hd__inv_1
 xdata_kit_rise data_kit_rise 0 0 driver_supply driver_supply d_kit_rise sky130_fd_sc_hd__inv_1
 xdata_kit_fall data_kit_fall 0 0 driver_supply driver_supply d_kit_fall sky130_fd_sc_hd__inv_1
 
 * cells
 xaglet_rise clk_aglet_rise d_aglet_rise reset_b 0 0 aglet_supply aglet_supply q_aglet_rise DFFR_X1
 xaglet_fall clk_aglet_fall d_aglet_fall reset_b 0 0 aglet_supply aglet_supply q_aglet_fall DFFR_X1
+xhigh_rise clk_high_rise d_high_rise reset_b 0 0 high_supply high_supply q_high_rise DFFRH_X1
+xhigh_fall clk_high_fall d_high_fall reset_b 0 0 high_supply high_supply q_high_fall DFFRH_X1
 xkit_rise clk_kit_rise d_kit_rise reset_b 0 0 kit_supply kit_supply q_kit_rise sky130_fd_sc_hd__dfrtp_1
 xkit_fall clk_kit_fall d_kit_fall reset_b 0 0 kit_supply kit_supply q_kit_fall sky130_fd_sc_hd__dfrtp_1
 
 * loads
 cload_aglet_rise q_aglet_rise 0 10f
 cload_aglet_fall q_aglet_fall 0 10f
+cload_high_rise q_high_rise 0 10f
+cload_high_fall q_high_fall 0 10f
 cload_kit_rise q_kit_rise 0 10f
 cload_kit_fall q_kit_fall 0 10f
 
@@ -67,7 +80,7 @@ let steps = halvings + 2
 
 * brackets of the lead, in ns
 * the balance points at tt and ss lie between 0 and 0.15 ns
-foreach side aglet kit
+foreach side aglet high kit
   foreach edge rise fall
     set name = {$side}_{$edge}
     let low_$name = -0.2
@@ -85,7 +98,7 @@ end
 * a run passes when Q has taken the new value of D by the end
 let step = 0
 repeat 28
-  foreach side aglet kit
+  foreach side aglet high kit
     foreach edge rise fall
       set name = {$side}_{$edge}
       let now_$name = (low_$name + high_$name)/2
@@ -101,7 +114,7 @@ repeat 28
   tran 1p $&finish 0 $&step_max
   set run = $curplot
 
-  foreach side aglet kit
+  foreach side aglet high kit
     meas tran clock_{$side}_rise when v(clk_{$side}_rise)=$&half rise=1 td=$&since > /dev/null
     meas tran data_{$side}_rise when v(d_{$side}_rise)=$&half rise=1 td=$&since > /dev/null
     meas tran level_{$side}_rise find v(q_{$side}_rise) at=$&finish > /dev/null
@@ -115,11 +128,13 @@ repeat 28
   end
   let master_aglet_rise = v(xaglet_rise.m1) - v(xaglet_rise.m2)
   let master_aglet_fall = v(xaglet_fall.m1) - v(xaglet_fall.m2)
+  let master_high_rise = v(xhigh_rise.m1) - v(xhigh_rise.m2)
+  let master_high_fall = v(xhigh_fall.m1) - v(xhigh_fall.m2)
   let master_kit_rise = v(xkit_rise.a_543_47) - v(xkit_rise.a_761_289)
   let master_kit_fall = v(xkit_fall.a_543_47) - v(xkit_fall.a_761_289)
 
   * the master's differential voltage in the passing run nearest the balance point
-  foreach side aglet kit
+  foreach side aglet high kit
     foreach edge rise fall
       set name = {$side}_{$edge}
       let lead_$name = clock_$name - data_$name
@@ -131,7 +146,7 @@ repeat 28
   end
 
   setplot const
-  foreach side aglet kit
+  foreach side aglet high kit
     foreach edge rise fall
       set name = {$side}_{$edge}
       let pass = {$run}.pass_$name
@@ -166,7 +181,7 @@ end
 * clock-to-Q past the balance point
 * 21 leads a quarter decade apart, from 1 fs to 100 ps past the middle of each bracket
 let points = 21
-foreach side aglet kit
+foreach side aglet high kit
   foreach edge rise fall
     set name = {$side}_{$edge}
     let centre_$name = (low_$name + high_$name)/2
@@ -177,7 +192,7 @@ end
 let point = 0
 repeat 21
   let beyond = 1e-6*10^(point/4)
-  foreach side aglet kit
+  foreach side aglet high kit
     foreach edge rise fall
       set name = {$side}_{$edge}
       let now_$name = centre_$name + beyond
@@ -187,13 +202,13 @@ repeat 21
   tran 1p $&finish 0 $&step_max
   set run = $curplot
 
-  foreach side aglet kit
+  foreach side aglet high kit
     meas tran clkq_{$side}_rise trig v(clk_{$side}_rise) val=$&half rise=1 td=$&since targ v(q_{$side}_rise) val=$&half rise=1 td=$&since > /dev/null
     meas tran clkq_{$side}_fall trig v(clk_{$side}_fall) val=$&half rise=1 td=$&since targ v(q_{$side}_fall) val=$&half fall=1 td=$&since > /dev/null
   end
 
   setplot const
-  foreach side aglet kit
+  foreach side aglet high kit
     foreach edge rise fall
       set name = {$side}_{$edge}
       let past_{$name}[point] = beyond*1n
@@ -213,7 +228,7 @@ end
 setplot new
 let step = vector(steps)
 setscale step
-foreach side aglet kit
+foreach side aglet high kit
   foreach edge rise fall
     set name = {$side}_{$edge}
     let ok = const.ends_$name
@@ -232,7 +247,7 @@ end
 setplot new
 let point = vector(points)
 setscale point
-foreach side aglet kit
+foreach side aglet high kit
   foreach edge rise fall
     set name = {$side}_{$edge}
     let past = const.past_$name
@@ -244,7 +259,7 @@ end
 setplot new
 let index = vector(1)
 setscale index
-foreach side aglet kit
+foreach side aglet high kit
   foreach edge rise fall
     set name = {$side}_{$edge}
     let t0 = const.t0_$name

@@ -271,6 +271,23 @@ proc aglet::char::kit_lines {name report} {
     return $lines
 }
 
+# tau from the metastability bench, from the committed kit comparison; none
+# for a cell the bench does not hold
+proc aglet::char::meta_lines {name report} {
+    set rows [report_rows $report $name metastability]
+    if {![llength $rows]} {
+        return {}
+    }
+    set lines [list "## Metastability" "" \
+        "Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:" "" \
+        "| corner | figure | $name | ratio to sky130_fd_sc_hd__dfrtp_1 |" "|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row corner kit label aglet ratio
+        lappend lines "| $corner | [regsub {^metastability } $label {}] | $aglet | $ratio |"
+    }
+    return $lines
+}
+
 # the delay arcs a datasheet lists, with the tables each has
 proc aglet::char::datasheet_arcs {cell} {
     set all {cell_rise cell_fall rise_transition fall_transition}
@@ -344,7 +361,12 @@ proc aglet::char::datasheet_main {argv} {
         set cell [read_char cells/$name/$name.char]
         set size [lef_size build/lef/$name.lef $name]
         set area [expr {[lindex $size 0] * [lindex $size 1]}]
-        spit build/datasheets/$name.md "[datasheet $cell $libraries $area $size]\n\n[join [kit_lines $name $report] \n]"
+        set text "[datasheet $cell $libraries $area $size]\n\n[join [kit_lines $name $report] \n]"
+        set meta [meta_lines $name $report]
+        if {[llength $meta]} {
+            append text "\n\n[join $meta \n]"
+        }
+        spit build/datasheets/$name.md $text
         if {[constant $cell]} {
             file delete build/datasheets/$name.svg
             puts "wrote build/datasheets/$name.md"

@@ -351,7 +351,7 @@ proc aglet::meta::report {dir} {
     set failures {}
     set lines {}
     set taus {}
-    foreach {side prefix} {aglet dffr kit kit} {
+    foreach {side prefix} {aglet dffr high dffrh kit kit} {
         foreach edge {rise fall} {
             set found [fit $dir ${side}_$edge]
             dict with found {}
@@ -367,8 +367,24 @@ proc aglet::meta::report {dir} {
     }
     foreach edge {rise fall} {
         lappend lines [list ratio_tau_$edge [expr {[dict get $taus aglet $edge] / [dict get $taus kit $edge]}]]
+        lappend lines [list ratio_dffrh_kit_tau_$edge [expr {[dict get $taus high $edge] / [dict get $taus kit $edge]}]]
+        lappend lines [list ratio_dffrh_tau_$edge [expr {[dict get $taus high $edge] / [dict get $taus aglet $edge]}]]
     }
+    lappend lines [list tau_ratio [tau_ratio $taus]]
     list $lines $failures
+}
+
+# The specification's tau of DFFRH_X1 over DFFR_X1: the greater of the two D
+# edges' ratios. taus: side (aglet, high) -> edge -> tau.
+proc aglet::meta::tau_ratio {taus} {
+    set worst ""
+    foreach edge {rise fall} {
+        set ratio [expr {[dict get $taus high $edge] / [dict get $taus aglet $edge]}]
+        if {$worst eq "" || $ratio > $worst} {
+            set worst $ratio
+        }
+    }
+    return $worst
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -11,8 +11,8 @@ C3 while building the flip-flop's sequential characterisation, L1 while drawing 
 abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
-M2 by the metastability bench while it was built, and C6 and C7 when the flop runs were shortened and
-their time steps freed.
+M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
+their time steps freed, and L4 and L5 while DFFRH_X1 was drawn.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -338,6 +338,23 @@ A row's status says whether its test or run exists in the project yet.
      - The flop's deck sets chgtol=1e-17 and trtol=1, so that the truncation error sets the steps, up to
        100 ps.
      - tests/flop.test (second-2.3: the clock runs against steps of at most 0.4 ps and 3 ps)
+     - exists
+   * - L4
+     - medium
+     - The cell router took every grid point of a terminal as a start or a target, the outer half of a
+       rail too, which lies off the board. Routing DFFRH_X1's VPWR, whose search ran long, took such a
+       point off the queue and stopped with "expected boolean value but got ''".
+     - A terminal's points off the board are neither starts nor targets.
+     - tests/route.test (cells-1.2, net-1.3, which stops the same way on the old router)
+     - exists
+   * - L5
+     - medium
+     - DFFRH_X1's RESET_B pin square (0.17 um on a track crossing) reached 0.01 um past the li1 drawn
+       for it, so the pin's centre lay off the crossing; the routes had been made against that li1, so
+       widening it alone broke li.3 against a route above it.
+     - The li1 covers the pin square, and the cell is routed again against it.
+     - make check-views (every pin centred on a track crossing) and signoff's drc of DFFRH_X1 in every
+       CI run
      - exists
    * - M1
      - high

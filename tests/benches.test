@@ -87,14 +87,19 @@ proc tie_fets {path port} {
 }
 
 # kit comparison report
-test comparison-2.1 {the drive and tie tables follow the gates' table at each corner} -body {
+test comparison-2.1 {the metastability, drive and tie tables follow the gates' table at each corner} -body {
     set report [aglet::char::comparison [aglet::char::read_values $cases/values_all.csv] \
         {tt_025C_1v80 ss_100C_1v60} test]
     lmap line [split $report \n] {
         if {![string match "#*" $line]} continue
         set line
     }
-} -result {{# Comparison with the kit's cells} {## tt_025C_1v80} {### Drive at two loads, tt_025C_1v80} {### Tie cells, tt_025C_1v80} {## ss_100C_1v60} {### Drive at two loads, ss_100C_1v60} {### Tie cells, ss_100C_1v60}}
+} -result {{# Comparison with the kit's cells} {## tt_025C_1v80} {### Metastability, tt_025C_1v80} {### Drive at two loads, tt_025C_1v80} {### Tie cells, tt_025C_1v80} {## ss_100C_1v60} {### Metastability, ss_100C_1v60} {### Drive at two loads, ss_100C_1v60} {### Tie cells, ss_100C_1v60}}
+
+test comparison-2.8 {a metastability row holds the cell's tau, the kit's and their ratio} -body {
+    set report [aglet::char::comparison [aglet::char::read_values $cases/values_all.csv] tt_025C_1v80 test]
+    lsearch -inline -glob [split $report \n] {| DFFRH_X1 | sky130_fd_sc_hd__dfrtp_1 | metastability tau, D rising (ps) |*}
+} -result {| DFFRH_X1 | sky130_fd_sc_hd__dfrtp_1 | metastability tau, D rising (ps) | 49.05 | 75.65 | 0.6484 |}
 
 test comparison-2.2 {a drive row holds the figures of its load and kit cell} -body {
     set report [aglet::char::comparison [aglet::char::read_values $cases/values_all.csv] tt_025C_1v80 test]
@@ -268,5 +273,21 @@ test leakage-1.4 {a short row fails} -body {
 test leakage-1.5 {a row before any corner fails} -body {
     aglet::char::leakage_ratios [aglet::char::slurp [file join $cases report_leak_no_corner.md]] INV_X1
 } -returnCodes error -match glob -result {a row comes before any corner: *}
+
+# metastability rows for the datasheets
+
+test meta-rows-1.1 {a cell's metastability rows at each corner, not its other figures nor another cell's} -body {
+    aglet::char::report_rows [aglet::char::slurp [file join $cases report_meta.md]] DFFRH_X1 metastability
+} -result {{tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 {metastability tau, D rising (ps)} 55.20 0.7298} {ss_100C_1v60 sky130_fd_sc_hd__dfrtp_1 {metastability tau, D rising (ps)} 92.00 0.4995}}
+
+test meta-rows-1.2 {a garbled figure fails} -body {
+    aglet::char::report_rows [aglet::char::slurp [file join $cases report_meta_garbled.md]] DFFRH_X1 metastability
+} -returnCodes error -result {DFFRH_X1 at ss_100C_1v60: not a number: 9x.00}
+
+test meta-rows-1.3 {the datasheet's table holds the rows, and a cell without any gets none} -body {
+    source [file join $root char datasheet.tcl]
+    set text [aglet::char::slurp [file join $cases report_meta.md]]
+    list [lrange [aglet::char::meta_lines DFFRH_X1 $text] end-1 end] [aglet::char::meta_lines INV_X1 $text]
+} -result {{{| tt_025C_1v80 | tau, D rising (ps) | 55.20 | 0.7298 |} {| ss_100C_1v60 | tau, D rising (ps) | 92.00 | 0.4995 |}} {}}
 
 cleanupTests

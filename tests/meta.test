@@ -139,7 +139,16 @@ test meta-3.4 {a search with a step missing fails} -body {
 test meta-4.1 {the good case prints every figure and passes} -body {
     lassign [post $good] code output
     list $code [llength [split $output \n]] [lindex [split $output \n] end]
-} -result {0 18 {ratio_tau_fall = 0.8}}
+} -result {0 31 {tau_ratio = 1}}
+
+test meta-4.6 {tau_ratio is the greater edge's ratio, in both orders} -body {
+    list [format %.4f [aglet::meta::tau_ratio {aglet {rise 60e-12 fall 62e-12} high {rise 48e-12 fall 55.8e-12}}]] \
+        [format %.4f [aglet::meta::tau_ratio {aglet {rise 60e-12 fall 62e-12} high {rise 54e-12 fall 49.6e-12}}]]
+} -result {0.9000 0.9000}
+
+test meta-4.7 {a side missing from the taus fails} -body {
+    aglet::meta::tau_ratio {aglet {rise 60e-12 fall 62e-12}}
+} -returnCodes error -match glob -result {*high*}
 
 test meta-4.2 {a missing file fails} -setup {
     set dir [good_copy missing meta_master_kit_fall.txt]

@@ -108,6 +108,18 @@ the pin from met2 or met3. It routes one net after another in the order that lay
 writes layout/dffr_routes.tcl, which is committed; `make routes` runs it again in about 25 CPU-minutes. Three nets
 cross between the nfet and pfet halves on met2, so DFFR_X1's LEF obstructs met2 where they run.
 
+### DFFRH_X1
+
+DFFRH_X1 is DFFR_X1 with each latch's forward and feedback fets 1.5 times as wide (MN4 to MN7, MN9 to
+MN12 and MP5 to MP7, MP9 to MP12 at 0.63 um, MP4 at 0.96 um), the multiple that the sizing study below
+picks for a layout of 12 sites (30.03 um2). layout/dffrh.tcl keeps DFFR_X1's four rows and its full poly
+lines for cn, cp and RESET_B, and gives the master's m1 and m2 gates a column each between the cp and
+RESET_B lines (MN4 and MP12 on one, MN6 and MP6 on the other), so that the m1 and m2 poly contacts sit
+side by side in the 0.86 um left between the widened nfet rows. The outer rows' edges move 15 nm inward
+(0.28 and 5.165 um), so that a 0.63 um strip's two contacts keep li.3 from the rails. The same router
+wrote layout/dffrh_routes.tcl in about 42 CPU-minutes (`tclsh layout/route.tcl dffrh`). The metastability
+bench gives it a tau of 0.77 times DFFR_X1's at tt and 0.66 at ss (below, Metastability).
+
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
 known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
 
@@ -351,13 +363,13 @@ about half the extracted cell's: the same bench on build/extracted/DFFR_X1.spice
 ps, against 64.1 and 61.9 from signoff's run of benches/meta_dffr.sp, and 32.8 and 32.0 ps on the
 schematic.
 
-DFFRH_X1 is not drawn yet (signoff/pending cells:DFFRH_X1). DFFR_X1's floorplan does not hold even 1.5:
-its full poly lines for cn, cp and RESET_B leave one strip between cp and RESET_B, 0.27 um wide at poly.2 from both, for four gates
-of three nets (MN4 on m1, MN6 and MP6 on m2, MP12 on s2), whose poly contacts sit in the channels between
-the fet rows. Widened to 0.63 um, MN4 and MN6 leave 0.86 um between the nfet rows, and licon.14 (0.19 um
-to diffusion) then allows contact centres only from 1.17 to 1.475 um, too little for the m1 and m2
-contacts with poly.2 between them; the pfet channel fails the same way for m2 and s2. DFFRH_X1 needs a
-floorplan of its own.
+DFFR_X1's floorplan does not hold even 1.5 as it stands: its full poly lines for cn, cp and RESET_B leave
+one strip between cp and RESET_B, 0.27 um wide at poly.2 from both, for four gates of three nets (MN4 on
+m1, MN6 and MP6 on m2, MP12 on s2), whose poly contacts sit in the channels between the fet rows. Widened
+to 0.63 um, MN4 and MN6 leave 0.86 um between the nfet rows, and licon.14 (0.19 um to diffusion) then
+allows contact centres only from 1.17 to 1.475 um, too little for the m1 and m2 contacts with poly.2
+between them. DFFRH_X1 therefore splits that strip into two columns (above, DFFRH_X1). At 2 the nfet rows
+would leave 0.435 um between them, which holds no contact at all, so DFFRH_X1 takes 1.5.
 
 ## Use
 
