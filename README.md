@@ -309,24 +309,35 @@ The steepest region is taken because a large imbalance resolves faster than the 
 latch allows, so every departure from the exponential region flattens the curve. The two methods must
 agree within 25% for every cell, edge and corner, or the post script exits non-zero and the bench fails.
 
-The figures below come from signoff sim runs of the bench on the layouts of commit 8024337.
+The figures below come from signoff's run of the bench in `signoff run signoff/aglet.toml` at commit
+ad499c1 (reports/kit_comparison.md), with DFFRH_X1's two copies beside the others.
 
 | figure | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
 |---|---|---|---|---|
-| DFFR_X1 tau, clock-to-Q (ps) | 64.1 | 61.9 | 116.6 | 121.4 |
-| DFFR_X1 tau, growth (ps) | 66.4 | 66.4 | 117.8 | 124.9 |
+| DFFR_X1 tau, clock-to-Q (ps) | 64.1 | 62.8 | 116.7 | 121.4 |
+| DFFR_X1 tau, growth (ps) | 66.5 | 66.1 | 118.2 | 124.7 |
 | DFFR_X1 t0 (ps) | 39.1 | 93.5 | 71.1 | 142.6 |
-| dfrtp_1 tau, clock-to-Q (ps) | 75.6 | 74.2 | 184.2 | 183.7 |
-| dfrtp_1 tau, growth (ps) | 75.7 | 80.9 | 173.1 | 197.8 |
+| DFFRH_X1 tau, clock-to-Q (ps) | 49.0 | 47.9 | 76.9 | 78.7 |
+| DFFRH_X1 tau, growth (ps) | 51.0 | 48.6 | 77.7 | 78.7 |
+| DFFRH_X1 t0 (ps) | 42.5 | 111.2 | 78.4 | 167.7 |
+| dfrtp_1 tau, clock-to-Q (ps) | 75.7 | 74.9 | 183.5 | 183.7 |
+| dfrtp_1 tau, growth (ps) | 75.8 | 80.9 | 172.9 | 197.6 |
 | dfrtp_1 t0 (ps) | 51.0 | 88.4 | 105.0 | 157.0 |
-| DFFR_X1 over dfrtp_1, tau | 0.85 | 0.84 | 0.63 | 0.66 |
+| DFFR_X1 over dfrtp_1, tau | 0.85 | 0.84 | 0.64 | 0.66 |
+| DFFRH_X1 over dfrtp_1, tau | 0.65 | 0.64 | 0.42 | 0.43 |
+| DFFRH_X1 over DFFR_X1, tau | 0.76 | 0.76 | 0.66 | 0.65 |
+
+The locked row meta_tau_ratio takes the greater of DFFRH_X1's two ratios to DFFR_X1 at each corner: 0.765
+at tt_025C_1v80 and 0.659 at ss_100C_1v60, under its limit of 1. On the extracted cells the widened
+latches cut tau by 24% at tt and 34% at ss, against 12% and 23% for the master on the schematics of the
+sizing study, which hold no wiring or junction capacitance.
 
 DFFR_X1 resolves faster than dfrtp_1, most of all at ss, where the kit's hvt pfets slow the latch. The
 hand check in tests/meta.test takes DFFR_X1's master from its schematic at tt with CLK high, finds the
 balance point (m1 at 0.866 V, m2 at 0.837 V) and solves det(G + sC) = 0 from the latch's admittances at
 10 MHz. It gives 49.4 ps (gm of 111 uS over 4.2 fF), against 64.1 ps fitted on the extracted cell, which
-adds the wiring capacitance. The locked row meta.tau_ratio compares DFFRH_X1 with DFFR_X1 and stays
-pending until DFFRH_X1 is drawn. The bench takes about 2.1 CPU-minutes a corner in one ngspice (128 s at tt and at ss).
+adds the wiring capacitance. With six copies the bench took about 4 minutes a corner in one ngspice in the
+run at ad499c1 (its log files' times).
 
 ### DFFRH_X1 sizing study
 

@@ -61,4 +61,22 @@ The internal energy excludes the load's CV2 and leakage. The delay at other load
 
 ## Against the kit
 
-The kit-comparison bench prints no leakage ratio for DFFRH_X1, because neither it nor the kit's cell draws a current that ngspice resolves with the output unloaded.
+Leakage of DFFRH_X1 over its kit counterpart's, from the kit-comparison benches (reports/kit_comparison.md):
+
+| figure | kit cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| leakage, Q high | sky130_fd_sc_hd__dfrtp_1 | 30.97 | 162.8 |
+| leakage, Q low | sky130_fd_sc_hd__dfrtp_1 | 77.89 | 373.3 |
+
+The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.
+
+## Metastability
+
+Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:
+
+| corner | figure | DFFRH_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
+|---|---|---|---|
+| tt_025C_1v80 | tau, D rising (ps) | 49.02 | 0.6480 |
+| tt_025C_1v80 | tau, D falling (ps) | 47.87 | 0.6391 |
+| ss_100C_1v60 | tau, D rising (ps) | 76.90 | 0.4191 |
+| ss_100C_1v60 | tau, D falling (ps) | 78.71 | 0.4285 |

@@ -69,3 +69,14 @@ Leakage of DFFR_X1 over its kit counterpart's, from the kit-comparison benches (
 | leakage, Q low | sky130_fd_sc_hd__dfrtp_1 | 55.72 | 278.9 |
 
 The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.
+
+## Metastability
+
+Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:
+
+| corner | figure | DFFR_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
+|---|---|---|---|
+| tt_025C_1v80 | tau, D rising (ps) | 64.11 | 0.8474 |
+| tt_025C_1v80 | tau, D falling (ps) | 62.81 | 0.8387 |
+| ss_100C_1v60 | tau, D rising (ps) | 116.7 | 0.6358 |
+| ss_100C_1v60 | tau, D falling (ps) | 121.4 | 0.6608 |
