@@ -152,11 +152,13 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
 loads a cell's deck once and moves between points, a gate's deck with `alterparam` and `reset` and a
-flip-flop's with `alter` alone, and any failed `.meas`, ngspice error or unsettled output stops the run. For the eight characterised cells at both corners it
-takes 4,184 ngspice runs, 126 constraint searches of 8.9 runs each among them, and adds 106 index points
+flip-flop's with `alter` alone, and any failed `.meas`, ngspice error or unsettled output stops the run. For the nine characterised cells at both corners it
+takes 6,371 ngspice runs, 252 constraint searches of 9.2 runs each among them, and adds 114 index points
 at bends. The pool charges each worker's CPU time to the cell it works for, and CI prints every cell's runs
-and CPU-minutes. In the clean-clone CI run of df35131 DFFR_X1 took 2,116 runs and 5.72 CPU-min, and the
-seven other cells 10.13 CPU-min together (BUF_X8 5.71 of them); the stage took 16.19 CPU-min of its 25.
+and CPU-minutes. In the clean-clone CI run of df35131, before DFFRH_X1 joined, DFFR_X1 took 2,116 runs and
+5.72 CPU-min, and the seven other cells 10.13 CPU-min together (BUF_X8 5.71 of them); the stage took 16.19
+CPU-min of its 25. In the run of 662b5bd, with DFFRH_X1, DFFR_X1 took 8.50 CPU-min and DFFRH_X1 2,187 runs
+and 9.98 CPU-min, and the stage 27.69 CPU-min, while an experimental cell route took one core.
 Before the flop runs took `alter`, truncation-error steps and regula falsi, DFFR_X1 took 2,291 runs and
 30.3 CPU-min (the CI run of cdaf5de). Against the Liberty committed at a974834, 8 of DFFR_X1's 126 constraint entries
 moved by more than 2 ps or 2%, none by more than 2.7 ps: setup and hold at the 2.5 ns and 5 ns slews of
