@@ -193,10 +193,11 @@ proc aglet::char::report_rows {text cell prefix} {
         if {$corner eq ""} {
             error "a row comes before any corner: $line"
         }
-        foreach value [list $aglet $ratio] {
-            if {![finite $value]} {
-                error "$cell at $corner: not a number: $value"
-            }
+        if {![finite $ratio]} {
+            error "$cell at $corner: the ratio is not a number: $ratio"
+        }
+        if {![finite $aglet]} {
+            error "$cell at $corner: the figure is not a number: $aglet"
         }
         lappend found [list $corner $kit $label $aglet $ratio]
     }
@@ -206,33 +207,10 @@ proc aglet::char::report_rows {text cell prefix} {
 # a cell's leakage ratios in a written report, as {corner kit label ratio}
 # a row; rows without a ratio are left out
 proc aglet::char::leakage_ratios {text cell} {
-    set corner ""
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^## (\S+)$} $line - heading]} {
-            set corner $heading
-            continue
-        }
-        if {![string match "| $cell |*" $line]} {
-            continue
-        }
-        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
-        if {[llength $fields] != 6} {
-            error "cannot read the report row: $line"
-        }
-        lassign $fields - kit label - - ratio
-        if {![string match "leakage*" $label] || $ratio eq ""} {
-            continue
-        }
-        if {$corner eq ""} {
-            error "a row comes before any corner: $line"
-        }
-        if {![finite $ratio]} {
-            error "$cell at $corner: the ratio is not a number: $ratio"
-        }
-        lappend found [list $corner $kit $label $ratio]
+    lmap row [report_rows $text $cell leakage] {
+        lassign $row corner kit label - ratio
+        list $corner $kit $label $ratio
     }
-    return $found
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -164,11 +164,6 @@ proc aglet::char::flop::run_commands {cell vdd plan} {
     return $commands
 }
 
-# the transient of waves under a load
-proc aglet::char::flop::ramp_commands {cell vdd waves stop load} {
-    run_commands $cell $vdd [dict create waves $waves stop $stop load $load]
-}
-
 # state set-up
 
 # Q brought to a value with CLK low, D at that value and RESET_B high; the
@@ -794,7 +789,7 @@ proc aglet::char::flop::clock_job {cell deck vdd slew load} {
         $clock [list 0 [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]] \
         $data [list 1 [list [list $data_edge $quick_slew 0]]] \
         $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
-    set commands [ramp_commands $cell $vdd $waves $stop $load]
+    set commands [run_commands $cell $vdd [dict create waves $waves stop $stop load $load]]
     set names {}
     measure_edge commands names $q $vdd rise [expr {$t1 + $r / 2}] $t1 rise
     measure_window commands names $c rise $t1 $t2
@@ -828,7 +823,7 @@ proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
         $clock [list 0 $clock_edges] \
         $data [list 1 {}] \
         $reset [list 1 [list [list $t1 $r 0]]]]
-    set commands [ramp_commands $cell $vdd $waves $t2 $load]
+    set commands [run_commands $cell $vdd [dict create waves $waves stop $t2 load $load]]
     set names {}
     set n [aglet::char::node $reset]
     measure_edge commands names $q $vdd fall [expr {$t1 + $r / 2}] $t1 fall
@@ -923,7 +918,7 @@ proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
         error "$pin is not an input of the flop"
     }
     set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
-    set commands [ramp_commands $cell $vdd $waves $stop $load]
+    set commands [run_commands $cell $vdd [dict create waves $waves stop $stop load $load]]
     set names {}
     set n [aglet::char::node $pin]
     measure_window commands names $n rise $t1 $t2

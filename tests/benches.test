@@ -282,7 +282,7 @@ test meta-rows-1.1 {a cell's metastability rows at each corner, not its other fi
 
 test meta-rows-1.2 {a garbled figure fails} -body {
     aglet::char::report_rows [aglet::char::slurp [file join $cases report_meta_garbled.md]] DFFRH_X1 metastability
-} -returnCodes error -result {DFFRH_X1 at ss_100C_1v60: not a number: 9x.00}
+} -returnCodes error -result {DFFRH_X1 at ss_100C_1v60: the figure is not a number: 9x.00}
 
 test meta-rows-1.3 {the datasheet's table holds the rows, and a cell without any gets none} -body {
     source [file join $root char datasheet.tcl]
