@@ -262,27 +262,23 @@ proc hand_tau {} {
         gm [expr {sqrt($g12 * $g21)}] capacitance [expr {sqrt($c11 * $c22)}]
 }
 
-# The fitted tau comes from a fresh signoff sim of the meta bench at tt, since
-# a table left by an earlier run could hold another design's figure. The sim
-# exits non-zero while the locked row meta_tau_ratio has no value, so its
-# table alone is judged.
-proc fitted_tau {figure} {
+# The fitted tau is the figure the project publishes: DFFR_X1's row at tt in
+# the kit comparison report, which names the signoff run that made it. A
+# report older than the schematic shows here as a hand tau it does not match.
+proc fitted_tau {label} {
     global root
-    exec make -s -C $root cells
-    set path [file join $root build signoff aglet.sim.meta spec values.csv]
-    file delete $path
-    catch {exec bash -c {cd "$1" && exec signoff sim signoff/aglet.toml meta --corner tt_025C_1v80} fitted_tau $root}
-    set values [aglet::char::read_values $path]
-    set row meta_$figure
-    if {![dict exists $values $row tt_025C_1v80]} {
-        error "$path: no $row at tt_025C_1v80"
+    set path [file join $root reports kit_comparison.md]
+    set rows [aglet::char::report_rows [aglet::char::slurp $path] DFFR_X1 $label]
+    set found [lsearch -all -inline -index 0 -exact $rows tt_025C_1v80]
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] rows of DFFR_X1's $label at tt_025C_1v80, not one"
     }
-    expr {[dict get $values $row tt_025C_1v80] * 1e-12}
+    expr {[lindex $found 0 3] * 1e-12}
 }
 
 test meta-5.1 {DFFR_X1's tau at tt against its master latch's gm over its node capacitance} -body {
     set hand [hand_tau]
-    set fitted [fitted_tau dffr_tau_rise_ps]
+    set fitted [fitted_tau "metastability tau, D rising"]
     set ratio [expr {$fitted / [dict get $hand tau]}]
     expr {$ratio >= 1 / 1.5 && $ratio <= 1.5 ? "within 1.5" : "fitted [expr {$fitted * 1e12}] ps against [expr {[dict get $hand tau] * 1e12}] ps by hand"}
 } -result {within 1.5}
