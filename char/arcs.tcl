@@ -23,6 +23,7 @@ proc aglet::char::window {slew load} {
 
 proc aglet::char::deck {cell corner netlist path} {
     variable supplies
+    variable step_options
     set name [dict get $cell name]
     set vdd [dict get $corner vdd]
     set text [slurp $netlist]
@@ -32,6 +33,7 @@ proc aglet::char::deck {cell corner netlist path} {
 
     set lines [list "* $name characterisation at [dict get $corner name]"]
     lappend lines [header $corner]
+    lappend lines ".option $step_options"
     variable ramp_share
     lappend lines ".param vdd=$vdd slew=1e-10 t1=1e-10 t2=2e-9"
     foreach pin $inputs {
@@ -124,9 +126,16 @@ proc aglet::char::arc_job {cell deckpath vdd arc side slew load} {
     set t1 1e-10
     set t2 [expr {$t1 + $half}]
     set stop [expr {$t2 + $half}]
-    # a fiftieth of the ramp plus a 10 kohm time constant of the load; against
-    # a 0.05 ps step this moved no delay or slew by 1%
+    # The steps follow the truncation error (step_options) up to the largest:
+    # a fiftieth of the ramp plus a 10 kohm time constant of the load, within
+    # 0.1 and 10 ps, or 50 ohm times the load, up to 100 ps, where that is
+    # longer. Against steps of at most 1 ps, BUF_X8 at tt moved no delay by
+    # more than 0.3 ps, no slew by more than 0.3% and no energy by more than
+    # 0.2 fJ at 10 ps, 79 ps and 1.06 ns with 0.5 pF and at 10 ps and 79 ps
+    # with 1.08 pF (tests/char.test second-1.2 runs two of those points). With
+    # 100 ps from 0.5 pF, its energy at 1.06 ns and 0.5 pF read 2.6% low.
     set step [expr {min(1e-11, max(1e-13, ($slew / $ramp_share + 1e4 * $load) / 50))}]
+    set largest [expr {max($step, min(1e-10, 50 * $load))}]
 
     set commands [list "alterparam slew=$slew" "alterparam t1=$t1" "alterparam t2=$t2"]
     foreach pin [dict keys [dict get $cell outputs]] {
@@ -140,7 +149,7 @@ proc aglet::char::arc_job {cell deckpath vdd arc side slew load} {
     }
     # the run goes a little past the last window so that a measure at its end
     # is inside the interval
-    lappend commands reset "tran $step [expr {$stop + 1e-11}]"
+    lappend commands reset "tran $step [expr {$stop + 1e-11}] 0 $largest"
 
     set mid [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]

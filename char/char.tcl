@@ -4,6 +4,12 @@ namespace eval aglet::char {
     # the same under [spice] options.
     variable options {gmin=1e-15 abstol=1e-15}
 
+    # Every transient's steps follow ngspice's truncation error under these
+    # tolerances, up to the largest step its run sets. The default charge
+    # tolerance, 1e-14 C, is more than a gate's charge here, so that the
+    # steps would stay at their largest through every edge.
+    variable step_options {chgtol=1e-17 trtol=1}
+
     variable supplies {VPWR 1 VPB 1 VGND 0 VNB 0}
     variable kit_lib_dir {sky130A/libs.ref/sky130_fd_sc_hd/lib}
     variable models_dir {sky130A/libs.tech/combined}

@@ -31,11 +31,8 @@ namespace eval aglet::char::flop {
     # time for Q to settle after the last edge of a part, s
     variable settle 1e-9
 
-    # Every transient's steps follow ngspice's truncation error under these
-    # tolerances, up to the largest step. The default charge tolerance,
-    # 1e-14 C, is more than a gate's charge here, so that the steps would
-    # stay at their largest through every edge.
-    variable options {chgtol=1e-17 trtol=1}
+    # the largest step of a run, whose steps follow the truncation error
+    # under aglet::char::step_options
     variable largest_step 1e-10
 }
 
@@ -55,7 +52,6 @@ proc aglet::char::flop::window {slew load} {
 # Every input a piecewise-linear source, which each run sets with alter,
 # and the truncation error tolerances of the flop's runs.
 proc aglet::char::flop::deck {cell corner netlist path} {
-    variable options
     set name [dict get $cell name]
     set text [aglet::char::slurp $netlist]
     set ports [aglet::char::subckt_ports $text $name]
@@ -64,7 +60,7 @@ proc aglet::char::flop::deck {cell corner netlist path} {
 
     set lines [list "* $name characterisation at [dict get $corner name]"]
     lappend lines [aglet::char::header $corner]
-    lappend lines ".option $options"
+    lappend lines ".option $aglet::char::step_options"
     lappend lines ".include [file normalize $netlist]"
 
     set nodes {}

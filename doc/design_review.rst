@@ -12,7 +12,8 @@ abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
-their time steps freed, and L4 and L5 while DFFRH_X1 was drawn.
+their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1, and
+C8 when the characterisation stage ran over its budget with DFFRH_X1 in it.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -339,6 +340,18 @@ A row's status says whether its test or run exists in the project yet.
        100 ps.
      - tests/flop.test (second-2.3: the clock runs against steps of at most 0.4 ps and 3 ps)
      - exists
+   * - C8
+     - medium
+     - A gate's arc runs kept steps of at most 10 ps through windows of up to 1 us (100 kohm times
+       5 pF), so BUF_X8, whose table reaches 5 pF, took 5.4 to 6.3 CPU-min, and the characterisation
+       stage ran over its budget.
+     - A gate's deck sets the flop's chgtol=1e-17 and trtol=1, so that the truncation error sets the
+       steps, and a run's largest step grows with the load as 50 ohm times it, up to 100 ps. A first
+       try that reached 100 ps from 0.5 pF read BUF_X8's energy at 1.06 ns and 0.5 pF 2.6% low.
+     - tests/char.test (second-1.2: five points against steps of at most 1 ps; it fails with the first
+       try's steps, and under ngspice's default tolerances, with which INV_X4's energy at 10 ps and
+       54 fF reads 2.6% low)
+     - exists
    * - L4
      - medium
      - The cell router took every grid point of a terminal as a start or a target, the outer half of a
@@ -355,6 +368,20 @@ A row's status says whether its test or run exists in the project yet.
      - The li1 covers the pin square, and the cell is routed again against it.
      - make check-views (every pin centred on a track crossing) and signoff's drc of DFFRH_X1 in every
        CI run
+     - exists
+   * - L6
+     - high
+     - With en registered in a DFFRH_X1, OpenROAD's pin access found no access point for its D pin
+       (DRT-0073) and the block flow stopped. The cell's own met1 stood near D's pad on every side: s1's
+       pad 0.39 um to the left, m2's wire 0.46 um to the right, s2's wire 0.38 um below and cn's pad
+       0.54 um above. OpenROAD takes an access point only where a met1 stub three widths long off its
+       mcon is clean in some direction. In a copy of the LEF, moving s2's wire 0.07 um down, or s1's pad
+       0.175 um left, gave D an access point.
+     - layout/dffrh.tcl names an escape south for D, and the cell router keeps a met1 stub 0.14 by 0.42 um
+       south of the pin clear of other nets (aglet::route::pin_keepout); DFFRH_X1 is routed again. An
+       escape north left D without an access point, and one west left s1 with no path.
+     - tests/route.test (keepout-1.2 to 1.5); the block flow's detailed route, with DFFRH_X1 in the
+       block, in every CI run
      - exists
    * - M1
      - high

@@ -13,6 +13,10 @@ namespace eval aglet::dffr {
     # past the inner rows' ends
     variable columns {0.470 0.955 1.895 2.315 2.735 3.155 3.575 4.050}
 
+    # pins whose met1 stub for a block router's pin access the cell router
+    # keeps clear (aglet::route::pin_keepout): none, as every pin has one
+    variable escapes {}
+
 }
 
 proc aglet::dffr::column {index} {

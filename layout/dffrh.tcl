@@ -10,6 +10,9 @@ namespace eval aglet::dffr {
     variable sites 12
     variable columns {0.470 0.955 1.895 2.370 2.845 3.320 3.800 4.220 4.695}
     variable routes {}
+    # D's pad sits between s1's and m2's met1, over s2's and under cn's;
+    # OpenROAD found no access point for it with every side within a stub
+    variable escapes {D S}
 }
 
 proc aglet::dffr::rows {} {

@@ -356,6 +356,46 @@ test second-1.1 {NOR2_X1 datasheet delays against a simulation at 50 ps and 10 f
     lappend report ratio [expr {[aglet::char::libread::at $timing cell_rise 0.05 0.01] / [aglet::char::libread::at $timing cell_fall 0.05 0.01] > 1.5}]
 } -result {rise {within 3%} fall {within 3%} ratio 1}
 
+# The arcs' steps follow the truncation error up to as much as 100 ps at
+# large loads. Each figure must agree with a run whose steps are at most
+# 1 ps: delays within 1% or 1 ps, slews within 2% or 1 ps, energies within 2%
+# or 0.2 fJ. The points are BUF_X8 at 79 ps and at 1.06 ns with 0.5 pF, where
+# the steps reach 25 ps, BUF_X8 at 220 ps and 50 fF, INV_X1 at 5 ns and
+# 0.5 fF, the slowest ramp, and INV_X4 at 10 ps and 54 fF. With steps of up
+# to 100 ps from 0.5 pF, BUF_X8's energy at 1.06 ns and 0.5 pF reads 2.6% low,
+# and under ngspice's default tolerances INV_X4's energy reads 2.6% low, and
+# the test fails.
+test second-1.2 {arc figures under the truncation-error steps against steps of at most 1 ps} -setup {
+    exec make -s -C $root build/extracted/BUF_X8.spice build/extracted/INV_X1.spice build/extracted/INV_X4.spice
+} -body {
+    set corner [dict get $corners tt_025C_1v80]
+    set report {}
+    foreach {name slew load} {BUF_X8 7.93701e-11 5e-13 BUF_X8 1.057372e-9 5e-13 BUF_X8 2.2e-10 5e-14 INV_X1 5e-9 5e-16 \
+            INV_X4 1e-11 5.41202e-14} {
+        set cell [aglet::char::read_char [file join $root cells $name $name.char]]
+        set deck [aglet::char::deck $cell $corner [file join $root build extracted $name.spice] \
+            [file join $root build test-char $name.sp]]
+        set job [aglet::char::arc_job $cell $deck 1.8 [lindex [dict get $cell arcs] 0] {} $slew $load]
+        set fine $job
+        dict set fine commands [lmap command [dict get $job commands] {
+            regsub {^tran (\S+) (\S+) 0 (\S+)$} $command {tran 1e-13 \2 0 1e-12}
+        }]
+        lassign [on_ngspice [list $job $fine]] values fine_values
+        set figures [aglet::char::arc_figures $job $values 0 0]
+        set fine_figures [aglet::char::arc_figures $fine $fine_values 0 0]
+        foreach edge {rise fall} {
+            foreach {figure share floor} {delay 0.01 1e-12 slew 0.02 1e-12 energy 0.02 0.2e-15} {
+                set value [dict get $figures $edge $figure]
+                set reference [dict get $fine_figures $edge $figure]
+                if {abs($value - $reference) > max($share * abs($reference), $floor)} {
+                    lappend report "$name $slew $load $edge $figure: $value against $reference"
+                }
+            }
+        }
+    }
+    return $report
+} -result {}
+
 test verilog-1.1 {specify delays are the Liberty's at 50 ps and 10 fF} -body {
     set cell [aglet::char::read_char [file join $root cells NAND2_X1 NAND2_X1.char]]
     set text [aglet::char::verilog $cell $library lib/aglet__tt_025C_1v80.lib]

@@ -76,4 +76,22 @@ test keepout-1.1 {a pin keeps a met1 landing and a via1's met2 pad} -body {
     aglet::route::pin_keepout {{RESET_B 3.45 3.57 3 input}}
 } -result {{m1 RESET_B 3.220 3.340 3.680 3.800} {m2 RESET_B 3.290 3.410 3.610 3.730}}
 
+test keepout-1.2 {an escape keeps a met1 stub three widths long each way} -body {
+    lmap d {N S E W} {
+        lindex [aglet::route::pin_keepout {{D 2.07 1.19 2 input}} [list D $d]] end
+    }
+} -result {{m1 D 2.000 1.190 2.140 1.610} {m1 D 2.000 0.770 2.140 1.190} {m1 D 2.070 1.120 2.490 1.260} {m1 D 1.650 1.120 2.070 1.260}}
+
+test keepout-1.3 {a pin without an escape keeps no stub} -body {
+    llength [aglet::route::pin_keepout {{D 2.07 1.19 2 input} {Q 0.23 2.55 8 output}} {D S}]
+} -result 5
+
+test keepout-1.4 {an escape with no direction it knows fails} -body {
+    aglet::route::pin_keepout {{D 2.07 1.19 2 input}} {D SW}
+} -returnCodes error -result {pin D: an escape goes N, S, E or W, not SW}
+
+test keepout-1.5 {an escape for a net with no pin fails} -body {
+    aglet::route::pin_keepout {{D 2.07 1.19 2 input}} {CLK N}
+} -returnCodes error -result {escape for CLK, which is no pin}
+
 cleanupTests

@@ -3,6 +3,7 @@ yosys -import
 set top $::env(BLOCK_TOP)
 set lib $::env(BLOCK_LIB)
 
+read_liberty -lib $lib
 read_verilog -sv $::env(BLOCK_RTL)
 synth -flatten -top $top
 dfflibmap -liberty $lib

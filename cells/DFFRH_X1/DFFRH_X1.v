@@ -18,14 +18,14 @@ module DFFRH_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
 
     // aglet__tt_025C_1v80, input slew 0.05 ns, load 0.01 pF
     specify
-        (posedge CLK => (Q +: D)) = (0.4227, 0.3651);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.1926, 0.1926);
-        $setuphold(posedge CLK, posedge D, 0.0501, -0.0243);
-        $setuphold(posedge CLK, negedge D, 0.1460, -0.0240);
-        $recrem(posedge RESET_B, posedge CLK, -0.1732, 0.2153);
-        $width(posedge CLK, 0.2020);
-        $width(negedge CLK, 0.3295);
-        $width(negedge RESET_B, 0.2445);
+        (posedge CLK => (Q +: D)) = (0.4226, 0.3655);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.1935, 0.1935);
+        $setuphold(posedge CLK, posedge D, 0.0499, -0.0243);
+        $setuphold(posedge CLK, negedge D, 0.1458, -0.0240);
+        $recrem(posedge RESET_B, posedge CLK, -0.1731, 0.2153);
+        $width(posedge CLK, 0.2018);
+        $width(negedge CLK, 0.3292);
+        $width(negedge RESET_B, 0.2446);
     endspecify
 endmodule
 `endcelldefine

@@ -116,8 +116,11 @@ picks for a layout of 12 sites (30.03 um2). layout/dffrh.tcl keeps DFFR_X1's fou
 lines for cn, cp and RESET_B, and gives the master's m1 and m2 gates a column each between the cp and
 RESET_B lines (MN4 and MP12 on one, MN6 and MP6 on the other), so that the m1 and m2 poly contacts sit
 side by side in the 0.86 um left between the widened nfet rows. The outer rows' edges move 15 nm inward
-(0.28 and 5.165 um), so that a 0.63 um strip's two contacts keep li.3 from the rails. The same router
-wrote layout/dffrh_routes.tcl in about 42 CPU-minutes (`tclsh layout/route.tcl dffrh`). The metastability
+(0.28 and 5.165 um), so that a 0.63 um strip's two contacts keep li.3 from the rails. D's pad sits
+between s1's, m2's, s2's and cn's met1, and OpenROAD's pin access takes a point only where a met1 stub three
+widths long off its mcon is clean in some direction, so layout/dffrh.tcl names an escape south for D and
+the router keeps a 0.14 by 0.42 um met1 stub there clear of other nets (design review L6). The same
+router wrote layout/dffrh_routes.tcl in about 45 minutes on one core (`tclsh layout/route.tcl dffrh`). The metastability
 bench gives it a tau of 0.77 times DFFR_X1's at tt and 0.66 at ss (below, Metastability).
 
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
@@ -145,6 +148,7 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 | index | the kit counterpart's cell_rise index at the same corner (7 by 7) |
 | added points | each interval's geometric midpoint is simulated; where linear interpolation misses it by more than 2.5% and 1 ps, the midpoint joins the index |
 | arc run | the input rises, then falls, with the side inputs held; each window is the ramp plus 1 ns plus 100 kohm times the load, and the output must end within 1% of its rail |
+| arc steps | ngspice's truncation error sets them under `chgtol=1e-17 trtol=1`, the flop's tolerances, up to a fiftieth of the ramp plus 10 kohm times the load (0.1 to 10 ps), or 50 ohm times the load, at most 100 ps, where that is longer; against steps of at most 1 ps, BUF_X8 at five points at 0.5 and 1.08 pF moved no delay by more than 0.3 ps, no slew by more than 0.3% and no energy by more than 0.2 fJ |
 | side state | where several switch an arc, each point takes the slowest |
 | energy | drawn from VPWR and VPB over the window, less leakage and, on the output's rise, the load's CV2 |
 | pin capacitance | input charge over the swing, at the smallest load and the index slew nearest 50 ps |
@@ -241,13 +245,14 @@ Y, so the NAND2 bench compares the two stack positions.
 ## The routed block
 
 block/rtl/counter.v is an 8-bit counter with an enable, an active-low asynchronous reset and a carry
-output. A second register takes the count on the falling edge of the clock, and a 2-bit code drives two
-output pins from tie cells. It is small, but it uses every row cell drawn so far, and `make block` takes
-it to GDS in about 20 CPU-seconds.
+output. The enable is registered in a DFFRH_X1, which the RTL names, as an input from another clock
+domain would be. A second register takes the count on the falling edge of the clock, and a 2-bit code
+drives two output pins from tie cells. It is small, but it uses every row cell drawn so far, and `make
+block` takes it to GDS in about 30 CPU-seconds.
 
 | step | tool | what it does |
 |---|---|---|
-| block/flow/synth.tcl | Yosys | maps to the tt Liberty: flip-flops to DFFR_X1, logic with ABC, constants to TIEHI and TIELO |
+| block/flow/synth.tcl | Yosys | reads the tt Liberty's cells, so that the RTL can name DFFRH_X1, and maps to it: the other flip-flops to DFFR_X1, logic with ABC, constants to TIEHI and TIELO |
 | block/flow/flow.tcl | OpenROAD | floorplan on `aglet_site`, tracks, pins, taps, supply grid, placement, clock tree, routing and fill |
 | block/flow/stream.tcl | KLayout | streams the routed DEF with the cells' own GDS to build/block/final.gds |
 
@@ -272,11 +277,11 @@ N-well and implants run unbroken along each row.
 
 | figure | value |
 |---|---|
-| logic cells | 68: 16 DFFR_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1, 2 INV_X4, 12 BUF_X8, TIEHI, TIELO |
-| TAP and FILL1 | 12 and 356 |
-| cell area | 880.84 um2, 48.9% of the core |
+| logic cells | 69: 16 DFFR_X1, DFFRH_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1, 2 INV_X4, 12 BUF_X8, TIEHI, TIELO |
+| TAP and FILL1 | 12 and 344 |
+| cell area | 910.87 um2, 50.6% of the core |
 | farthest point from a tap | 14.03 um |
-| signal wire | 1,381 um (541 on met1, 592 on met2, 247 on met3), 477 vias |
+| signal wire | 1,427 um (469 on met1, 580 on met2, 346 on met3, 30 on met4), 484 vias |
 
 signoff's routed check reads build/block/final.odb and final.gds. It finds every row cell in the block as
 it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS. It does

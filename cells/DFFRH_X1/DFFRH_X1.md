@@ -12,7 +12,7 @@ DFFRH_X1 is a D flip-flop: Q takes D on the rising edge of CLK, and RESET_B low 
 | pin | direction | function | capacitance at tt_025C_1v80 (fF) | capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
 | CLK | input | | 1.50 | 1.48 |
-| D | input | | 1.61 | 1.54 |
+| D | input | | 1.60 | 1.54 |
 | RESET_B | input | | 3.64 | 3.59 |
 | Q | output | IQ | | |
 
@@ -24,22 +24,22 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| CLK to Q delay, output rising (ps) | 423 | 648 |
+| CLK to Q delay, output rising (ps) | 423 | 647 |
 | CLK to Q delay, output falling (ps) | 365 | 562 |
-| CLK to Q slew, output rising (ps) | 104 | 140 |
-| CLK to Q slew, output falling (ps) | 69.2 | 102 |
-| CLK to Q internal energy, rise plus fall (fJ) | 92.1 | 74.4 |
-| RESET_B to Q delay, output falling (ps) | 193 | 273 |
-| RESET_B to Q slew, output falling (ps) | 72.8 | 107 |
-| RESET_B to Q internal energy, fall (fJ) | 42.0 | 33.5 |
-| setup, D rising (ps) | 50.1 | 90.1 |
+| CLK to Q slew, output rising (ps) | 104 | 141 |
+| CLK to Q slew, output falling (ps) | 69.6 | 103 |
+| CLK to Q internal energy, rise plus fall (fJ) | 92.0 | 74.4 |
+| RESET_B to Q delay, output falling (ps) | 193 | 274 |
+| RESET_B to Q slew, output falling (ps) | 73.0 | 107 |
+| RESET_B to Q internal energy, fall (fJ) | 42.2 | 33.7 |
+| setup, D rising (ps) | 49.9 | 90.0 |
 | setup, D falling (ps) | 146 | 215 |
-| hold, D rising (ps) | -24.3 | -45.8 |
-| hold, D falling (ps) | -24.0 | -23.1 |
-| recovery, RESET_B rising (ps) | -173 | -245 |
+| hold, D rising (ps) | -24.3 | -45.9 |
+| hold, D falling (ps) | -24.0 | -23.0 |
+| recovery, RESET_B rising (ps) | -173 | -246 |
 | removal, RESET_B rising (ps) | 215 | 308 |
 | pulse width, CLK high (ps) | 202 | 328 |
-| pulse width, CLK low (ps) | 330 | 502 |
+| pulse width, CLK low (ps) | 329 | 502 |
 | pulse width, RESET_B low (ps) | 245 | 330 |
 | leakage, !CLK&!D&!RESET_B&!Q (pW) | 1277 | 7785 |
 | leakage, !CLK&!D&RESET_B&!Q (pW) | 1277 | 7788 |

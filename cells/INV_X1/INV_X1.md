@@ -25,8 +25,8 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | A to Y delay, output rising (ps) | 89.3 | 111 |
 | A to Y delay, output falling (ps) | 60.8 | 85.4 |
 | A to Y slew, output rising (ps) | 95.1 | 122 |
-| A to Y slew, output falling (ps) | 49.7 | 76.3 |
-| A to Y internal energy, rise plus fall (fJ) | 7.23 | 6.13 |
+| A to Y slew, output falling (ps) | 49.8 | 76.3 |
+| A to Y internal energy, rise plus fall (fJ) | 7.24 | 6.14 |
 | leakage, !A (pW) | 0.208 | 6.55 |
 | leakage, A (pW) | 504 | 2823 |
 | leakage, mean of the states (pW) | 252 | 1415 |

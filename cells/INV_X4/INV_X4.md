@@ -22,9 +22,9 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| A to Y delay, output rising (ps) | 42.6 | 50.5 |
+| A to Y delay, output rising (ps) | 42.6 | 50.6 |
 | A to Y delay, output falling (ps) | 30.0 | 40.7 |
-| A to Y slew, output rising (ps) | 31.4 | 37.3 |
+| A to Y slew, output rising (ps) | 31.3 | 37.3 |
 | A to Y slew, output falling (ps) | 19.7 | 23.1 |
 | A to Y internal energy, rise plus fall (fJ) | 15.8 | 13.6 |
 | leakage, !A (pW) | 1.40 | 17.4 |

@@ -27,12 +27,12 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | A to Y delay, output falling (ps) | 91.4 | 144 |
 | A to Y slew, output rising (ps) | 103 | 132 |
 | A to Y slew, output falling (ps) | 85.7 | 143 |
-| A to Y internal energy, rise plus fall (fJ) | 10.8 | 8.92 |
+| A to Y internal energy, rise plus fall (fJ) | 10.8 | 8.93 |
 | B to Y delay, output rising (ps) | 91.3 | 113 |
 | B to Y delay, output falling (ps) | 88.2 | 138 |
 | B to Y slew, output rising (ps) | 96.8 | 125 |
 | B to Y slew, output falling (ps) | 85.7 | 143 |
-| B to Y internal energy, rise plus fall (fJ) | 8.24 | 6.93 |
+| B to Y internal energy, rise plus fall (fJ) | 8.24 | 6.94 |
 | leakage, !A&!B (pW) | 0.0210 | 3.42 |
 | leakage, !A&B (pW) | 0.166 | 6.84 |
 | leakage, A&!B (pW) | 0.208 | 6.55 |

@@ -26,7 +26,7 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | A to Y delay, output rising (ps) | 176 | 230 |
 | A to Y delay, output falling (ps) | 66.7 | 95.0 |
 | A to Y slew, output rising (ps) | 201 | 265 |
-| A to Y slew, output falling (ps) | 55.3 | 85.4 |
+| A to Y slew, output falling (ps) | 55.3 | 85.3 |
 | A to Y internal energy, rise plus fall (fJ) | 12.0 | 10.1 |
 | B to Y delay, output rising (ps) | 165 | 214 |
 | B to Y delay, output falling (ps) | 62.4 | 87.9 |
