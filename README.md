@@ -121,7 +121,7 @@ between s1's, m2's, s2's and cn's met1, and OpenROAD's pin access takes a point 
 widths long off its mcon is clean in some direction, so layout/dffrh.tcl names an escape south for D and
 the router keeps a 0.14 by 0.42 um met1 stub there clear of other nets (design review L6). The same
 router wrote layout/dffrh_routes.tcl in about 45 minutes on one core (`tclsh layout/route.tcl dffrh`). The metastability
-bench gives it a tau of 0.77 times DFFR_X1's at tt and 0.66 at ss (below, Metastability).
+bench gives it a tau of 0.77 times DFFR_X1's at tt and 0.67 at ss (below, Metastability).
 
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
 known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
@@ -273,7 +273,8 @@ After placement the inverter on the clock is resized to INV_X4, and the clock tr
 one tree for the rising-edge flops and one behind the inverter. OpenROAD balances the two trees' latency
 with BUF_X8 delay buffers and an INV_X4 dummy load. Signals route on met1 to met4. The detailed router
 stops after 12 passes, and any violation it leaves fails the flow. FILL1 then fills every gap, so the
-N-well and implants run unbroken along each row.
+N-well and implants run unbroken along each row. The figures below come from `make block` at 1fb672d
+(build/block/summary and the router's log).
 
 | figure | value |
 |---|---|
@@ -317,34 +318,38 @@ latch allows, so every departure from the exponential region flattens the curve.
 agree within 25% for every cell, edge and corner, or the post script exits non-zero and the bench fails.
 
 The figures below come from signoff's run of the bench in `signoff run signoff/aglet.toml` at commit
-ad499c1 (reports/kit_comparison.md), with DFFRH_X1's two copies beside the others.
+1fb672d (reports/kit_comparison.md), with DFFRH_X1's two copies beside the others.
 
 | figure | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
 |---|---|---|---|---|
-| DFFR_X1 tau, clock-to-Q (ps) | 64.1 | 62.8 | 116.7 | 121.4 |
-| DFFR_X1 tau, growth (ps) | 66.5 | 66.1 | 118.2 | 124.7 |
+| DFFR_X1 tau, clock-to-Q (ps) | 63.9 | 62.7 | 116.6 | 121.4 |
+| DFFR_X1 tau, growth (ps) | 66.2 | 66.0 | 117.9 | 125.1 |
 | DFFR_X1 t0 (ps) | 39.1 | 93.5 | 71.1 | 142.6 |
-| DFFRH_X1 tau, clock-to-Q (ps) | 49.0 | 47.9 | 76.9 | 78.7 |
-| DFFRH_X1 tau, growth (ps) | 51.0 | 48.6 | 77.7 | 78.7 |
-| DFFRH_X1 t0 (ps) | 42.5 | 111.2 | 78.4 | 167.7 |
-| dfrtp_1 tau, clock-to-Q (ps) | 75.7 | 74.9 | 183.5 | 183.7 |
-| dfrtp_1 tau, growth (ps) | 75.8 | 80.9 | 172.9 | 197.6 |
+| DFFRH_X1 tau, clock-to-Q (ps) | 48.9 | 47.8 | 77.7 | 78.6 |
+| DFFRH_X1 tau, growth (ps) | 50.9 | 48.2 | 77.8 | 79.1 |
+| DFFRH_X1 t0 (ps) | 42.4 | 111.1 | 78.3 | 167.5 |
+| dfrtp_1 tau, clock-to-Q (ps) | 75.7 | 74.1 | 184.4 | 183.7 |
+| dfrtp_1 tau, growth (ps) | 75.7 | 80.8 | 173.1 | 197.4 |
 | dfrtp_1 t0 (ps) | 51.0 | 88.4 | 105.0 | 157.0 |
-| DFFR_X1 over dfrtp_1, tau | 0.85 | 0.84 | 0.64 | 0.66 |
+| DFFR_X1 over dfrtp_1, tau | 0.84 | 0.85 | 0.63 | 0.66 |
 | DFFRH_X1 over dfrtp_1, tau | 0.65 | 0.64 | 0.42 | 0.43 |
-| DFFRH_X1 over DFFR_X1, tau | 0.76 | 0.76 | 0.66 | 0.65 |
+| DFFRH_X1 over DFFR_X1, tau | 0.77 | 0.76 | 0.67 | 0.65 |
 
-The locked row meta_tau_ratio takes the greater of DFFRH_X1's two ratios to DFFR_X1 at each corner: 0.765
-at tt_025C_1v80 and 0.659 at ss_100C_1v60, under its limit of 1. On the extracted cells the widened
-latches cut tau by 24% at tt and 34% at ss, against 12% and 23% for the master on the schematics of the
-sizing study, which hold no wiring or junction capacitance.
+The locked row meta_tau_ratio takes the greater of DFFRH_X1's two ratios to DFFR_X1 at each corner: 0.766
+at tt_025C_1v80 and 0.666 at ss_100C_1v60, under its limit of 1. On the extracted cells the widened
+latches cut tau by 23% at tt and 33% at ss, against 12% and 23% for the master on the schematics of the
+sizing study, which hold no wiring or junction capacitance. The fits move by about 1% between runs whose
+other copies change: from the run at ad499c1 to this one, which differ only in DFFRH_X1's routes, dfrtp_1's
+tau for D falling at tt went from 74.9 to 74.1 ps and DFFR_X1's for D rising from 64.1 to 63.9 ps, since
+the copies share one deck and so its time steps.
 
 DFFR_X1 resolves faster than dfrtp_1, most of all at ss, where the kit's hvt pfets slow the latch. The
 hand check in tests/meta.test takes DFFR_X1's master from its schematic at tt with CLK high, finds the
 balance point (m1 at 0.866 V, m2 at 0.837 V) and solves det(G + sC) = 0 from the latch's admittances at
-10 MHz. It gives 49.4 ps (gm of 111 uS over 4.2 fF), against 64.1 ps fitted on the extracted cell, which
-adds the wiring capacitance. With six copies the bench took about 4 minutes a corner in one ngspice in the
-run at ad499c1 (its log files' times).
+10 MHz. It gives 49.4 ps (gm of 111 uS over 4.2 fF), against 63.9 ps fitted on the extracted cell (the
+figure in reports/kit_comparison.md, which the check reads), which adds the wiring capacitance. With six
+copies the bench takes about 4.3 CPU-minutes at tt in one ngspice (`signoff sim signoff/aglet.toml meta
+--corner tt_025C_1v80` on the tree of 95213fc).
 
 ### DFFRH_X1 sizing study
 

@@ -76,7 +76,7 @@ Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_compa
 
 | corner | figure | DFFRH_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
 |---|---|---|---|
-| tt_025C_1v80 | tau, D rising (ps) | 49.02 | 0.6480 |
-| tt_025C_1v80 | tau, D falling (ps) | 47.87 | 0.6391 |
-| ss_100C_1v60 | tau, D rising (ps) | 76.90 | 0.4191 |
-| ss_100C_1v60 | tau, D falling (ps) | 78.71 | 0.4285 |
+| tt_025C_1v80 | tau, D rising (ps) | 48.91 | 0.6465 |
+| tt_025C_1v80 | tau, D falling (ps) | 47.77 | 0.6448 |
+| ss_100C_1v60 | tau, D rising (ps) | 77.70 | 0.4214 |
+| ss_100C_1v60 | tau, D falling (ps) | 78.59 | 0.4278 |
