@@ -232,6 +232,10 @@ proc aglet::char::pool::send_job {index commands} {
     foreach command $commands {
         puts $channel $command
     }
+    # Each run leaves a plot of every vector over its time points. Kept, they
+    # grew a worker to 400 MB over the characterisation and its runs 20%
+    # slower, so once its measures are printed a job drops them.
+    puts $channel "destroy all"
     puts $channel "echo [set [namespace current]::marker]"
 }
 

@@ -13,7 +13,7 @@ kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and 
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
 their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1, and
-C8 when the characterisation stage ran over its budget with DFFRH_X1 in it.
+C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -351,6 +351,16 @@ A row's status says whether its test or run exists in the project yet.
      - tests/char.test (second-1.2: five points against steps of at most 1 ps; it fails with the first
        try's steps, and under ngspice's default tolerances, with which INV_X4's energy at 10 ps and
        54 fF reads 2.6% low)
+     - exists
+   * - C9
+     - medium
+     - Every ngspice run left its plot in the worker, so each worker grew to about 400 MB over the nine
+       cells' 6,372 runs. DFFR_X1 took 4.69 CPU-min characterised alone and 7.67 to 8.64 in the whole
+       stage, with the same 2,116 runs.
+     - Each job ends with ``destroy all`` once its measures are printed; a worker stays near 57 MB.
+       On one tree the stage went from 22.7 to 18.4 CPU-min with both Liberty files unchanged byte
+       for byte.
+     - tests/char.test (pool-1.4: a job that reads the plot of the job before it fails)
      - exists
    * - L4
      - medium

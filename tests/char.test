@@ -295,6 +295,13 @@ test pool-1.3 {jobs come back in order on one worker} -body {
     lmap result [on_ngspice $jobs] {format %.2f [dict get $result middle]}
 } -result {0.50 1.50 1.00}
 
+test pool-1.4 {a job finds no plot of the job before it on the same worker} -body {
+    set deck [write_deck divider [list "* divider" "v1 a 0 1" "r1 a b 1k" "r2 b 0 1k" ".end"]]
+    on_ngspice [list \
+        [dict create name first deck $deck commands {{tran 1n 10n} {meas tran middle find v(b) at=5n}} measures middle] \
+        [dict create name second deck $deck commands {{let back = tran1.v(b)[0]} {print back}} measures back]]
+} -returnCodes error -match glob -result {second: *}
+
 # The off current of nfet_01v8 (W 0.65 um, L 0.15 um, 1.8 V, tt, 25 C) is
 # 0.12 pA at gmin 1e-18 S and 1.92 pA at ngspice's default 1e-12 S, so a 25%
 # band about 0.12 pA holds at the characteriser's options and fails at the
