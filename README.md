@@ -156,13 +156,16 @@ that signoff/aglet.toml passes to signoff's own simulations. At the default gmin
 
 The run keeps one `ngspice -p` a core, each with one thread in its own folder under build/char/run. A worker
 loads a cell's deck once and moves between points, a gate's deck with `alterparam` and `reset` and a
-flip-flop's with `alter` alone, and any failed `.meas`, ngspice error or unsettled output stops the run. For the nine characterised cells at both corners it
-takes 6,371 ngspice runs, 252 constraint searches of 9.2 runs each among them, and adds 114 index points
+flip-flop's with `alter` alone, and drops every plot after each job (`destroy all`). Any failed `.meas`,
+ngspice error or unsettled output stops the run. For the nine characterised cells at both corners it
+takes 6,372 ngspice runs, 252 constraint searches of 9.2 runs each among them, and adds 115 index points
 at bends. The pool charges each worker's CPU time to the cell it works for, and CI prints every cell's runs
-and CPU-minutes. In the clean-clone CI run of df35131, before DFFRH_X1 joined, DFFR_X1 took 2,116 runs and
-5.72 CPU-min, and the seven other cells 10.13 CPU-min together (BUF_X8 5.71 of them); the stage took 16.19
-CPU-min of its 25. In the run of 662b5bd, with DFFRH_X1, DFFR_X1 took 8.50 CPU-min and DFFRH_X1 2,187 runs
-and 9.98 CPU-min, and the stage 27.69 CPU-min, while an experimental cell route took one core.
+and CPU-minutes. In the clean-clone CI run of 5135d4e, with the gates' truncation-error steps but before
+the workers dropped their plots, the stage took 26.34 CPU-min of its 25: DFFR_X1 8.64, DFFRH_X1 10.71 and
+BUF_X8 1.90 (5.71 to 6.30 before those steps). The workers then grew to about 400 MB each, and DFFR_X1
+characterised alone took 4.69 CPU-min for the same 2,116 runs. On a clone of 5135d4e the whole stage took
+22.7 CPU-min as it was and 18.4 with each job dropping its plots (DFFR_X1 6.19, DFFRH_X1 6.66), with both
+Liberty files the same byte for byte.
 Before the flop runs took `alter`, truncation-error steps and regula falsi, DFFR_X1 took 2,291 runs and
 30.3 CPU-min (the CI run of cdaf5de). Against the Liberty committed at a974834, 8 of DFFR_X1's 126 constraint entries
 moved by more than 2 ps or 2%, none by more than 2.7 ps: setup and hold at the 2.5 ns and 5 ns slews of
