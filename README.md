@@ -165,7 +165,10 @@ the workers dropped their plots, the stage took 26.34 CPU-min of its 25: DFFR_X1
 BUF_X8 1.90 (5.71 to 6.30 before those steps). The workers then grew to about 400 MB each, and DFFR_X1
 characterised alone took 4.69 CPU-min for the same 2,116 runs. On a clone of 5135d4e the whole stage took
 22.7 CPU-min as it was and 18.4 with each job dropping its plots (DFFR_X1 6.19, DFFRH_X1 6.66), with both
-Liberty files the same byte for byte.
+Liberty files the same byte for byte. In the clean-clone CI run of eb3ec8a the stage took 13.29 CPU-min:
+DFFR_X1 4.34, DFFRH_X1 4.57, BUF_X8 1.17 and the six other cells 2.87. The same run's signoff stage took
+12.94 CPU-min against 16.56 in the run of 5135d4e, with nothing it checks changed, so these figures move by
+a fifth or more with the machine's load.
 Before the flop runs took `alter`, truncation-error steps and regula falsi, DFFR_X1 took 2,291 runs and
 30.3 CPU-min (the CI run of cdaf5de). Against the Liberty committed at a974834, 8 of DFFR_X1's 126 constraint entries
 moved by more than 2 ps or 2%, none by more than 2.7 ps: setup and hold at the 2.5 ns and 5 ns slews of
