@@ -24,10 +24,12 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 	$(MAGIC) $< > build/log/$*.magic.log 2>&1 || (tail -20 build/log/$*.magic.log; exit 1)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-# DFFR_X1's signal routes, committed as layout/dffr_routes.tcl; a run takes
-# about 20 CPU-minutes, so it runs only when asked
+# DFFR_X1's and DFFRH_X1's signal routes, committed as layout/dffr_routes.tcl
+# and layout/dffrh_routes.tcl; the two take about 25 and 45 CPU-minutes, so
+# they run only when asked
 routes:
-	tclsh layout/route.tcl
+	tclsh layout/route.tcl dffr
+	tclsh layout/route.tcl dffrh
 
 # DFFRH_X1's sizing study on DFFR_X1's schematic, about 25 CPU-minutes (8 min on 8 cores); not run in CI
 sizing:

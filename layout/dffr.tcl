@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 namespace eval aglet::dffr {
+    variable here [file dirname [file normalize [info script]]]
     variable sites 10
     variable routes {}
 
@@ -265,7 +266,14 @@ proc aglet::dffr::draw {name} {
     }
 }
 
-set aglet::dffr::routes_file [file join [file dirname [file normalize [info script]]] dffr_routes.tcl]
-if {[file exists $aglet::dffr::routes_file]} {
-    source $aglet::dffr::routes_file
+# a floorplan's committed routes, layout/NAME_routes.tcl, where they exist
+proc aglet::dffr::load_routes {name} {
+    variable here
+    variable routes {}
+    set path [file join $here ${name}_routes.tcl]
+    if {[file exists $path]} {
+        uplevel #0 [list source $path]
+    }
 }
+
+aglet::dffr::load_routes dffr

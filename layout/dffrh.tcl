@@ -9,7 +9,6 @@ source [file join [file dirname [file normalize [info script]]] dffr.tcl]
 namespace eval aglet::dffr {
     variable sites 12
     variable columns {0.470 0.955 1.895 2.370 2.845 3.320 3.800 4.220 4.695}
-    variable routes {}
     # D's pad sits between s1's and m2's met1, over s2's and under cn's;
     # OpenROAD found no access point for it with every side within a stub
     variable escapes {D S}
@@ -92,8 +91,4 @@ proc aglet::dffr::pins {} {
     return {{CLK 4.83 3.57 1 input} {D 2.07 1.19 2 input} {RESET_B 3.91 3.91 3 input} {Q 0.23 2.55 8 output}}
 }
 
-set aglet::dffr::routes_file [file join [file dirname [file normalize [info script]]] dffrh_routes.tcl]
-set aglet::dffr::routes {}
-if {[file exists $aglet::dffr::routes_file]} {
-    source $aglet::dffr::routes_file
-}
+aglet::dffr::load_routes dffrh

@@ -105,7 +105,8 @@ layout/dffr.tcl. The signal nets between them are routed by layout/route.tcl, a 
 and met2 on the 5 nm grid that keeps each layer's width and spacing and contact spacing. Round each pin it
 leaves room for a block router's mcon landing on met1 and a via1's pad on met2, so that a block can reach
 the pin from met2 or met3. It routes one net after another in the order that layout/dffr.tcl gives, and
-writes layout/dffr_routes.tcl, which is committed; `make routes` runs it again in about 25 CPU-minutes. Three nets
+writes layout/dffr_routes.tcl, which is committed; `make routes` runs it again for both flip-flops, in about 25
+and 45 CPU-minutes. Three nets
 cross between the nfet and pfet halves on met2, so DFFR_X1's LEF obstructs met2 where they run.
 
 ### DFFRH_X1
@@ -218,8 +219,9 @@ runs them at both corners and prints every figure as a row without a limit. `mak
 reports/kit_comparison.md. The comparison is by simulation only, because the kit's Liberty lies a median
 15% from its own models.
 
-benches/kit_dffr.sp places DFFR_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same way, with CLK, D and RESET_B
-each through its own inv_1. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
+benches/kit_dffr.sp places DFFR_X1 and DFFRH_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same way, with CLK,
+D and RESET_B each through its own inv_1. Each cell has its own D source, so that the three cells' setup and
+hold tests run in the same time slots and dfrtp_1 is simulated once for both. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
 toggle, leakage holding Q high and low, and setup and hold of D rising and falling. The bench finds setup and
 hold by bisection in its own .control block, with the characteriser's definition, and reads the offsets at
 the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 408.5 ps against dfrtp_1's 409.1 ps, its
@@ -417,7 +419,7 @@ The other targets:
     make views    # copies the built LEF, Liberty, Verilog and datasheets over the committed ones
     make report   # the kit comparison from the last signoff run, to reports/kit_comparison.md
     make block    # the routed block, to build/block/final.odb, final.def and final.gds
-    make routes   # routes DFFR_X1's signal nets again, to layout/dffr_routes.tcl
+    make routes   # routes DFFR_X1's and DFFRH_X1's signal nets again, to layout/dffr_routes.tcl and dffrh_routes.tcl
 
 `make test` prints each CI stage's CPU-minutes beside its budget, the total, and the wall time projected
 for 2 cores. A stage over its budget is named but does not fail the run, since CPU time varies between
