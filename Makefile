@@ -1,4 +1,4 @@
-CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP FILL1 INV_X4 BUF_X8 TIEHI TIELO DFFRH_X1
+CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 TAP FILL1 INV_X4 BUF_X8 TIEHI TIELO DFFRH_X1 SYNC2R_X1
 CHAR_CELLS := INV_X1 NAND2_X1 NOR2_X1 DFFR_X1 INV_X4 BUF_X8 TIEHI TIELO DFFRH_X1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile tech/magicrc
@@ -25,11 +25,13 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
 # DFFR_X1's and DFFRH_X1's signal routes, committed as layout/dffr_routes.tcl
-# and layout/dffrh_routes.tcl; the two take about 25 and 45 CPU-minutes, so
+# and layout/dffrh_routes.tcl, and the nets that join them in SYNC2R_X1
+# (layout/sync2r_routes.tcl); the flops take about 25 and 45 CPU-minutes, so
 # they run only when asked
 routes:
 	tclsh layout/route.tcl dffr
 	tclsh layout/route.tcl dffrh
+	tclsh layout/route.tcl sync2r
 
 # DFFRH_X1's sizing study on DFFR_X1's schematic, about 25 CPU-minutes (8 min on 8 cores); not run in CI
 sizing:

@@ -211,14 +211,25 @@ proc aglet::dffr::fixed_shapes {} {
 
 proc aglet::dffr::draw {name} {
     variable sites
-    namespace upvar ::aglet::tech rule rule
-    set r3 aglet::layout::round3
-    set h $aglet::tech::row_height
     aglet::layout::begin $name $sites
+    frame
+    body
+    foreach pin [pins] {
+        aglet::layout::pin {*}$pin
+    }
+}
+
+# rails, wells, implants and supply ports across the whole cell
+proc aglet::dffr::frame {} {
     aglet::layout::rails
     aglet::layout::wells $aglet::tech::nwell_y
     aglet::layout::implants NSDM PSDM $aglet::tech::nwell_y
     aglet::layout::supply_ports $aglet::tech::nwell_y 4
+}
+
+# the floorplan's devices and wiring, at aglet::layout::offset
+proc aglet::dffr::body {} {
+    variable sites
 
     # fet rows
     check_fit $sites
@@ -259,10 +270,6 @@ proc aglet::dffr::draw {name} {
             lassign $shape layer x1 y1 x2 y2
             aglet::layout::paint_rect $layer $x1 $y1 $x2 $y2
         }
-    }
-
-    foreach pin [pins] {
-        aglet::layout::pin {*}$pin
     }
 }
 

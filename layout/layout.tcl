@@ -2,6 +2,10 @@ namespace eval aglet::layout {
     variable here [file dirname [file normalize [info script]]]
     variable cell ""
     variable width 0
+
+    # x of the floorplan being drawn in the cell, um; a cell of two
+    # floorplans draws the second one shifted
+    variable offset 0.0
 }
 
 source [file join $aglet::layout::here .. tech template.tcl]
@@ -15,6 +19,11 @@ proc aglet::layout::internal {value} {
 }
 
 proc aglet::layout::setbox {x1 y1 x2 y2} {
+    variable offset
+    if {$offset != 0} {
+        set x1 [round3 [expr {$x1 + $offset}]]
+        set x2 [round3 [expr {$x2 + $offset}]]
+    }
     box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
 }
 
