@@ -253,8 +253,10 @@ proc aglet::char::read_char {path} {
     return $cell
 }
 
-# flop STATE -clocked_on CLOCK -next_state DATA -clear !RESET, rising edge and
-# an active-low clear, as Liberty's ff group names them
+# flop STATE -clocked_on CLOCK -next_state DATA -clear !RESET ?-through NETS?,
+# rising edge and an active-low clear, as Liberty's ff group names them. With
+# -through, DATA passes one stage a net (a synchroniser's q1) before STATE, so
+# the output follows DATA one clock edge later a net.
 proc aglet::char::char_flop {path state args} {
     variable reading
     if {[llength [dict get $reading flop]]} {
@@ -266,9 +268,9 @@ proc aglet::char::char_flop {path state args} {
     if {[llength $args] % 2} {
         error "flop $state: options must be pairs: $args"
     }
-    set flop [dict create state $state]
+    set flop [dict create state $state through {}]
     foreach {option value} $args {
-        if {$option ni {-clocked_on -next_state -clear}} {
+        if {$option ni {-clocked_on -next_state -clear -through}} {
             error "flop $state: unknown option $option"
         }
         dict set flop [string range $option 1 end] $value
@@ -290,7 +292,37 @@ proc aglet::char::char_flop {path state args} {
     if {[llength [lsort -unique [list [dict get $flop clocked_on] [dict get $flop next_state] $reset]]] != 3} {
         error "flop $state: clock, data and clear must be three pins"
     }
+    foreach net [dict get $flop through] {
+        if {![regexp {^[a-z_][a-z0-9_]*$} $net]} {
+            error "flop $state: an inner net is named in lower case: '$net'"
+        }
+        if {[stage_state $net] eq $state} {
+            error "flop $state: the stage at $net would share the state's name"
+        }
+    }
+    if {[llength [dict get $flop through]] > 1} {
+        error "flop $state: one inner stage at most, not [llength [dict get $flop through]]"
+    }
     dict set reading flop $flop
+}
+
+# the state of the stage whose output is an inner net: q1 holds IQ1
+proc aglet::char::stage_state {net} {
+    return I[string toupper $net]
+}
+
+# A flop's stages in order, each {state next_state net}; the last stage is
+# the cell's state and drives its output, so its net is empty.
+proc aglet::char::flop_stages {flop} {
+    set stages {}
+    set data [dict get $flop next_state]
+    set nets [expr {[dict exists $flop through] ? [dict get $flop through] : {}}]
+    foreach net $nets {
+        set state [stage_state $net]
+        lappend stages [list $state $data $net]
+        set data $state
+    }
+    lappend stages [list [dict get $flop state] $data {}]
 }
 
 # a flop cell has one output, the state, and no combinational arc

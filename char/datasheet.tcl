@@ -99,6 +99,11 @@ proc aglet::char::datasheet {cell libraries area size} {
             lappend held "$pin at $function ([expr {$function ? {VPWR} : {VGND}}])"
         }
         lappend lines "$name holds [join $held { and }]. Its kit counterpart is $kit."
+    } elseif {[llength $flop] && [llength [flop::through $cell]]} {
+        set stages [flop_stages $flop]
+        set inner [lindex $stages 0 2]
+        set count [lindex {{} one two} [llength $stages]]
+        lappend lines "$name is a synchroniser of $count D flip-flops in series, for one asynchronous input. [lindex [dict keys [dict get $cell outputs]] 0] takes [dict get $flop next_state] $count rising edges of [dict get $flop clocked_on] later, through the first stage's output $inner, and [dict get $flop reset] low clears both stages at once. Setup, hold, recovery and removal are those of the first stage, and clock-to-Q is the second stage's. Its kit counterpart in the comparison benches is $count $kit in series."
     } elseif {[llength $flop]} {
         lappend lines "$name is a D flip-flop: [lindex [dict keys [dict get $cell outputs]] 0] takes [dict get $flop next_state] on the rising edge of [dict get $flop clocked_on], and [dict get $flop reset] low clears it at once. Its kit counterpart in the comparison benches is $kit."
     } else {

@@ -163,9 +163,13 @@ proc aglet::char::flop::run_commands {cell vdd plan} {
 # state set-up
 
 # Q brought to a value with CLK low, D at that value and RESET_B high; the
-# waves and the time the set-up ends
-proc aglet::char::flop::prepare {pins value} {
+# waves and the time the set-up ends. A flop of two stages takes the value
+# into both.
+proc aglet::char::flop::prepare {pins value {depth 1}} {
     variable quick_slew
+    if {$depth > 1} {
+        return [prepare_stages $pins [lrepeat $depth $value]]
+    }
     lassign $pins clock data reset
     # the capture must settle at the slowest corner before the set-up ends
     if {$value} {
@@ -182,6 +186,41 @@ proc aglet::char::flop::prepare {pins value} {
     list $waves 0.2e-9
 }
 
+# Every stage brought to its value (values from the first stage to the
+# last) by a clock edge a stage after a reset, D leading each edge with the
+# value that edge must leave in the last stage it reaches. D ends at the first
+# stage's value, and CLK low, or high where asked.
+proc aglet::char::flop::prepare_stages {pins values {high 0}} {
+    variable quick_slew
+    lassign $pins clock data reset
+    set reset_wave [list 0 [list [list 0.05e-9 $quick_slew 1]]]
+    if {!$high && 1 ni $values} {
+        set waves [dict create $clock [list 0 {}] $data [list 0 {}] $reset $reset_wave]
+        return [list $waves 0.2e-9]
+    }
+    set n [llength $values]
+    set level [lindex $values end]
+    set clock_edges {}
+    set data_edges {}
+    for {set k 0} {$k < $n} {incr k} {
+        set rise [expr {0.45e-9 + 1.2e-9 * $k}]
+        lappend clock_edges [list $rise $quick_slew 1]
+        if {$k < $n - 1 || !$high} {
+            lappend clock_edges [list [expr {$rise + 0.5e-9}] $quick_slew 0]
+        }
+        if {$k < $n - 1} {
+            set next [lindex $values [expr {$n - 2 - $k}]]
+            if {$next != $level} {
+                lappend data_edges [list [expr {$rise + 0.6e-9}] $quick_slew $next]
+                set level $next
+            }
+        }
+    }
+    set waves [dict create $clock [list 0 $clock_edges] $data [list [lindex $values end] $data_edges] \
+        $reset $reset_wave]
+    list $waves [expr {$rise + 1.15e-9}]
+}
+
 proc aglet::char::flop::add_edges {waves pin edges} {
     lassign [dict get $waves $pin] initial old
     dict set waves $pin [list $initial [concat $old $edges]]
@@ -190,6 +229,33 @@ proc aglet::char::flop::add_edges {waves pin edges} {
 proc aglet::char::flop::pins {cell} {
     set flop [dict get $cell flop]
     list [dict get $flop clocked_on] [dict get $flop next_state] [dict get $flop reset]
+}
+
+# the inner nets of the stages before the last, and the number of stages
+proc aglet::char::flop::through {cell} {
+    set flop [dict get $cell flop]
+    expr {[dict exists $flop through] ? [dict get $flop through] : {}}
+}
+
+proc aglet::char::flop::depth {cell} {
+    expr {[llength [through $cell]] + 1}
+}
+
+proc aglet::char::flop::output_node {cell} {
+    aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]
+}
+
+# the node of the first stage, whose capture the constraints judge
+proc aglet::char::flop::first_node {cell} {
+    set nets [through $cell]
+    if {[llength $nets]} {
+        return xdut.[lindex $nets 0]
+    }
+    output_node $cell
+}
+
+proc aglet::char::flop::inner_node {net} {
+    return xdut.[string tolower $net]
 }
 
 # constraint plans
@@ -204,30 +270,33 @@ proc aglet::char::flop::plan {cell search x} {
     variable quick_slew
     set kind [dict get $search kind]
     lassign [pins $cell] clock data reset
+    set depth [depth $cell]
+    set first [first_node $cell]
+    set last [output_node $cell]
     set related [ramp [dict get $search related]]
     set own [ramp [dict get $search constrained]]
     switch -- $kind {
         setup {
             set value [expr {[dict get $search edge] eq "rise"}]
-            lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
+            lassign [prepare [list $clock $data $reset] [expr {!$value}] $depth] waves ready
             set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $data [list [list [expr {$clock50 - $x - $own / 2}] $own $value]]]
             set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
-            set parts [list [dict create reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
+            set parts [list [dict create node $first reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
         }
         hold {
             # The value captured is the one D leaves, which has settled
             # for the whole of settle before the clock edge starts
             set value [expr {[dict get $search edge] eq "fall"}]
-            lassign [prepare [list $clock $data $reset] [expr {!$value}]] waves ready
+            lassign [prepare [list $clock $data $reset] [expr {!$value}] $depth] waves ready
             set waves [add_edges $waves $data [list [list [expr {$ready + 0.05e-9}] $quick_slew $value]]]
             set ready [expr {$ready + 0.05e-9 + $quick_slew + $settle}]
             set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 - $x)}]
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $data [list [list [expr {$clock50 + $x - $own / 2}] $own [expr {!$value}]]]]
             set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
-            set parts [list [dict create reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
+            set parts [list [dict create node $first reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
         }
         recovery {
             set ready 0.2e-9
@@ -236,7 +305,7 @@ proc aglet::char::flop::plan {cell search x} {
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $reset [list [list [expr {$clock50 - $x - $own / 2}] $own 1]]]
             set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
-            set parts [list [dict create reference $clock50 value 1 end $end after [expr {$clock50 - $related / 2}]]]
+            set parts [list [dict create node $first reference $clock50 value 1 end $end after [expr {$clock50 - $related / 2}]]]
         }
         removal {
             set ready 0.2e-9
@@ -245,18 +314,22 @@ proc aglet::char::flop::plan {cell search x} {
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $reset [list [list [expr {$clock50 + $x - $own / 2}] $own 1]]]
             set end [expr {max($clock50 + $related / 2, $clock50 + $x + $own / 2) + $settle}]
-            set parts [list [dict create reference $clock50 value 0 end $end from [expr {$clock50 - $related / 2}]]]
+            set parts [list [dict create node $first reference $clock50 value 0 end $end from [expr {$clock50 - $related / 2}]]]
         }
         clock_high {
-            lassign [prepare [list $clock $data $reset] 0] waves ready
+            lassign [prepare [list $clock $data $reset] 0 $depth] waves ready
             dict set waves $data [list 1 {}]
             set start [expr {$ready + 0.05e-9}]
             lassign [pulse_pair $start $x $related 0 1] edges end1 start2 end2
             set waves [add_edges $waves $clock $edges]
             set waves [add_edges $waves $data [list [list $end1 $quick_slew 0]]]
             set parts [list \
-                [dict create reference [expr {$start + $related / 2}] value 1 end $end1 after $start] \
-                [dict create reference [expr {$start2 + $related / 2}] value 0 end $end2 after $start2]]
+                [dict create node $first reference [expr {$start + $related / 2}] value 1 end $end1 after $start] \
+                [dict create node $first reference [expr {$start2 + $related / 2}] value 0 end $end2 after $start2]]
+            # the last stage takes the first pulse's 1 on the second
+            if {$depth > 1} {
+                lappend parts [dict create node $last reference [expr {$start2 + $related / 2}] value 1 end $end2 after $start2]
+            }
         }
         clock_low {
             # reset with CLK high, then D waits behind the closed master
@@ -269,24 +342,38 @@ proc aglet::char::flop::plan {cell search x} {
             set waves [add_edges $waves $clock $edges]
             set waves [add_edges $waves $data [list [list $end1 $quick_slew 0]]]
             set parts [list \
-                [dict create reference [expr {$start + $related / 2 + $x}] value 1 end $end1 after $start] \
-                [dict create reference [expr {$start2 + $related / 2 + $x}] value 0 end $end2 after $start2]]
+                [dict create node $first reference [expr {$start + $related / 2 + $x}] value 1 end $end1 after $start] \
+                [dict create node $first reference [expr {$start2 + $related / 2 + $x}] value 0 end $end2 after $start2]]
+            if {$depth > 1} {
+                lappend parts [dict create node $last reference [expr {$start2 + $related / 2 + $x}] value 1 end $end2 after $start2]
+            }
         }
         reset_low {
             # first with CLK low, where the slave alone must clear, then with
             # CLK high, where the master must clear too
-            lassign [prepare [list $clock $data $reset] 1] waves ready
+            # a second stage takes its 1 again on one more clock cycle
+            lassign [prepare [list $clock $data $reset] 1 $depth] waves ready
             set start [expr {$ready + 0.05e-9}]
             set edges [pulse $start $x $own 1 0]
             set end1 [expr {$start + max($x, $own) + $own + $settle}]
-            set waves [add_edges $waves $clock [list [list $end1 $quick_slew 1]]]
-            set start2 [expr {$end1 + 1.2e-9}]
+            set clock_edges [list [list $end1 $quick_slew 1]]
+            set last_rise $end1
+            for {set k 1} {$k < $depth} {incr k} {
+                lappend clock_edges [list [expr {$last_rise + 0.5e-9}] $quick_slew 0]
+                set last_rise [expr {$last_rise + 1.2e-9}]
+                lappend clock_edges [list $last_rise $quick_slew 1]
+            }
+            set waves [add_edges $waves $clock $clock_edges]
+            set start2 [expr {$last_rise + 1.2e-9}]
             lappend edges {*}[pulse $start2 $x $own 1 0]
             set end2 [expr {$start2 + max($x, $own) + $own + $settle}]
             set waves [add_edges $waves $reset $edges]
-            set parts [list \
-                [dict create reference [expr {$start + $own / 2}] value 0 end $end1 after $start] \
-                [dict create reference [expr {$start2 + $own / 2}] value 0 end $end2 after $start2]]
+            set parts {}
+            foreach node [lsort -unique [list $first $last]] {
+                lappend parts \
+                    [dict create node $node reference [expr {$start + $own / 2}] value 0 end $end1 after $start] \
+                    [dict create node $node reference [expr {$start2 + $own / 2}] value 0 end $end2 after $start2]
+            }
         }
         default {
             error "unknown constraint kind $kind"
@@ -298,13 +385,13 @@ proc aglet::char::flop::plan {cell search x} {
 
 # measures of a nominal run: the delay of each part, 50% of its edge to 50% of Q
 proc aglet::char::flop::nominal_measures {cell vdd plan} {
-    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
     set mid [expr {$vdd / 2.0}]
     set commands {}
     set names {}
     set k 0
     foreach part [dict get $plan parts] {
         incr k
+        set q [dict get $part node]
         set sense [expr {[dict get $part value] ? "rise" : "fall"}]
         lappend commands "meas tran nominal$k trig at=[dict get $part reference] targ v($q) val=$mid $sense=1 td=[dict get $part after]"
         lappend names nominal$k
@@ -315,12 +402,12 @@ proc aglet::char::flop::nominal_measures {cell vdd plan} {
 # measures of a trial: Q when the degraded delay has passed, and at the end
 proc aglet::char::flop::trial_measures {cell vdd plan nominal} {
     variable degrade
-    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
     set commands {}
     set names {}
     set k 0
     foreach part [dict get $plan parts] {
         incr k
+        set q [dict get $part node]
         if {[dict exists $part from]} {
             lappend commands "meas tran peak$k max v($q) from=[dict get $part from] to=[dict get $part end]"
             lappend names peak$k
@@ -767,23 +854,31 @@ proc aglet::char::flop::measure_window {commands_var names_var input name from t
 }
 
 # Q rises on one clock edge and falls on the next; the falling clock edge
-# between them switches no output.
+# between them switches no output. In a flop of two stages a quick edge
+# first takes D's 1 into the first stage, and D falls before the rising Q's
+# edge, so the last stage rises and falls on the same two edges.
 proc aglet::char::flop::clock_job {cell deck vdd slew load} {
     variable quick_slew
     lassign [pins $cell] clock data reset
-    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set q [output_node $cell]
     set c [aglet::char::node $clock]
     set r [ramp $slew]
     set window [window $slew $load]
+    set lead {}
     set t1 0.2e-9
+    if {[depth $cell] > 1} {
+        set lead [list [list 0.45e-9 $quick_slew 1] [list 0.95e-9 $quick_slew 0]]
+        set t1 1.65e-9
+    }
     set t2 [expr {$t1 + $window}]
     set quiet [window $slew 0]
     set data_edge [expr {$t2 + $quiet}]
     set t3 [expr {$data_edge + 0.5e-9}]
     set stop [expr {$t3 + $window}]
+    set data_fall [expr {[llength $lead] ? 1.05e-9 : $data_edge}]
     set waves [dict create \
-        $clock [list 0 [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]] \
-        $data [list 1 [list [list $data_edge $quick_slew 0]]] \
+        $clock [list 0 [concat $lead [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]]] \
+        $data [list 1 [list [list $data_fall $quick_slew 0]]] \
         $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
     set commands [run_commands $cell $vdd [dict create waves $waves stop $stop load $load]]
     set names {}
@@ -804,16 +899,21 @@ proc aglet::char::flop::clock_job {cell deck vdd slew load} {
 proc aglet::char::flop::clear_job {cell deck vdd slew load clock_level} {
     variable quick_slew
     lassign [pins $cell] clock data reset
-    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set q [output_node $cell]
     set r [ramp $slew]
     set window [window $slew $load]
     # Q must have settled high under its load before RESET_B falls, at the
-    # slowest corner too
-    set clock_edges [list [list 0.1e-9 $quick_slew 1]]
-    if {!$clock_level} {
-        lappend clock_edges [list 0.9e-9 $quick_slew 0]
+    # slowest corner too; each stage before the last takes a clock cycle more
+    set clock_edges {}
+    set early [expr {1.2e-9 * ([depth $cell] - 1)}]
+    for {set rise 0.1e-9} {$rise < $early} {set rise [expr {$rise + 1.2e-9}]} {
+        lappend clock_edges [list $rise $quick_slew 1] [list [expr {$rise + 0.5e-9}] $quick_slew 0]
     }
-    set t1 [expr {1.6e-9 + 3e4 * $load}]
+    lappend clock_edges [list [expr {0.1e-9 + $early}] $quick_slew 1]
+    if {!$clock_level} {
+        lappend clock_edges [list [expr {0.9e-9 + $early}] $quick_slew 0]
+    }
+    set t1 [expr {1.6e-9 + $early + 3e4 * $load}]
     set t2 [expr {$t1 + $window}]
     set waves [dict create \
         $clock [list 0 $clock_edges] \
@@ -894,7 +994,7 @@ proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
     set window [window $slew $load]
     set t1 0.4e-9
     if {$pin eq $clock} {
-        lassign [prepare [list $clock $data $reset] $side] waves ready
+        lassign [prepare [list $clock $data $reset] $side [depth $cell]] waves ready
         set t1 [expr {max($t1, $ready + 0.2e-9)}]
     }
     set t2 [expr {$t1 + $window}]
@@ -913,7 +1013,7 @@ proc aglet::char::flop::input_job {cell deck vdd pin slew load side} {
     } else {
         error "$pin is not an input of the flop"
     }
-    set q [aglet::char::node [lindex [dict keys [dict get $cell outputs]] 0]]
+    set q [output_node $cell]
     set commands [run_commands $cell $vdd [dict create waves $waves stop $stop load $load]]
     set names {}
     set n [aglet::char::node $pin]
@@ -943,18 +1043,33 @@ proc aglet::char::flop::input_figures {job values leak} {
 # leakage by state
 
 # every state of the inputs and Q that the flop can hold: Q is low while the
-# clear is asserted
-proc aglet::char::flop::states {cell} {
+# clear is asserted. With inner is set, a flop of two stages gives each
+# state with its first stage's net at both values.
+proc aglet::char::flop::states {cell {inner 0}} {
     lassign [pins $cell] clock data reset
     set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set held [list $output]
+    if {$inner} {
+        set held [concat [through $cell] $held]
+    }
     set all {}
-    foreach state [aglet::char::states [concat [dict get $cell inputs] $output]] {
-        if {[dict get $state $reset] == 0 && [dict get $state $output] == 1} {
+    foreach state [aglet::char::states [concat [dict get $cell inputs] $held]] {
+        if {[dict get $state $reset] == 0 && 1 in [lmap net $held {dict get $state $net}]} {
             continue
         }
         lappend all $state
     }
     return $all
+}
+
+# a state as Liberty's when names it, from the pins alone
+proc aglet::char::flop::pin_state {cell state} {
+    set pins [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]]]
+    set kept {}
+    foreach pin $pins {
+        dict set kept $pin [dict get $state $pin]
+    }
+    return $kept
 }
 
 # nets of the subcircuit that are not its ports
@@ -1001,6 +1116,15 @@ proc aglet::char::flop::state_job {cell deck vdd state nets} {
     if {[dict get $state $reset] == 0} {
         set waves [dict create $clock [list $c {}] $data [list $d {}] $reset [list 0 {}]]
         set stop 0.5e-9
+    } elseif {[depth $cell] > 1} {
+        # D leaves the stages' values with the clock at its level, then moves
+        # while the first stage's slave holds
+        set values [lmap net [concat [through $cell] [list $output]] {dict get $state $net}]
+        lassign [prepare_stages [list $clock $data $reset] $values $c] waves ready
+        if {$d != [lindex $values 0]} {
+            set waves [add_edges $waves $data [list [list [expr {$ready + 0.3e-9}] $quick_slew $d]]]
+        }
+        set stop [expr {$ready + 1.5e-9}]
     } else {
         set q [dict get $state $output]
         lassign [prepare [list $clock $data $reset] $q] waves ready
@@ -1048,17 +1172,32 @@ proc aglet::char::flop::leak_job {cell deck vdd state_job values path} {
     lappend commands op \
         "let leak_power = -($vdd*i(vvpwr)+$vdd*i(vvpb))" "print leak_power" \
         "let q_level = v([aglet::char::node $output])" "print q_level"
+    set measures {leak_power q_level}
+    set k 0
+    foreach net [through $cell] {
+        lappend commands "let inner_level$k = v([inner_node $net])" "print inner_level$k"
+        lappend measures inner_level$k
+        incr k
+    }
     dict create name "[dict get $cell name] leakage [aglet::char::when $state]" deck [file normalize $path] \
-        commands $commands measures {leak_power q_level} state $state vdd $vdd
+        commands $commands measures $measures state $state vdd $vdd
 }
 
 proc aglet::char::flop::leak_figure {job values cell} {
     variable undisturbed
     set output [lindex [dict keys [dict get $cell outputs]] 0]
     set vdd [dict get $job vdd]
-    set want [expr {[dict get $job state $output] * $vdd}]
-    if {abs([dict get $values q_level] - $want) > $undisturbed * $vdd} {
-        error "[dict get $job name]: the operating point lost the state, Q at [dict get $values q_level] V"
+    set levels [list $output q_level]
+    set k 0
+    foreach net [through $cell] {
+        lappend levels $net inner_level$k
+        incr k
+    }
+    foreach {net name} $levels {
+        set want [expr {[dict get $job state $net] * $vdd}]
+        if {abs([dict get $values $name] - $want) > $undisturbed * $vdd} {
+            error "[dict get $job name]: the operating point lost the state, $net at [dict get $values $name] V"
+        }
     }
     dict get $values leak_power
 }
@@ -1113,7 +1252,7 @@ proc aglet::char::flop::characterise {targets run} {
     foreach target $targets {
         set cell [dict get $target cell]
         set nets [inner_nets [aglet::char::slurp [dict get $target netlist]] [dict get $cell name]]
-        foreach state [states $cell] {
+        foreach state [states $cell 1] {
             lappend jobs [state_job $cell [dict get $target deck] [dict get $target corner vdd] $state $nets]
             lappend owners $target
         }
@@ -1124,10 +1263,22 @@ proc aglet::char::flop::characterise {targets run} {
         lappend leak_jobs [leak_job [dict get $target cell] [dict get $target deck] [dict get $target corner vdd] \
             $job $values [file join $run decks leak [incr k].sp]]
     }
-    set results [dict create]
+    # a state of the pins leaks the mean of its inner states
+    set found [dict create]
     foreach job $leak_jobs values [aglet::char::pool::run $leak_jobs] target $owners {
-        dict set results [dict get $target id] leakage [aglet::char::when [dict get $job state]] \
-            [leak_figure $job $values [dict get $target cell]]
+        set cell [dict get $target cell]
+        dict lappend found [dict get $target id] [aglet::char::when [pin_state $cell [dict get $job state]]] \
+            [leak_figure $job $values $cell]
+    }
+    set results [dict create]
+    dict for {id pairs} $found {
+        set sums [dict create]
+        foreach {when watts} $pairs {
+            dict lappend sums $when $watts
+        }
+        dict for {when list} $sums {
+            dict set results $id leakage $when [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
+        }
     }
 
     # constraint tables first, as they run longest, then every single run

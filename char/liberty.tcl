@@ -230,12 +230,14 @@ proc aglet::char::liberty::cell {cell} {
     set max_slew [expr {[dict exists $cell max_transition] ? [dict get $cell max_transition] : ""}]
     set flop [expr {[dict exists $cell flop] ? [dict get $cell flop] : ""}]
     if {$flop ne ""} {
-        set state [dict get $flop state]
-        lappend out "        ff (\"$state\", \"${state}_N\") \{"
-        lappend out "            clocked_on : \"[dict get $flop clocked_on]\";"
-        lappend out "            next_state : \"[dict get $flop next_state]\";"
-        lappend out "            clear : \"[dict get $flop clear]\";"
-        lappend out "        \}"
+        foreach stage [aglet::char::flop_stages $flop] {
+            lassign $stage state data
+            lappend out "        ff (\"$state\", \"${state}_N\") \{"
+            lappend out "            clocked_on : \"[dict get $flop clocked_on]\";"
+            lappend out "            next_state : \"$data\";"
+            lappend out "            clear : \"[dict get $flop clear]\";"
+            lappend out "        \}"
+        }
     }
     dict for {pin caps} [dict get $cell inputs] {
         lassign $caps rise fall

@@ -117,13 +117,26 @@ proc aglet::char::flop_verilog {cell libcell corner libpath} {
     set output [lindex [dict keys [dict get $cell outputs]] 0]
 
     set lines [module_head $cell $libpath]
-    lappend lines "    reg $state;"
+    set stages [flop_stages [dict get $cell flop]]
+    lappend lines "    reg [join [lmap stage $stages {lindex $stage 0}] {, }];"
     lappend lines ""
     lappend lines "    always @(posedge $clock or negedge $reset)"
-    lappend lines "        if (!$reset)"
-    lappend lines "            $state <= 1'b0;"
-    lappend lines "        else"
-    lappend lines "            $state <= $data;"
+    if {[llength $stages] == 1} {
+        lappend lines "        if (!$reset)"
+        lappend lines "            $state <= 1'b0;"
+        lappend lines "        else"
+        lappend lines "            $state <= $data;"
+    } else {
+        lappend lines "        if (!$reset) begin"
+        foreach stage $stages {
+            lappend lines "            [lindex $stage 0] <= 1'b0;"
+        }
+        lappend lines "        end else begin"
+        foreach stage $stages {
+            lappend lines "            [lindex $stage 0] <= [lindex $stage 1];"
+        }
+        lappend lines "        end"
+    }
     lappend lines ""
     lappend lines "    assign $output = $state;"
     lappend lines ""

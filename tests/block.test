@@ -134,4 +134,29 @@ test block-6.1 {routing, pins and labels of met1 and its via} -body {
     lsearch -all -inline -regexp [split [aglet::stream::layer_map] \n] {met1|^via }
 } -result {{met1 NET,SPNET,VIA,PIN,LEFPIN 68 20} {met1 PIN,LEFPIN 68 16} {NAME met1/PIN 68 5} {via VIA 68 44}}
 
+# flop mapping
+
+# the cell types of a Yosys netlist, as {type count ...} in name order
+proc mapped_cells {liberty design top} {
+    set out [file join [temporaryDirectory] mapped_$top.v]
+    exec yosys -q -p "read_liberty -lib $liberty; read_verilog $design; synth -flatten -top $top; dfflibmap -liberty $liberty; opt_clean; write_verilog -noattr $out" 2>@1
+    set f [open $out]
+    set text [read $f]
+    close $f
+    file delete $out
+    set counts [dict create]
+    foreach {- type} [regexp -all -inline -line {^\s*(\w+)\s+\S+\s*\($} $text] {
+        dict incr counts $type
+    }
+    lsort -stride 2 -index 0 $counts
+}
+
+test block-7.1 {dfflibmap maps an ordinary flop to DFFR_X1, never to SYNC2R_X1} -body {
+    mapped_cells [file join $here .. lib aglet__tt_025C_1v80.lib] [file join $cases one_flop.v] one_flop
+} -result {DFFR_X1 1}
+
+test block-7.2 {a missing Liberty fails} -body {
+    mapped_cells [file join $cases none.lib] [file join $cases one_flop.v] one_flop
+} -returnCodes error -match glob -result {*none.lib* not found*}
+
 cleanupTests

@@ -412,6 +412,14 @@ test verilog-1.1 {specify delays are the Liberty's at 50 ps and 10 fF} -body {
         [expr {abs($fall - [aglet::char::libread::at $timing cell_fall 0.05 0.01]) < 5e-5}]
 } -result {1 1}
 
+test verilog-1.3 {SYNC2R_X1's model takes D into IQ1 and IQ1 into IQ on one edge, and clears both} -body {
+    set cell [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    set text [aglet::char::verilog $cell $library lib/aglet__tt_025C_1v80.lib]
+    list [regexp {reg IQ1, IQ;} $text] \
+        [regexp {if \(!RESET_B\) begin\s+IQ1 <= 1'b0;\s+IQ <= 1'b0;\s+end else begin\s+IQ1 <= D;\s+IQ <= IQ1;\s+end} $text] \
+        [regexp {assign Q = IQ;} $text]
+} -result {1 1 1}
+
 test verilog-1.2 {a cell missing from the Liberty fails} -body {
     set cell [aglet::char::read_char [file join $root cells NAND2_X1 NAND2_X1.char]]
     dict set cell name NAND3_X1

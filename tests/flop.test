@@ -499,6 +499,45 @@ test states-1.1 {twelve states, none with Q high under the clear} -body {
     list [llength $states] [llength [lsearch -all -inline $states {*RESET_B 0 Q 1}]]
 } -result {12 0}
 
+test states-1.2 {SYNC2R_X1's states with q1: none with q1 or Q high under the clear} -body {
+    set sync [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    set states [aglet::char::flop::states $sync 1]
+    list [llength $states] [llength [lsearch -all -inline $states {*RESET_B 0 q1 1*}]] \
+        [llength [aglet::char::flop::states $sync]] [lindex $states end]
+} -result {20 0 12 {CLK 1 D 1 RESET_B 1 q1 1 Q 1}}
+
+test states-1.3 {a state's pins leave q1 out} -body {
+    set sync [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    aglet::char::flop::pin_state $sync {CLK 1 D 0 RESET_B 1 q1 0 Q 1}
+} -result {CLK 1 D 0 RESET_B 1 Q 1}
+
+# two stages set up: q1 at the first value, Q at the second
+proc stage_waves {values high} {
+    lassign [aglet::char::flop::prepare_stages {CLK D RESET_B} $values $high] waves ready
+    set out {}
+    foreach pin {CLK D} {
+        lassign [dict get $waves $pin] initial edges
+        lappend out [list $initial [lmap edge $edges {lmap value $edge {format %.3g $value}}]]
+    }
+    lappend out [format %.3g $ready]
+}
+
+test prepare-2.1 {q1 0 and Q 1: D leads the first edge at 1 and falls before the second} -body {
+    stage_waves {0 1} 0
+} -result {{0 {{4.5e-10 1e-11 1} {9.5e-10 1e-11 0} {1.65e-09 1e-11 1} {2.15e-09 1e-11 0}}} {1 {{1.05e-09 1e-11 0}}} 2.8e-09}
+
+test prepare-2.2 {q1 1 and Q 0, CLK left high} -body {
+    stage_waves {1 0} 1
+} -result {{0 {{4.5e-10 1e-11 1} {9.5e-10 1e-11 0} {1.65e-09 1e-11 1}}} {0 {{1.05e-09 1e-11 1}}} 2.8e-09}
+
+test prepare-2.3 {both stages low with CLK low take the reset alone} -body {
+    stage_waves {0 0} 0
+} -result {{0 {}} {0 {}} 2e-10}
+
+test prepare-2.4 {a one-stage flop keeps its own set-up, whatever the depth argument's default} -body {
+    list [aglet::char::flop::prepare {CLK D RESET_B} 1] [aglet::char::flop::prepare {CLK D RESET_B} 1 1]
+} -match glob -result {{* 1.2e-9} {* 1.2e-9}}
+
 test nets-1.1 {the inner nets are the nets that are not ports} -body {
     aglet::char::flop::inner_nets [aglet::char::slurp [file join $cases netlist.spice]] CELL
 } -result {cn m1}
@@ -511,7 +550,17 @@ test nets-1.2 {a subcircuit with no inner net fails} -body {
 
 test flopchar-1.1 {DFFR_X1's description is read} -body {
     dict get $dffr flop
-} -result {state IQ clocked_on CLK next_state D clear !RESET_B reset RESET_B}
+} -result {state IQ through {} clocked_on CLK next_state D clear !RESET_B reset RESET_B}
+
+test flopchar-2.1 {SYNC2R_X1's description: two stages, the first at q1} -body {
+    set sync [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    list [dict get $sync flop through] [aglet::char::flop_stages [dict get $sync flop]] \
+        [aglet::char::flop::depth $sync] [aglet::char::flop::first_node $sync] [aglet::char::flop::output_node $sync]
+} -result {q1 {{IQ1 D q1} {IQ IQ1 {}}} 2 xdut.q1 q}
+
+test flopchar-2.2 {a one-stage flop's first node is its output} -body {
+    list [aglet::char::flop_stages [dict get $dffr flop]] [aglet::char::flop::first_node $dffr]
+} -result {{{IQ D {}}} q}
 
 foreach {name case message} {
     1.2 active_high_clear.char {*the clear must be an active-low pin, as !PIN: RESET}
@@ -520,6 +569,9 @@ foreach {name case message} {
     1.5 not_state.char {*output Q: a flop cell's output is its state IQ, not 'D'}
     1.6 shared_pin.char {*flop IQ: clock, data and clear must be three pins}
     1.7 unknown_clock.char {*flop IQ: CK is not an input}
+    1.8 sync_two_nets.char {*flop IQ: one inner stage at most, not 2}
+    1.9 sync_upper_net.char {*flop IQ: an inner net is named in lower case: 'Q1'}
+    1.10 sync_clash.char {*flop IQ1: the stage at q1 would share the state's name}
 } {
     test flopchar-$name "a bad description fails: $case" -body {
         aglet::char::read_char [file join $cases $case]
@@ -568,6 +620,18 @@ test liberty-flop-1.1 {a flop is written with its ff group, clock pin and constr
         [regexp {lu_table_template \("constraint_2_2"\)} $text] \
         [regexp {timing_type : "setup_rising";\s+rise_constraint \("constraint_2_2"\)} $text]
 } -result {1 1 1 1}
+
+test liberty-flop-1.3 {a flop through q1 is written with two ff groups, the second taking the first's state} -body {
+    set path [file join [tcltest::temporaryDirectory] sync.lib]
+    set cell [flop_cell {{0.1 0.2} {0.3 0.4}}]
+    dict set cell flop through q1
+    aglet::char::liberty::write $path [dict create name x source test \
+        corner [dict create name tt_025C_1v80 vdd 1.8 temp 25]] [list $cell]
+    set text [aglet::char::slurp $path]
+    file delete $path
+    list [regexp {ff \("IQ1", "IQ1_N"\) \{\s+clocked_on : "CLK";\s+next_state : "D";\s+clear : "!RESET_B";\s+\}\s+ff \("IQ", "IQ_N"\) \{\s+clocked_on : "CLK";\s+next_state : "IQ1";\s+clear : "!RESET_B";} $text] \
+        [regexp -all {ff \(} $text]
+} -result {1 2}
 
 test liberty-flop-1.2 {a constraint table with a short row fails} -body {
     aglet::char::liberty::write [file join [tcltest::temporaryDirectory] short.lib] [dict create name x source test \
