@@ -62,4 +62,124 @@ test sync2r-2.4 {the two floorplans fill the cell's sites exactly} -body {
     list $total $aglet::sync2r::sites
 } -result {22 22}
 
+# SYNC2R_X1's constraints, which signoff's arcs check does not simulate:
+# at a grid point of both slews, the extracted cell must capture at the
+# committed Liberty's value and be disturbed 30% short of it, each judged at
+# q1 as the characteriser judges it
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {char pool arcs tables flop libread} {
+    source [file join $root char $file.tcl]
+}
+
+proc sync_extracted {} {
+    global root
+    set work [file join $root build test sync2r]
+    file mkdir $work
+    exec make -s -C $root build/gds/SYNC2R_X1.gds 2>@1
+    exec signoff extract --out [file join $work extract] --to [file join $work extracted] \
+        [file join $root signoff aglet.toml] SYNC2R_X1 >@ stdout 2>@1
+    set netlist [file join $work extracted SYNC2R_X1.spice]
+    if {![file exists $netlist]} {
+        error "signoff extract wrote no $netlist"
+    }
+    return $netlist
+}
+
+# {kind edge type table value} for each constraint at the slews given, ns
+proc sync_constraints {libpath slew} {
+    set library [aglet::char::libread::parse [aglet::char::slurp $libpath]]
+    set cell [aglet::char::libread::child $library cell SYNC2R_X1]
+    set found {}
+    foreach {kind edge pin type table} {
+        setup rise D setup_rising rise_constraint
+        setup fall D setup_rising fall_constraint
+        hold rise D hold_rising rise_constraint
+        hold fall D hold_rising fall_constraint
+        recovery {} RESET_B recovery_rising rise_constraint
+        removal {} RESET_B removal_rising rise_constraint
+    } {
+        set group [aglet::char::libread::timing_of $cell $pin $type]
+        lappend found [list $kind $edge [aglet::char::libread::at $group $table $slew $slew]]
+    }
+    return $found
+}
+
+# The verdicts at the value and 30% short of it, each constraint a pair of
+# passes; a run that cannot be measured fails the check.
+proc sync_verdicts {corner_name slew} {
+    global root
+    set netlist [sync_extracted]
+    set corners [aglet::char::read_corners [file join $root signoff aglet.limits.toml]]
+    set corner [dict get $corners $corner_name]
+    set vdd [dict get $corner vdd]
+    set cell [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    set work [file join $root build test sync2r run_$corner_name]
+    file mkdir $work
+    set deck [aglet::char::flop::deck $cell $corner $netlist [file join $work deck.sp]]
+    set constraints [sync_constraints [file join $root lib aglet__$corner_name.lib] $slew]
+
+    set searches {}
+    set jobs {}
+    foreach constraint $constraints {
+        lassign $constraint kind edge value
+        set search [dict create kind $kind related [expr {$slew * 1e-9}] constrained [expr {$slew * 1e-9}] load 1e-15]
+        if {$edge ne ""} {
+            dict set search edge $edge
+        }
+        lappend searches $search
+        if {$kind eq "removal"} {
+            continue
+        }
+        set plan [aglet::char::flop::plan $cell $search 1e-9]
+        lassign [aglet::char::flop::nominal_measures $cell $vdd $plan] measures names
+        lappend jobs [dict create name "SYNC2R_X1 nominal $kind $edge" deck $deck \
+            commands [concat [aglet::char::flop::run_commands $cell $vdd $plan] $measures] measures $names]
+    }
+    aglet::char::pool::start 3 $work
+    try {
+        set nominals [aglet::char::pool::run $jobs]
+        set jobs {}
+        set plans {}
+        lappend nominals {}
+        foreach constraint $constraints search $searches nominal $nominals {
+            lassign $constraint kind edge value
+            set value [expr {$value * 1e-9}]
+            foreach x [list $value [expr {$value - 0.3 * abs($value)}]] {
+                set plan [aglet::char::flop::plan $cell $search $x]
+                lassign [aglet::char::flop::trial_measures $cell $vdd $plan $nominal] measures names
+                lappend jobs [dict create name "SYNC2R_X1 $kind $edge at [format %.4g $x] s" deck $deck \
+                    commands [concat [aglet::char::flop::run_commands $cell $vdd $plan] $measures] measures $names]
+                lappend plans $plan
+            }
+        }
+        set answers [aglet::char::pool::run $jobs]
+    } finally {
+        aglet::char::pool::stop 0
+    }
+    set verdicts {}
+    foreach {plan_at plan_short} $plans {answer_at answer_short} $answers constraint $constraints {
+        lassign $constraint kind edge
+        lappend verdicts [string trim "$kind $edge"] [list [aglet::char::flop::passed $plan_at $vdd $answer_at] \
+            [aglet::char::flop::passed $plan_short $vdd $answer_short]]
+    }
+    return $verdicts
+}
+
+test sync2r-3.1 {tt: every constraint works at its Liberty value and is disturbed 30% short of it} -body {
+    sync_verdicts tt_025C_1v80 0.01
+} -result {{setup rise} {1 0} {setup fall} {1 0} {hold rise} {1 0} {hold fall} {1 0} recovery {1 0} removal {1 0}}
+
+test sync2r-3.4 {ss: every constraint works at its Liberty value and is disturbed 30% short of it} -body {
+    sync_verdicts ss_100C_1v60 0.01
+} -result {{setup rise} {1 0} {setup fall} {1 0} {hold rise} {1 0} {hold fall} {1 0} recovery {1 0} removal {1 0}}
+
+test sync2r-3.2 {a cell the Liberty lacks fails} -body {
+    sync_constraints [file join $root tests cases flop no_sync.lib] 0.01
+} -returnCodes error -result {Liberty: no cell SYNC2R_X1}
+
+test sync2r-3.3 {a missing Liberty fails} -body {
+    sync_constraints [file join $root tests cases flop none.lib] 0.01
+} -returnCodes error -match glob -result {*none.lib*}
+
 cleanupTests

@@ -1,6 +1,6 @@
-// counts each clock edge that follows one at which en was high; carry is high
-// on the last count before wrap while the count moves, held takes the count
-// on the falling edge, and id is the block's code
+// counts each clock edge that follows by three edges one at which en was high;
+// carry is high on the last count before wrap while the count moves, held
+// takes the count on the falling edge, and id is the block's code
 module counter (
     input  wire       clk,
     input  wire       reset_b,
@@ -10,10 +10,11 @@ module counter (
     output reg  [7:0] held,
     output wire [1:0] id
 );
-    // en is registered in a DFFRH_X1, the flop with the shorter
-    // metastability time constant, as an input from another clock would be
-    wire en_q;
-    DFFRH_X1 en_reg (.CLK(clk), .D(en), .RESET_B(reset_b), .Q(en_q));
+    // en comes from another clock, so it passes a SYNC2R_X1 and then a
+    // DFFRH_X1, as the tile's EN passes its synchroniser and a register
+    wire en_s, en_q;
+    SYNC2R_X1 en_sync (.CLK(clk), .D(en), .RESET_B(reset_b), .Q(en_s));
+    DFFRH_X1 en_reg (.CLK(clk), .D(en_s), .RESET_B(reset_b), .Q(en_q));
 
     always @(posedge clk or negedge reset_b)
         if (!reset_b)

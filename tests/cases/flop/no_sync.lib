@@ -1,0 +1,4 @@
+library (x) {
+    cell ("DFFR_X1") {
+    }
+}
