@@ -1062,6 +1062,21 @@ proc aglet::char::flop::states {cell {inner 0}} {
     return $all
 }
 
+# Leakage by Liberty's when from {state watts} pairs: a state of the pins
+# leaks the mean of its inner states.
+proc aglet::char::flop::pin_leakage {cell pairs} {
+    set sums [dict create]
+    foreach pair $pairs {
+        lassign $pair state watts
+        dict lappend sums [aglet::char::when [pin_state $cell $state]] $watts
+    }
+    set leakage [dict create]
+    dict for {when list} $sums {
+        dict set leakage $when [expr {[tcl::mathop::+ {*}$list] / double([llength $list])}]
+    }
+    return $leakage
+}
+
 # a state as Liberty's when names it, from the pins alone
 proc aglet::char::flop::pin_state {cell state} {
     set pins [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]]]
@@ -1263,22 +1278,15 @@ proc aglet::char::flop::characterise {targets run} {
         lappend leak_jobs [leak_job [dict get $target cell] [dict get $target deck] [dict get $target corner vdd] \
             $job $values [file join $run decks leak [incr k].sp]]
     }
-    # a state of the pins leaks the mean of its inner states
     set found [dict create]
     foreach job $leak_jobs values [aglet::char::pool::run $leak_jobs] target $owners {
         set cell [dict get $target cell]
-        dict lappend found [dict get $target id] [aglet::char::when [pin_state $cell [dict get $job state]]] \
-            [leak_figure $job $values $cell]
+        dict lappend found [dict get $target id] [list [dict get $job state] [leak_figure $job $values $cell]]
     }
     set results [dict create]
-    dict for {id pairs} $found {
-        set sums [dict create]
-        foreach {when watts} $pairs {
-            dict lappend sums $when $watts
-        }
-        dict for {when list} $sums {
-            dict set results $id leakage $when [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
-        }
+    foreach target $targets {
+        set id [dict get $target id]
+        dict set results $id leakage [pin_leakage [dict get $target cell] [dict get $found $id]]
     }
 
     # constraint tables first, as they run longest, then every single run

@@ -12,8 +12,9 @@ abutment check once DFFR_X1 joined the library, K1 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
-their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1, and
-C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it.
+their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1,
+C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when
+SYNC2R_X1 was characterised.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -361,6 +362,16 @@ A row's status says whether its test or run exists in the project yet.
        On one tree the stage went from 22.7 to 18.4 CPU-min with both Liberty files unchanged byte
        for byte.
      - tests/char.test (pool-1.4: a job that reads the plot of the job before it fails)
+     - exists
+   * - C10
+     - medium
+     - signoff's arcs check simulates SYNC2R_X1's delays, pulse widths, capacitance, energy and leakage,
+       but notes that no allowed input sequence shows its setup, hold, recovery or removal, and leaves
+       them out at both corners. Nothing else would have compared those 24 tables with the cell.
+     - tests/sync2r.test runs the extracted cell at 10 ps slews at tt and ss: each constraint must hold
+       at the committed Liberty's value and fail 30% short of it, judged at q1 as the characteriser
+       judges it. The item stays open in signoff/pending as a tool: row.
+     - tests/sync2r.test (sync2r-3.1 and 3.4)
      - exists
    * - L4
      - medium

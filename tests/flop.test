@@ -511,6 +511,13 @@ test states-1.3 {a state's pins leave q1 out} -body {
     aglet::char::flop::pin_state $sync {CLK 1 D 0 RESET_B 1 q1 0 Q 1}
 } -result {CLK 1 D 0 RESET_B 1 Q 1}
 
+test states-1.4 {a pin state leaks the mean over q1, in either order; a one-stage state keeps its own} -body {
+    set sync [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
+    list [aglet::char::flop::pin_leakage $sync {{{CLK 1 D 0 RESET_B 1 q1 0 Q 1} 1e-9} {{CLK 1 D 0 RESET_B 1 q1 1 Q 1} 3e-9}}] \
+        [aglet::char::flop::pin_leakage $sync {{{CLK 1 D 0 RESET_B 1 q1 1 Q 1} 3e-9} {{CLK 1 D 0 RESET_B 1 q1 0 Q 1} 1e-9}}] \
+        [aglet::char::flop::pin_leakage $dffr {{{CLK 1 D 0 RESET_B 1 Q 1} 1e-9} {{CLK 0 D 0 RESET_B 1 Q 1} 2e-9}}]
+} -result {{CLK&!D&RESET_B&Q 2e-9} {CLK&!D&RESET_B&Q 2e-9} {CLK&!D&RESET_B&Q 1e-9 !CLK&!D&RESET_B&Q 2e-9}}
+
 # two stages set up: q1 at the first value, Q at the second
 proc stage_waves {values high} {
     lassign [aglet::char::flop::prepare_stages {CLK D RESET_B} $values $high] waves ready

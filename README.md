@@ -24,6 +24,8 @@ Every template number and design-rule value that a generator uses is set once in
 | BUF_X8 | 6 | 2.76 | 15.01 | X = A, eight times INV_X1's drive |
 | TIEHI | 3 | 1.38 | 7.51 | HI = 1 |
 | TIELO | 3 | 1.38 | 7.51 | LO = 0 |
+| DFFRH_X1 | 12 | 5.52 | 30.03 | DFFR_X1 with wider latches, for a shorter metastability time constant |
+| SYNC2R_X1 | 22 | 10.12 | 55.05 | Q takes D two rising edges of CLK later; RESET_B low clears both stages at once |
 
 The logic cells are as wide as the kit's inv_1, nand2_1 and nor2_1, at twice their height, and DFFR_X1 is
 half as wide as dfrtp_1.
@@ -124,6 +126,20 @@ the router keeps a 0.14 by 0.42 um met1 stub there clear of other nets (design r
 router wrote layout/dffrh_routes.tcl in about 45 minutes on one core (`tclsh layout/route.tcl dffrh`). The metastability
 bench gives it a tau of 0.77 times DFFR_X1's at tt and 0.67 at ss (below, Metastability).
 
+### SYNC2R_X1
+
+SYNC2R_X1 is a two-flop synchroniser for one asynchronous input. Its first stage (x1) is DFFRH_X1's
+circuit, whose shorter tau sets the failure rate, and its second (x2) is DFFR_X1's. Both take CLK and
+RESET_B from the pins, and x1's Q drives x2's D through the net q1. cells/SYNC2R_X1/SYNC2R_X1.cdl
+instantiates the two flops' schematics, so the netlist has no copy of either. layout/sync2r.tcl draws
+DFFRH_X1's floorplan with its committed routes 4.6 um to the right of DFFR_X1's, in 22 sites (55.05 um2,
+against 50.05 um2 for two dfrtp_1), with the rails, wells and implants drawn once across the cell. The two
+floorplans' shapes go to layout/route.tcl as fixed shapes, each stage's inner nets under their extracted
+names (x1_m1 and so on), and it routes only the nets that join the stages, q1, CLK and RESET_B, in about 5
+CPU-minutes (layout/sync2r_routes.tcl). The supplies join where the rails abut. D, CLK and RESET_B are the
+first stage's pins and Q the second's, and q1 is labelled, without a port, on x2's D pad, so that benches
+can probe it. DFFR_X1's and DFFRH_X1's GDS are the same after the draw code was split into frame and body.
+
 What is not built or not met yet is listed in signoff/pending. A test case that fails and is kept as a
 known miss is listed, with its reason, in tests/misses; CI prints it and does not count it as a failure.
 
@@ -201,6 +217,18 @@ runs at 10 ps and 0.5 fF and at 1.5 ns and 174.9 fF against the same runs with e
 | pin power | each input toggles with Q held, on the power index; the greatest over side states |
 | pin capacitance | from the same runs, at the slew nearest 50 ps, the greatest over side states |
 
+SYNC2R_X1's description adds `-through q1` to its flop line. Its Liberty then holds two ff groups, IQ1
+taking D and IQ taking IQ1 on the same clock edge, and its Verilog two registers, so Q follows D two rising
+edges later. Setup, hold, recovery, removal and the first pulse of each pulse-width run are judged at q1
+(`v(xdut.q1)`), the first stage's output, and the second pulse of a CLK pulse-width run also at Q. Clock-to-Q
+and RESET_B-to-Q are Q's, and a set-up that needs a value in both stages gives each a clock edge. A pin
+state's leakage is the mean of the state with q1 low and with q1 high. signoff's logic check follows both
+stages, but its arcs check notes that no allowed input sequence shows SYNC2R_X1's setup, hold, recovery or
+removal, and does not simulate them. tests/sync2r.test stands in at both corners, at 10 ps slews: each
+constraint must hold at the committed Liberty's value and fail 30% short of it, judged at q1 (signoff/pending,
+sync2r:constraints). A one-flop design maps to DFFR_X1 under dfflibmap, never to SYNC2R_X1
+(tests/block.test).
+
 A search whose bracket holds no boundary after its moves, or that finds the cell working at the low end and
 failing at the high end, stops the run with the search named. CI prints the number of searches and their
 mean count of runs beside the run count.
@@ -253,14 +281,14 @@ Y, so the NAND2 bench compares the two stack positions.
 ## The routed block
 
 block/rtl/counter.v is an 8-bit counter with an enable, an active-low asynchronous reset and a carry
-output. The enable is registered in a DFFRH_X1, which the RTL names, as an input from another clock
-domain would be. A second register takes the count on the falling edge of the clock, and a 2-bit code
+output. The enable, as an input from another clock domain would be, passes a SYNC2R_X1 and then a
+DFFRH_X1, both named in the RTL. A second register takes the count on the falling edge of the clock, and a 2-bit code
 drives two output pins from tie cells. It is small, but it uses every row cell drawn so far, and `make
 block` takes it to GDS in about 30 CPU-seconds.
 
 | step | tool | what it does |
 |---|---|---|
-| block/flow/synth.tcl | Yosys | reads the tt Liberty's cells, so that the RTL can name DFFRH_X1, and maps to it: the other flip-flops to DFFR_X1, logic with ABC, constants to TIEHI and TIELO |
+| block/flow/synth.tcl | Yosys | reads the tt Liberty's cells, so that the RTL can name SYNC2R_X1 and DFFRH_X1, and maps to it: the other flip-flops to DFFR_X1, logic with ABC, constants to TIEHI and TIELO |
 | block/flow/flow.tcl | OpenROAD | floorplan on `aglet_site`, tracks, pins, taps, supply grid, placement, clock tree, routing and fill |
 | block/flow/stream.tcl | KLayout | streams the routed DEF with the cells' own GDS to build/block/final.gds |
 
@@ -419,7 +447,7 @@ The other targets:
     make views    # copies the built LEF, Liberty, Verilog and datasheets over the committed ones
     make report   # the kit comparison from the last signoff run, to reports/kit_comparison.md
     make block    # the routed block, to build/block/final.odb, final.def and final.gds
-    make routes   # routes DFFR_X1's and DFFRH_X1's signal nets again, to layout/dffr_routes.tcl and dffrh_routes.tcl
+    make routes   # routes DFFR_X1's and DFFRH_X1's signal nets again, and the nets joining them in SYNC2R_X1
 
 `make test` prints each CI stage's CPU-minutes beside its budget, the total, and the wall time projected
 for 2 cores. A stage over its budget is named but does not fail the run, since CPU time varies between
