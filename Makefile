@@ -58,7 +58,7 @@ $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CHAR_CELLS),cells/$(cell)/$(cell).char)
 build/verilog/%.v: cells/$$*/$$*.char build/lib/aglet__tt_025C_1v80.lib char/verilog.tcl char/libread.tcl char/char.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/verilog.tcl build/lib/aglet__tt_025C_1v80.lib $*
 
-build/datasheets/%.md: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) reports/kit_comparison.md char/datasheet.tcl char/comparison.tcl \
+build/datasheets/%.md: cells/$$*/$$*.char build/lef/$$*.lef $(LIBS) reports/kit_comparison.md char/datasheet.tcl char/comparison.tcl char/mtbf.tcl \
 		char/char.tcl char/verilog.tcl char/libread.tcl char/arcs.tcl char/flop.tcl
 	tclsh char/datasheet.tcl $(LIBS:%=-lib %) $*
 

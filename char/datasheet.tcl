@@ -276,19 +276,52 @@ proc aglet::char::kit_lines {name report} {
     return $lines
 }
 
-# tau from the metastability bench, from the committed kit comparison; none
-# for a cell the bench does not hold
+# tau from the metastability bench, from the committed kit comparison, and for
+# a synchroniser its first stage's window and MTBF; none for a cell the bench
+# does not hold
 proc aglet::char::meta_lines {name report} {
     set rows [report_rows $report $name metastability]
     if {![llength $rows]} {
         return {}
     }
-    set lines [list "## Metastability" "" \
-        "Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:" "" \
-        "| corner | figure | $name | ratio to sky130_fd_sc_hd__dfrtp_1 |" "|---|---|---|---|"]
+    set kits [lsort -unique [lmap row $rows {lindex $row 1}]]
+    if {[llength $kits] != 1} {
+        error "$name: metastability rows against [llength $kits] kit cells: [join $kits {, }]"
+    }
+    set kit [lindex $kits 0]
+    set synchroniser [expr {[lsearch -glob -index 2 $rows "metastability window*"] >= 0}]
+    set table [list "| corner | figure | $name | ratio to $kit |" "|---|---|---|---|"]
     foreach row $rows {
-        lassign $row corner kit label aglet ratio
-        lappend lines "| $corner | [regsub {^metastability } $label {}] | $aglet | $ratio |"
+        lassign $row corner - label aglet ratio
+        lappend table "| $corner | [regsub {^metastability } $label {}] | $aglet | $ratio |"
+    }
+    if {!$synchroniser} {
+        return [concat [list "## Metastability" "" \
+            "Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:" ""] $table]
+    }
+
+    set mtbf [lsearch -all -inline -index 3 -exact [mtbf_rows $report] $name]
+    if {![llength $mtbf]} {
+        error "$name: the kit comparison has its window but no MTBF table"
+    }
+    set lines [list "## Metastability" "" \
+        "The first stage's figures, measured at q1 in signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), are its time constant tau, the slope of clock-to-Q against the log of the data-to-clock offset d past the balance point t0, and its window T_w. With the fit written t_cq(d) = c - tau ln(d), T_w = 2 exp((c - t_cq) / tau) is read at the nominal clock-to-Q t_cq, 100 ps past t0, and counts both sides of t0." ""]
+    set lines [concat $lines $table]
+    lappend lines "" "The mean time between failures is MTBF = exp(t_r / tau) / (T_w f_clock f_data). The resolution time t_r = 1 / f_clock - t_cq - t_su is what the first stage has to resolve, where t_su is the second stage's setup (DFFR_X1's from benches/kit_dffr.sp, the larger of its two D edges). Each MTBF is that of the D edge that gives the lower one. Two $kit in series, with that cell's own figures, are given for comparison:" ""
+    lappend lines "| corner | clock (MHz) | data (MHz) | $name (s) | two $kit (s) |" "|---|---|---|---|---|"
+    foreach row $mtbf {
+        lassign $row corner clock data - - - - - seconds
+        set others [lmap other [mtbf_rows $report] {
+            lassign $other other_corner other_clock other_data design
+            if {$other_corner ne $corner || $other_clock ne $clock || $other_data ne $data || $design ne "two $kit"} {
+                continue
+            }
+            lindex $other end
+        }]
+        if {[llength $others] != 1} {
+            error "$name: [llength $others] MTBF rows of two $kit at $corner, $clock MHz and $data MHz, not one"
+        }
+        lappend lines "| $corner | $clock | $data | $seconds | [lindex $others 0] |"
     }
     return $lines
 }

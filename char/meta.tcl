@@ -168,6 +168,44 @@ proc aglet::meta::clkq_tau {pasts delays} {
     return $best
 }
 
+# The intercept c of the fit t_cq(d) = c - tau ln(d), d in seconds, over the
+# region that clkq_tau found: the least-squares line through the region's
+# points with its slope held at -tau.
+proc aglet::meta::intercept {pasts delays tau first last} {
+    if {![aglet::char::finite $tau] || $tau <= 0} {
+        error "intercept: tau must be a positive number: '$tau'"
+    }
+    set sum 0.0
+    set count 0
+    foreach past $pasts delay $delays {
+        if {$past < $first || $past > $last} {
+            continue
+        }
+        set sum [expr {$sum + $delay + $tau * log($past)}]
+        incr count
+    }
+    if {!$count} {
+        error "intercept: no point between d = $first s and $last s"
+    }
+    expr {$sum / $count}
+}
+
+# The window T_w of the MTBF: the fit reaches the nominal clock-to-Q at
+# d = exp((c - t_cq) / tau), and the balance point has a failing side of that
+# width either way, hence the 2. Read at the same t_cq that the resolution
+# time subtracts, T_w does not depend on the unit of d.
+proc aglet::meta::window {c nominal tau} {
+    foreach {what value} [list intercept $c "clock-to-Q" $nominal tau $tau] {
+        if {![aglet::char::finite $value]} {
+            error "window: $what must be a number: '$value'"
+        }
+    }
+    if {$tau <= 0} {
+        error "window: tau must be positive: $tau"
+    }
+    expr {2 * exp(($c - $nominal) / $tau)}
+}
+
 # method 2
 
 # Tau from the growth of the master's differential voltage after the clock
@@ -334,12 +372,16 @@ proc aglet::meta::fit {dir name} {
     check_search $search [expr {int($steps)}]
 
     set points [read_table [file join $dir meta_clkq_$name.txt] {point past delay}]
-    lassign [clkq_tau [column $points 1] [column $points 2]] tau
+    set pasts [column $points 1]
+    set delays [column $points 2]
+    lassign [clkq_tau $pasts $delays] tau first last
+    set c [intercept $pasts $delays $tau $first $last]
+    set nominal [lindex $delays end]
 
     set master [read_table [file join $dir meta_master_$name.txt] {time master}]
     lassign [growth_tau [column $master 0] [column $master 1] $edge] tau2
 
-    dict create tau $tau tau2 $tau2 t0 $t0
+    dict create tau $tau tau2 $tau2 t0 $t0 c $c nominal $nominal window [window $c $nominal $tau]
 }
 
 proc aglet::meta::agrees {tau tau2} {
@@ -351,7 +393,7 @@ proc aglet::meta::report {dir} {
     set failures {}
     set lines {}
     set taus {}
-    foreach {side prefix} {aglet dffr high dffrh kit kit} {
+    foreach {side prefix} {aglet dffr high dffrh kit kit sync sync} {
         foreach edge {rise fall} {
             set found [fit $dir ${side}_$edge]
             dict with found {}
@@ -360,6 +402,11 @@ proc aglet::meta::report {dir} {
             lappend lines [list ${prefix}_tau2_${edge}_ps [expr {$tau2 * 1e12}]]
             lappend lines [list ${prefix}_t0_${edge}_ps [expr {$t0 * 1e12}]]
             lappend lines [list ${prefix}_agree_$edge [expr {$tau2 / $tau}]]
+            if {$side in {kit sync}} {
+                lappend lines [list ${prefix}_intercept_${edge}_ps [expr {$c * 1e12}]]
+                lappend lines [list ${prefix}_tcq_${edge}_ps [expr {$nominal * 1e12}]]
+                lappend lines [list ${prefix}_window_${edge}_ps [expr {$window * 1e12}]]
+            }
             if {![agrees $tau $tau2]} {
                 lappend failures "$prefix $edge: tau from the master's growth is [format %.4g [expr {$tau2 * 1e12}]] ps against [format %.4g [expr {$tau * 1e12}]] ps from clock-to-Q"
             }
@@ -369,6 +416,7 @@ proc aglet::meta::report {dir} {
         lappend lines [list ratio_tau_$edge [expr {[dict get $taus aglet $edge] / [dict get $taus kit $edge]}]]
         lappend lines [list ratio_dffrh_kit_tau_$edge [expr {[dict get $taus high $edge] / [dict get $taus kit $edge]}]]
         lappend lines [list ratio_dffrh_tau_$edge [expr {[dict get $taus high $edge] / [dict get $taus aglet $edge]}]]
+        lappend lines [list ratio_sync_kit_tau_$edge [expr {[dict get $taus sync $edge] / [dict get $taus kit $edge]}]]
     }
     lappend lines [list tau_ratio [tau_ratio $taus]]
     list $lines $failures
