@@ -14,7 +14,8 @@ drive cells were added and joined the block, C5 while the flop searches were mad
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
 their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1,
 C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when
-SYNC2R_X1 was characterised.
+SYNC2R_X1 was characterised. G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its
+part, SYNC2R_X1's MTBF, is built.
 
 A row's status says whether its test or run exists in the project yet.
 
@@ -372,6 +373,19 @@ A row's status says whether its test or run exists in the project yet.
        at the committed Liberty's value and fail 30% short of it, judged at q1 as the characteriser
        judges it. The item stays open in signoff/pending as a tool: row.
      - tests/sync2r.test (sync2r-3.1 and 3.4)
+     - exists
+   * - G5
+     - medium
+     - With the fit t_cq(d) = c - tau ln(d), a window taken from the intercept goes with t_r = T - t_su,
+       not with t_r = T - t_cq - t_su, so the MTBF came out low by exp(t_cq / tau), about 10^6 at
+       tau = 25 ps and t_cq = 0.35 ns, and read at ln(d) = 0 it depended on the unit of d. T_w and MTBF
+       had no hand check.
+     - T_w = 2 exp((c - t_cq) / tau) at the nominal clock-to-Q (100 ps past t0) that t_r subtracts
+       (char/meta.tcl); MTBF = exp(t_r / tau) / (T_w f_clock f_data) in char/mtbf.tcl, at the worse
+       D edge.
+     - tests/meta.test (meta-6.1: SYNC2R_X1 at tt simulated at t0 + d and t0 - d, d = T_w/2
+       exp(-t_r / tau), clock-to-Q within 5% of t_cq + t_r; a window without its factor 2 reads 5.5%
+       off, and swapped sides fail the measure at t0 + d; meta-7.1 to 7.5 and mtbf-1.1 to 2.5)
      - exists
    * - L4
      - medium
