@@ -1,7 +1,11 @@
 DFFR_X1 and DFFRH_X1 beside sky130_fd_sc_hd__dfrtp_1
 * gear integration, because the trapezoidal rule leaves a decaying error of up to
 * hundreds of pA in the supply current for tens of ns after an edge
-.option gmin=1e-15 abstol=1e-15 method=gear
+* a charge tolerance of 1e-17 C, as the characteriser's, so that the steps shrink at
+* every edge, because at the default they march at their largest from one source
+* corner to the next and ngspice stops a run (time step too small) where a march
+* ends 2e-22 s short of a corner, as 1 ps steps did at 10.875 ns
+.option gmin=1e-15 abstol=1e-15 method=gear chgtol=1e-17
 .csparam supply={vdd}
 .csparam half={vdd/2}
 
@@ -93,6 +97,9 @@ cload_kit q_kit 0 10f
 .control
 set num_threads=1
 
+* largest step of the searches
+let step_limit = 5p
+
 * brackets of the data offset
 * the boundaries found at tt and ss, with the schematics and with the extracted cells,
 * lie between -65 and 195 ps, and each bracket keeps 175 ps or more on either side
@@ -102,9 +109,12 @@ let low_hold_rise = -0.3n
 let low_hold_fall = -0.3n
 
 * test slots
-* a test passes when Q is past half supply 1.1 times the settled clock-to-Q after CLK
-* and within a tenth of the supply of its rail 1.125 ns after the edge, where settled
-* means that D changed 1.125 ns before the edge
+* a test passes when Q is past half supply 1.1 times the settled clock-to-Q after
+* CLK, stays past half from then until 1.125 ns after the edge and ends within a
+* tenth of the supply of its rail, where settled means that D changed 1.125 ns
+* before the edge
+* a hold test thus fails when Q takes D's new value, switches late or is disturbed
+* after it has switched
 let rising_setup_rise = 1
 let rising_setup_fall = 0
 let rising_hold_rise = 0
@@ -120,6 +130,7 @@ foreach side aglet high kit
     let edge_$name = next_edge
     let low_$name = low_$test
     let high_$name = low_$test + 0.5n
+    let broken_$name = 0
     let next_edge = next_edge + 3n
   end
 end
@@ -128,6 +139,11 @@ end
 * step 0 checks the high ends and takes the other figures, step 1 checks the low ends,
 * and steps 2 to 10 halve each bracket nine times, to 0.98 ps
 * a figure is the offset at the pins in the last run that passed
+* a run that stops early marks every search it holds broken rather than failed, as
+* does a measure that fails and so leaves its vector as it was, and a broken search
+* prints no figure
+* a run's plot must not set a vector named as one in const, because let writes to
+* the one in const
 let step = 0
 repeat 11
   foreach side aglet high kit
@@ -145,12 +161,13 @@ repeat 11
     end
   end
   reset
+  let end_time = 14.75n
   if step eq 0
-    tran 5p 24n
-  else
-    tran 5p 14.75n
+    let end_time = 24n
   end
+  tran $&step_limit $&end_time
   set run = $curplot
+  let complete = time[length(time) - 1] gt end_time - 1p
 
   if step eq 0
     foreach side aglet high kit
@@ -172,20 +189,32 @@ repeat 11
     setplot $run
   end
 
+  * each measure is first set to a value that it cannot return
   foreach side aglet high kit
     foreach test setup_rise setup_fall hold_rise hold_fall
       set name = {$side}_{$test}
       let test_edge = edge_$name
       let since = test_edge - 0.9n
       let until = test_edge + 1.125n
+      let clock_time = -1
+      let data_time = -1
+      let settled = -1
+      let level_late = -1
+      let level_end = -1
+      let lowest = -1
+      let highest = -1
       meas tran clock_time when v(clk_$side)=$&half rise=1 td=$&test_edge > /dev/null
       meas tran data_time when v(d_$side)=$&half cross=1 td=$&since > /dev/null
       let settled = rising_$test*settled_rise_$side + (1 - rising_$test)*settled_fall_$side
       let late = clock_time + 1.1*settled
       meas tran level_late find v(q_$side) at=$&late > /dev/null
       meas tran level_end find v(q_$side) at=$&until > /dev/null
-      let high_pass = (level_late gt half)*(level_end gt 0.9*supply)
-      let low_pass = (level_late lt half)*(level_end lt 0.1*supply)
+      meas tran lowest min v(q_$side) from=$&late to=$&until > /dev/null
+      meas tran highest max v(q_$side) from=$&late to=$&until > /dev/null
+      let measured_$name = complete*(clock_time gt 0)*(data_time gt 0)*(settled gt 0)
+      let measured_$name = measured_$name*(level_late gt -1)*(level_end gt -1)*(lowest gt -1)*(highest gt -1)
+      let high_pass = (level_late gt half)*(lowest gt half)*(level_end gt 0.9*supply)
+      let low_pass = (level_late lt half)*(highest lt half)*(level_end lt 0.1*supply)
       let pass_$name = rising_$test*high_pass + (1 - rising_$test)*low_pass
       let offset_$name = ahead_$test*(clock_time - data_time) + (1 - ahead_$test)*(data_time - clock_time)
     end
@@ -196,9 +225,14 @@ repeat 11
     foreach test setup_rise setup_fall hold_rise hold_fall
       set name = {$side}_{$test}
       let pass = {$run}.pass_$name
+      let sound = 0
+      let sound = {$run}.measured_$name
+      if sound eq 0
+        let broken_$name = 1
+      end
       if step eq 0
         let bracketed_$name = pass
-        let offset_$name = {$run}.offset_$name
+        let found_$name = {$run}.offset_$name
       end
       if step eq 1
         let bracketed_$name = bracketed_$name*(1 - pass)
@@ -206,7 +240,7 @@ repeat 11
       if step gt 1
         if pass
           let high_$name = now_$name
-          let offset_$name = {$run}.offset_$name
+          let found_$name = {$run}.offset_$name
         else
           let low_$name = now_$name
         end
@@ -236,14 +270,21 @@ end
 destroy $run
 
 * setup and hold figures
-* a search whose ends do not hold its boundary prints no figure and an error line
+* a search that is broken or whose ends do not hold its boundary prints no figure and
+* an error line
 foreach side aglet high kit
   foreach test setup_rise setup_fall hold_rise hold_fall
     set name = {$side}_{$test}
-    if bracketed_$name
-      let {$side}_{$test}_ps = offset_$name*1e12
+    let figured_$name = 0
+    if broken_$name
+      echo Error: a run of the $test search of $side stopped early or lost a measure
     else
-      echo Error: the $test search of $side has no boundary between its ends
+      if bracketed_$name
+        let {$side}_{$test}_ps = found_$name*1e12
+        let figured_$name = 1
+      else
+        echo Error: the $test search of $side has no boundary between its ends
+      end
     end
   end
 end
@@ -256,7 +297,7 @@ let ratio_energy = aglet_energy_fj/kit_energy_fj
 let ratio_leak1 = aglet_leak1_pa/kit_leak1_pa
 let ratio_leak0 = aglet_leak0_pa/kit_leak0_pa
 foreach test setup_rise setup_fall hold_rise hold_fall
-  if bracketed_aglet_$test & bracketed_kit_$test
+  if figured_aglet_$test & figured_kit_$test
     let ratio_$test = aglet_{$test}_ps/kit_{$test}_ps
   end
 end
@@ -268,7 +309,7 @@ let high_ratio_energy = high_energy_fj/kit_energy_fj
 let high_ratio_leak1 = high_leak1_pa/kit_leak1_pa
 let high_ratio_leak0 = high_leak0_pa/kit_leak0_pa
 foreach test setup_rise setup_fall hold_rise hold_fall
-  if bracketed_high_$test & bracketed_kit_$test
+  if figured_high_$test & figured_kit_$test
     let high_ratio_$test = high_{$test}_ps/kit_{$test}_ps
   end
 end

@@ -212,6 +212,7 @@ repeat 11
     foreach test setup_rise setup_fall hold_rise hold_fall
       set name = {$side}_{$test}
       let pass = {$run}.pass_$name
+      let sound = 0
       let sound = {$run}.measured_$name
       if sound eq 0
         let broken_$name = 1
@@ -245,6 +246,8 @@ let finish = second + 1n
 tran 1n $&finish 0 $&longest
 set run = $curplot
 foreach side sync kit
+  let qhigh_$side = -1
+  let qlow_$side = 2*supply
   meas tran high_$side find i(v$side) at=$&first > /dev/null
   meas tran low_$side find i(v$side) at=$&second > /dev/null
   meas tran qhigh_$side find v(q_$side) at=$&first > /dev/null

@@ -8,7 +8,7 @@ simulated, and each stands on signoff/pending with its rule. F1 to F5 come from 
 change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
 of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, C2 and
 C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
-abutment check once DFFR_X1 joined the library, K1 by the
+abutment check once DFFR_X1 joined the library, K1 and K2 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
@@ -458,6 +458,25 @@ A row's status says whether its test or run exists in the project yet.
        and BUF_X8 shorted A to X.
      - The widths are the generator's own values and not a parameter.
      - signoff's drc and lvs of INV_X4 and BUF_X8 in every CI run
+     - exists
+   * - K2
+     - medium
+     - The kit bench's hold figures moved with its step limit. At tt with steps of at most 1 ps, ngspice
+       stopped the fifth search run at 10.875 ns (time step too small), where its 1 ps steps from the
+       moved D corner ended 2e-22 s short of the next corner. The measures past that point failed and
+       left the previous test's vectors, which the bench read as three failed hold tests, so DFFR_X1's
+       and DFFRH_X1's hold of D rising read +14.7 and +13.9 ps against -14.8 and -23.5 ps at 5 ps, and
+       dfrtp_1's hold of D falling -9.4 against -23.0 ps. Every setup and hold figure was also the offset
+       of its search's last run, passed or not, because let in a run's plot wrote the vector of the same
+       name in const.
+     - The bench steps with the characteriser's charge tolerance (1e-17 C), so the steps shrink at every
+       edge and no run stopped at either step limit. A run that stops early or a measure that fails marks
+       its searches broken, and a broken search prints an error line and no figure. The figure is kept
+       under its own name from the last run that passed, and a test also fails when Q crosses back past
+       half supply after switching. benches/kit_sync2r.sp is built the same way.
+     - tests/benches.test (kit-dffr-2.1 runs the bench at tt with steps of at most 5 ps and 1 ps and
+       holds every hold figure within 2 ps; kit-dffr-2.2 shows the unrepaired copy failing the same
+       comparison)
      - exists
    * - K1
      - medium

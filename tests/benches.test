@@ -290,4 +290,213 @@ test meta-rows-1.3 {the datasheet's table holds the rows, and a cell without any
     list [lrange [aglet::char::meta_lines DFFRH_X1 $text] end-1 end] [aglet::char::meta_lines INV_X1 $text]
 } -result {{{| tt_025C_1v80 | tau, D rising (ps) | 55.20 | 0.7298 |} {| ss_100C_1v60 | tau, D rising (ps) | 92.00 | 0.4995 |}} {}}
 
+# kit bench time step
+
+# The kit bench's setup and hold searches at tt, with the cells laid out and
+# extracted here, since the tests run before the cells. The repaired bench and
+# the unrepaired copy each run with steps of at most 1 ps and of at most 5 ps,
+# one ngspice process a run and three at once.
+namespace eval kit_dffr {
+    variable figures {aglet_hold_rise_ps aglet_hold_fall_ps high_hold_rise_ps high_hold_fall_ps kit_hold_rise_ps kit_hold_fall_ps}
+    variable band 2.0
+    variable cells {sky130_fd_sc_hd__inv_1 DFFR_X1 DFFRH_X1 sky130_fd_sc_hd__dfrtp_1}
+    variable voiding [join {
+        {^\s*(error|fatal)\M} {simulation\(s\) aborted} {interrupted due to error} {timestep too small}
+        {no such command} {is not a valid .* line, ignored} {^undefined parameter} {unable to open input file}
+        {^too (few|many) parameters for subcircuit}
+    } |]
+    variable runs {
+        repaired_1p benches/kit_dffr.sp 1p
+        unrepaired_1p tests/cases/benches/kit_dffr_unrepaired.sp 1p
+        repaired_5p benches/kit_dffr.sp 5p
+        unrepaired_5p tests/cases/benches/kit_dffr_unrepaired.sp 5p
+    }
+}
+
+proc kit_dffr::netlists {folder} {
+    global root
+    variable cells
+    exec make -s -C $root build/gds/DFFR_X1.gds build/gds/DFFRH_X1.gds
+    set extracted [file join $folder extracted]
+    file delete -force $extracted
+    from_root signoff extract --out [file join $folder extract] --to $extracted signoff/aglet.toml {*}$cells
+    lmap cell $cells {
+        set netlist [file join $extracted $cell.spice]
+        if {![file exists $netlist]} {
+            error "signoff extract wrote no $netlist"
+        }
+        set netlist
+    }
+}
+
+# A bench as signoff composes it at tt, its title replaced and the step limit
+# of its searches set, in a folder of its own with the kit's start-up file.
+proc kit_dffr::deck {bench limit netlists folder} {
+    global tt
+    set lines [split [string trimright [aglet::char::slurp $bench]] \n]
+    set body [join [lrange $lines 1 end] \n]
+    set count [regsub -all -line {^(\s*let step_limit =) 5p$} $body "\\1 $limit" body]
+    incr count [regsub -all -line {^(\s*tran) 5p } $body "\\1 $limit " body]
+    if {!$count} {
+        error "$bench: no step limit of 5p to set"
+    }
+    set spinit [file join [aglet::char::pdk_root] $aglet::char::models_dir spinit]
+    if {![file exists $spinit]} {
+        error "the kit has no ngspice start-up file: $spinit"
+    }
+    set header [list "* [file tail $bench] at tt, steps of at most $limit" [aglet::char::header $tt] \
+        ".param vdd=[dict get $tt vdd]"]
+    foreach netlist $netlists {
+        lappend header ".include [file normalize $netlist]"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    aglet::char::spit [file join $folder .spiceinit] \
+        "[string trimright [aglet::char::slurp $spinit]]\nset num_threads=1\nset numdgt=10"
+    set path [file join $folder run.sp]
+    aglet::char::spit $path "[join $header \n]\n$body"
+    return $path
+}
+
+# each deck's ngspice, three at a time; returns {exit code, log} a deck
+proc kit_dffr::simulate {decks} {
+    if {[catch {exec which ngspice}]} {
+        error "ngspice is not on the path"
+    }
+    exec bash -c {
+        for deck in "$@"; do
+            while [ "$(jobs -rp | wc -l)" -ge 3 ]; do
+                wait -n
+            done
+            (cd "$(dirname "$deck")" && ngspice -b run.sp > run.log 2>&1; echo $? > run.code) &
+        done
+        wait
+    } simulate {*}$decks
+    lmap deck $decks {
+        set folder [file dirname $deck]
+        foreach file {run.log run.code} {
+            if {![file exists [file join $folder $file]]} {
+                error "ngspice left no $file in $folder"
+            }
+        }
+        list [string trim [aglet::char::slurp [file join $folder run.code]]] \
+            [aglet::char::slurp [file join $folder run.log]]
+    }
+}
+
+# run -> {exit code, log}, from one batch of runs that the cases share
+proc kit_dffr::logs {} {
+    global root work
+    variable runs
+    variable batch
+    if {![info exists batch]} {
+        set batch [list [catch {
+            set folder [file join $work kit_dffr]
+            set netlists [netlists $folder]
+            set decks {}
+            foreach {run bench limit} $runs {
+                lappend decks [deck [file join $root $bench] $limit $netlists [file join $folder $run]]
+            }
+            set logs {}
+            foreach {run bench limit} $runs result [simulate $decks] {
+                dict set logs $run $result
+            }
+            set logs
+        } result options] $result $options]
+    }
+    lassign $batch code result options
+    return -options $options $result
+}
+
+# the lines of a log that void a run in signoff, failed measures among them
+proc kit_dffr::errors {text} {
+    variable voiding
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase $voiding $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# name -> value of the hold figures a log prints, the last print of each
+proc kit_dffr::figures {text where} {
+    variable figures
+    set printed {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line - name value] && $name in $figures} {
+            dict set printed $name $value
+        }
+    }
+    set found {}
+    foreach name $figures {
+        if {![dict exists $printed $name]} {
+            error "$where: no figure $name"
+        }
+        set value [dict get $printed $name]
+        if {![aglet::char::finite $value]} {
+            error "$where: $name is not a number: $value"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# the figures of a trial more than the band from the reference's
+proc kit_dffr::apart {reference trial} {
+    variable band
+    set moved {}
+    dict for {name value} $reference {
+        set other [dict get $trial $name]
+        if {abs($other - $value) > $band} {
+            lappend moved [format "%s %.2f against %.2f" $name $other $value]
+        }
+    }
+    return $moved
+}
+
+proc kit_dffr::run_figures {run} {
+    lassign [dict get [logs] $run] code text
+    figures $text $run
+}
+
+test kit-dffr-1.1 {hold figures 2 ps apart agree, and 2.01 ps apart either way do not} -body {
+    set reference {aglet_hold_rise_ps -14 aglet_hold_fall_ps 3 high_hold_rise_ps -23 high_hold_fall_ps -16 kit_hold_rise_ps -42 kit_hold_fall_ps -23}
+    set trial [dict replace $reference aglet_hold_rise_ps -12 kit_hold_fall_ps -25]
+    set wider [dict replace $reference high_hold_fall_ps -13.99 kit_hold_rise_ps -44.01]
+    list [kit_dffr::apart $reference $trial] [kit_dffr::apart $reference $wider]
+} -result {{} {{high_hold_fall_ps -13.99 against -16.00} {kit_hold_rise_ps -44.01 against -42.00}}}
+
+test kit-dffr-1.2 {a log without one of the hold figures fails} -body {
+    kit_dffr::figures "aglet_hold_rise_ps = -14.8\naglet_hold_fall_ps = 3.4\nhigh_hold_rise_ps = -23.4\nhigh_hold_fall_ps = -15.7\nkit_hold_rise_ps = -40.7" test
+} -returnCodes error -result {test: no figure kit_hold_fall_ps}
+
+test kit-dffr-1.3 {a garbled hold figure fails} -body {
+    kit_dffr::figures "aglet_hold_rise_ps = -14.8\naglet_hold_fall_ps = 3.4\nhigh_hold_rise_ps = -2x.4\nhigh_hold_fall_ps = -15.7\nkit_hold_rise_ps = -40.7\nkit_hold_fall_ps = -23.9" test
+} -returnCodes error -result {test: high_hold_rise_ps is not a number: -2x.4}
+
+test kit-dffr-1.4 {a stopped run and a failed measure are errors, a figure line is not} -body {
+    kit_dffr::errors "doAnalyses: TRAN:  Timestep too small; time = 1.0875e-08\nError: measure  level_end  find(AT) : out of interval\nkit_hold_fall_ps = -2.393000000e+01"
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1.0875e-08} {Error: measure  level_end  find(AT) : out of interval}}
+
+# The two step limits at tt. The searches end on brackets of 0.98 ps, and a
+# step limit that moves a boundary across one halving moves its figure by
+# about that much, which 2 ps allows for.
+test kit-dffr-2.1 {the kit bench's hold figures at tt agree within 2 ps between steps of at most 5 ps and at most 1 ps, in clean runs} -body {
+    set report {}
+    foreach run {repaired_5p repaired_1p} {
+        lassign [dict get [kit_dffr::logs] $run] code text
+        lappend report $run $code [kit_dffr::errors $text]
+    }
+    lappend report [kit_dffr::apart [kit_dffr::run_figures repaired_5p] [kit_dffr::run_figures repaired_1p]]
+} -result {repaired_5p 0 {} repaired_1p 0 {} {}}
+
+# The unrepaired bench's fifth search run at 1 ps stops at 10.875 ns, and it
+# reads the measures lost after that as three failed hold tests.
+test kit-dffr-2.2 {the unrepaired kit bench's hold figures at tt move by more than 2 ps between the two step limits} -body {
+    set moved [kit_dffr::apart [kit_dffr::run_figures unrepaired_5p] [kit_dffr::run_figures unrepaired_1p]]
+    expr {[llength $moved] ? "moved" : "none moved"}
+} -result moved
+
 cleanupTests

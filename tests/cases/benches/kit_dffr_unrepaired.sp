@@ -1,0 +1,292 @@
+benches/kit_dffr.sp as it was before the hold repair, kept to show that tests/benches.test (kit-dffr-2.2) catches its step dependence
+* gear integration, because the trapezoidal rule leaves a decaying error of up to
+* hundreds of pA in the supply current for tens of ns after an edge
+.option gmin=1e-15 abstol=1e-15 method=gear
+.csparam supply={vdd}
+.csparam half={vdd/2}
+
+* leakage holds
+.param hold=10m first={25n+hold} second={27n+2*hold}
+.csparam first={first}
+.csparam second={second}
+
+* data offsets of the setup and hold tests, set by the search
+.param aglet_setup_rise=0 aglet_setup_fall=0 aglet_hold_rise=0 aglet_hold_fall=0
+.param high_setup_rise=0 high_setup_fall=0 high_hold_rise=0 high_hold_fall=0
+.param kit_setup_rise=0 kit_setup_fall=0 kit_hold_rise=0 kit_hold_fall=0
+
+* supplies
+vdriver driver_supply 0 {vdd}
+vaglet aglet_supply 0 {vdd}
+vhigh high_supply 0 {vdd}
+vkit kit_supply 0 {vdd}
+
+* sources
+* each source is the complement of its pins, since the drivers invert
+* CLK rises every 1.5 ns from 3 ns, 15 times, and then stays low
+* 3 to 15 ns: a preset edge and a test edge for each setup and hold test; each cell has
+* its own D source, so that the three cells' tests run in the same slots
+* 15 to 18 ns: RESET_B falls with Q high and CLK low, and rises again while CLK is high
+* 18 to 24 ns: D changes 0.375 ns after every edge, so Q toggles
+* from 25 ns: Q high and then, after a RESET_B pulse, Q low, each for one hold
+* RESET_B is low at the start, so that the operating point is the reset state, and its
+* source has a corner at each leakage reading, so that a time step ends there
+vclock clock 0 pulse({vdd} 0 3n 100p 100p 0.65n 1.5n 15)
+vreset reset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 16n 0 16.1n {vdd} 16.875n {vdd} 16.975n 0
++ {first} 0 {first+1n} 0 {first+1.1n} {vdd} {first+1.5n} {vdd} {first+1.6n} 0 {second} 0)
+vdata_aglet data_aglet 0 pwl(0 {vdd}
++ {4.5n-aglet_setup_rise} {vdd} {4.6n-aglet_setup_rise} 0
++ {7.5n-aglet_setup_fall} 0 {7.6n-aglet_setup_fall} {vdd}
++ 7.875n {vdd} 7.975n 0 9.375n 0 9.475n {vdd}
++ {10.5n+aglet_hold_rise} {vdd} {10.6n+aglet_hold_rise} 0
++ 10.875n 0 10.975n {vdd} 12.375n {vdd} 12.475n 0
++ {13.5n+aglet_hold_fall} 0 {13.6n+aglet_hold_fall} {vdd}
++ 13.875n {vdd} 13.975n 0 15.375n 0 15.475n {vdd}
++ 16.875n {vdd} 16.975n 0 18.375n 0 18.475n {vdd} 19.875n {vdd} 19.975n 0
++ 21.375n 0 21.475n {vdd} 22.875n {vdd} 22.975n 0
++ {first+0.5n} 0 {first+0.6n} {vdd})
+vdata_high data_high 0 pwl(0 {vdd}
++ {4.5n-high_setup_rise} {vdd} {4.6n-high_setup_rise} 0
++ {7.5n-high_setup_fall} 0 {7.6n-high_setup_fall} {vdd}
++ 7.875n {vdd} 7.975n 0 9.375n 0 9.475n {vdd}
++ {10.5n+high_hold_rise} {vdd} {10.6n+high_hold_rise} 0
++ 10.875n 0 10.975n {vdd} 12.375n {vdd} 12.475n 0
++ {13.5n+high_hold_fall} 0 {13.6n+high_hold_fall} {vdd}
++ 13.875n {vdd} 13.975n 0 15.375n 0 15.475n {vdd}
++ 16.875n {vdd} 16.975n 0 18.375n 0 18.475n {vdd} 19.875n {vdd} 19.975n 0
++ 21.375n 0 21.475n {vdd} 22.875n {vdd} 22.975n 0
++ {first+0.5n} 0 {first+0.6n} {vdd})
+vdata_kit data_kit 0 pwl(0 {vdd}
++ {4.5n-kit_setup_rise} {vdd} {4.6n-kit_setup_rise} 0
++ {7.5n-kit_setup_fall} 0 {7.6n-kit_setup_fall} {vdd}
++ 7.875n {vdd} 7.975n 0 9.375n 0 9.475n {vdd}
++ {10.5n+kit_hold_rise} {vdd} {10.6n+kit_hold_rise} 0
++ 10.875n 0 10.975n {vdd} 12.375n {vdd} 12.475n 0
++ {13.5n+kit_hold_fall} 0 {13.6n+kit_hold_fall} {vdd}
++ 13.875n {vdd} 13.975n 0 15.375n 0 15.475n {vdd}
++ 16.875n {vdd} 16.975n 0 18.375n 0 18.475n {vdd} 19.875n {vdd} 19.975n 0
++ 21.375n 0 21.475n {vdd} 22.875n {vdd} 22.975n 0
++ {first+0.5n} 0 {first+0.6n} {vdd})
+
+* drivers
+xclock_aglet clock 0 0 driver_supply driver_supply clk_aglet sky130_fd_sc_hd__inv_1
+xdata_aglet data_aglet 0 0 driver_supply driver_supply d_aglet sky130_fd_sc_hd__inv_1
+xreset_aglet reset 0 0 driver_supply driver_supply reset_b_aglet sky130_fd_sc_hd__inv_1
+xclock_high clock 0 0 driver_supply driver_supply clk_high sky130_fd_sc_hd__inv_1
+xdata_high data_high 0 0 driver_supply driver_supply d_high sky130_fd_sc_hd__inv_1
+xreset_high reset 0 0 driver_supply driver_supply reset_b_high sky130_fd_sc_hd__inv_1
+xclock_kit clock 0 0 driver_supply driver_supply clk_kit sky130_fd_sc_hd__inv_1
+xdata_kit data_kit 0 0 driver_supply driver_supply d_kit sky130_fd_sc_hd__inv_1
+xreset_kit reset 0 0 driver_supply driver_supply reset_b_kit sky130_fd_sc_hd__inv_1
+
+* cells
+xaglet clk_aglet d_aglet reset_b_aglet 0 0 aglet_supply aglet_supply q_aglet DFFR_X1
+xhigh clk_high d_high reset_b_high 0 0 high_supply high_supply q_high DFFRH_X1
+xkit clk_kit d_kit reset_b_kit 0 0 kit_supply kit_supply q_kit sky130_fd_sc_hd__dfrtp_1
+
+* loads
+* 10 fF stands for four inv_1 inputs, 2.3 fF each in the kit's liberty
+cload_aglet q_aglet 0 10f
+cload_high q_high 0 10f
+cload_kit q_kit 0 10f
+
+.control
+set num_threads=1
+
+* brackets of the data offset
+* the boundaries found at tt and ss, with the schematics and with the extracted cells,
+* lie between -65 and 195 ps, and each bracket keeps 175 ps or more on either side
+let low_setup_rise = -0.15n
+let low_setup_fall = -0.1n
+let low_hold_rise = -0.3n
+let low_hold_fall = -0.3n
+
+* test slots
+* a test passes when Q is past half supply 1.1 times the settled clock-to-Q after CLK
+* and within a tenth of the supply of its rail 1.125 ns after the edge, where settled
+* means that D changed 1.125 ns before the edge
+let rising_setup_rise = 1
+let rising_setup_fall = 0
+let rising_hold_rise = 0
+let rising_hold_fall = 1
+let ahead_setup_rise = 1
+let ahead_setup_fall = 1
+let ahead_hold_rise = 0
+let ahead_hold_fall = 0
+foreach side aglet high kit
+  let next_edge = 4.5n
+  foreach test setup_rise setup_fall hold_rise hold_fall
+    set name = {$side}_{$test}
+    let edge_$name = next_edge
+    let low_$name = low_$test
+    let high_$name = low_$test + 0.5n
+    let next_edge = next_edge + 3n
+  end
+end
+
+* searches
+* step 0 checks the high ends and takes the other figures, step 1 checks the low ends,
+* and steps 2 to 10 halve each bracket nine times, to 0.98 ps
+* a figure is the offset at the pins in the last run that passed
+let step = 0
+repeat 11
+  foreach side aglet high kit
+    foreach test setup_rise setup_fall hold_rise hold_fall
+      set name = {$side}_{$test}
+      let now = (low_$name + high_$name)/2
+      if step eq 0
+        let now = high_$name
+      end
+      if step eq 1
+        let now = low_$name
+      end
+      let now_$name = now
+      alterparam $name = $&now
+    end
+  end
+  reset
+  if step eq 0
+    tran 5p 24n
+  else
+    tran 5p 14.75n
+  end
+  set run = $curplot
+
+  if step eq 0
+    foreach side aglet high kit
+      meas tran clkq_rise_$side trig v(clk_$side) val=$&half rise=1 td=21n targ v(q_$side) val=$&half rise=1 td=21n > /dev/null
+      meas tran clkq_fall_$side trig v(clk_$side) val=$&half rise=1 td=22.5n targ v(q_$side) val=$&half fall=1 td=22.5n > /dev/null
+      meas tran reset_$side trig v(reset_b_$side) val=$&half fall=1 td=15.5n targ v(q_$side) val=$&half fall=1 td=15.5n > /dev/null
+      meas tran charge_$side integ i(v$side) from=20.75n to=23.75n > /dev/null
+    end
+    setplot const
+    foreach side aglet high kit
+      let settled_rise_$side = {$run}.clkq_rise_$side
+      let settled_fall_$side = {$run}.clkq_fall_$side
+      let {$side}_clkq_rise_ps = settled_rise_$side*1e12
+      let {$side}_clkq_fall_ps = settled_fall_$side*1e12
+      let {$side}_clkq_avg_ps = (settled_rise_$side + settled_fall_$side)*0.5e12
+      let {$side}_reset_ps = {$run}.reset_$side*1e12
+      let {$side}_energy_fj = -{$run}.charge_$side*supply*0.5e15
+    end
+    setplot $run
+  end
+
+  foreach side aglet high kit
+    foreach test setup_rise setup_fall hold_rise hold_fall
+      set name = {$side}_{$test}
+      let test_edge = edge_$name
+      let since = test_edge - 0.9n
+      let until = test_edge + 1.125n
+      meas tran clock_time when v(clk_$side)=$&half rise=1 td=$&test_edge > /dev/null
+      meas tran data_time when v(d_$side)=$&half cross=1 td=$&since > /dev/null
+      let settled = rising_$test*settled_rise_$side + (1 - rising_$test)*settled_fall_$side
+      let late = clock_time + 1.1*settled
+      meas tran level_late find v(q_$side) at=$&late > /dev/null
+      meas tran level_end find v(q_$side) at=$&until > /dev/null
+      let high_pass = (level_late gt half)*(level_end gt 0.9*supply)
+      let low_pass = (level_late lt half)*(level_end lt 0.1*supply)
+      let pass_$name = rising_$test*high_pass + (1 - rising_$test)*low_pass
+      let offset_$name = ahead_$test*(clock_time - data_time) + (1 - ahead_$test)*(data_time - clock_time)
+    end
+  end
+
+  setplot const
+  foreach side aglet high kit
+    foreach test setup_rise setup_fall hold_rise hold_fall
+      set name = {$side}_{$test}
+      let pass = {$run}.pass_$name
+      if step eq 0
+        let bracketed_$name = pass
+        let offset_$name = {$run}.offset_$name
+      end
+      if step eq 1
+        let bracketed_$name = bracketed_$name*(1 - pass)
+      end
+      if step gt 1
+        if pass
+          let high_$name = now_$name
+          let offset_$name = {$run}.offset_$name
+        else
+          let low_$name = now_$name
+        end
+      end
+    end
+  end
+  destroy $run
+  let step = step + 1
+end
+
+* leakage
+* the steps may grow to a fiftieth of the run, so that the nodes between off fets,
+* which take hundreds of microseconds to settle, reach their DC levels within a hold
+let longest = second/50
+let finish = second + 1n
+tran 1n $&finish 0 $&longest
+set run = $curplot
+foreach side aglet high kit
+  meas tran high_$side find i(v$side) at=$&first > /dev/null
+  meas tran low_$side find i(v$side) at=$&second > /dev/null
+end
+setplot const
+foreach side aglet high kit
+  let {$side}_leak1_pa = -{$run}.high_$side*1e12
+  let {$side}_leak0_pa = -{$run}.low_$side*1e12
+end
+destroy $run
+
+* setup and hold figures
+* a search whose ends do not hold its boundary prints no figure and an error line
+foreach side aglet high kit
+  foreach test setup_rise setup_fall hold_rise hold_fall
+    set name = {$side}_{$test}
+    if bracketed_$name
+      let {$side}_{$test}_ps = offset_$name*1e12
+    else
+      echo Error: the $test search of $side has no boundary between its ends
+    end
+  end
+end
+
+let ratio_clkq_rise = aglet_clkq_rise_ps/kit_clkq_rise_ps
+let ratio_clkq_fall = aglet_clkq_fall_ps/kit_clkq_fall_ps
+let ratio_clkq_avg = aglet_clkq_avg_ps/kit_clkq_avg_ps
+let ratio_reset = aglet_reset_ps/kit_reset_ps
+let ratio_energy = aglet_energy_fj/kit_energy_fj
+let ratio_leak1 = aglet_leak1_pa/kit_leak1_pa
+let ratio_leak0 = aglet_leak0_pa/kit_leak0_pa
+foreach test setup_rise setup_fall hold_rise hold_fall
+  if bracketed_aglet_$test & bracketed_kit_$test
+    let ratio_$test = aglet_{$test}_ps/kit_{$test}_ps
+  end
+end
+let high_ratio_clkq_rise = high_clkq_rise_ps/kit_clkq_rise_ps
+let high_ratio_clkq_fall = high_clkq_fall_ps/kit_clkq_fall_ps
+let high_ratio_clkq_avg = high_clkq_avg_ps/kit_clkq_avg_ps
+let high_ratio_reset = high_reset_ps/kit_reset_ps
+let high_ratio_energy = high_energy_fj/kit_energy_fj
+let high_ratio_leak1 = high_leak1_pa/kit_leak1_pa
+let high_ratio_leak0 = high_leak0_pa/kit_leak0_pa
+foreach test setup_rise setup_fall hold_rise hold_fall
+  if bracketed_high_$test & bracketed_kit_$test
+    let high_ratio_$test = high_{$test}_ps/kit_{$test}_ps
+  end
+end
+
+print aglet_clkq_rise_ps aglet_clkq_fall_ps aglet_clkq_avg_ps aglet_reset_ps
+print aglet_setup_rise_ps aglet_setup_fall_ps aglet_hold_rise_ps aglet_hold_fall_ps
+print aglet_energy_fj aglet_leak1_pa aglet_leak0_pa
+print high_clkq_rise_ps high_clkq_fall_ps high_clkq_avg_ps high_reset_ps
+print high_setup_rise_ps high_setup_fall_ps high_hold_rise_ps high_hold_fall_ps
+print high_energy_fj high_leak1_pa high_leak0_pa
+print kit_clkq_rise_ps kit_clkq_fall_ps kit_clkq_avg_ps kit_reset_ps
+print kit_setup_rise_ps kit_setup_fall_ps kit_hold_rise_ps kit_hold_fall_ps
+print kit_energy_fj kit_leak1_pa kit_leak0_pa
+print ratio_clkq_rise ratio_clkq_fall ratio_clkq_avg ratio_reset
+print ratio_setup_rise ratio_setup_fall ratio_hold_rise ratio_hold_fall
+print ratio_energy ratio_leak1 ratio_leak0
+print high_ratio_clkq_rise high_ratio_clkq_fall high_ratio_clkq_avg high_ratio_reset
+print high_ratio_setup_rise high_ratio_setup_fall high_ratio_hold_rise high_ratio_hold_fall
+print high_ratio_energy high_ratio_leak1 high_ratio_leak0
+.endc
+.end
