@@ -12,7 +12,8 @@ abutment check once DFFR_X1 joined the library, K1 and K2 by the
 kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
 drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
 M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
-their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1,
+their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1, L7
+while SYNC2R_X1 was drawn,
 C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when
 SYNC2R_X1 was characterised. G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its
 part, SYNC2R_X1's MTBF, is built.
@@ -417,6 +418,18 @@ A row's status says whether its test or run exists in the project yet.
        escape north left D without an access point, and one west left s1 with no path.
      - tests/route.test (keepout-1.2 to 1.5); the block flow's detailed route, with DFFRH_X1 in the
        block, in every CI run
+     - exists
+   * - L7
+     - medium
+     - layout/route.tcl keeps room round each pin only for other nets, so SYNC2R_X1's joining CLK route
+       landed an mcon over the first stage's CLK pin square. Magic trimmed the pin's label to the li1
+       left beside the contact (9.390 to 9.515 by 3.485 to 3.555 um), and make check-views failed the
+       pin as off its track crossing.
+     - layout/sync2r.tcl gives the router each pin square as a place where no mcon may overlap (a
+       mcon_off shape, which aglet::route::cut_map bars for cut centres that would overlap it, and allows
+       a touching cut); the joining nets were routed again in the same order.
+     - tests/sync2r.test (sync2r-1.5 to 1.7 on the committed routes), tests/route.test (cut-1.1 to 1.3),
+       make check-views in every CI run
      - exists
    * - M1
      - high

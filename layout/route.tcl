@@ -85,15 +85,21 @@ proc aglet::route::paint_map {rows_var x1 y1 x2 y2 nx ny} {
     }
 }
 
+# Grid points where a cut of the kind may not be centred: within its spacing
+# of another cut, or over a shape of layer KIND_off, which a cut may touch
+# but not overlap.
 proc aglet::route::cut_map {board kind nx ny} {
     variable cut_half
     variable cut_space
     set rows [lrepeat $ny [string repeat 0 $nx]]
     set d [expr {[dict get $cut_space $kind] + [dict get $cut_half $kind] - 1}]
+    set off [expr {[dict get $cut_half $kind] - 1}]
     foreach shape $board {
         lassign $shape l n x1 y1 x2 y2
         if {$l eq $kind} {
             paint_map rows [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}] $nx $ny
+        } elseif {$l eq "${kind}_off"} {
+            paint_map rows [expr {$x1 - $off}] [expr {$y1 - $off}] [expr {$x2 + $off}] [expr {$y2 + $off}] $nx $ny
         }
     }
     return $rows

@@ -97,6 +97,16 @@ proc aglet::sync2r::fixed_shapes {} {
                 [$r3 [expr {$x2 + $offset}]] [$r3 $y2] $terminal]
         }
     }
+
+    # No mcon of the joining nets overlaps a pin's li1 square, their own
+    # either, because Magic trims the pin's label to the li1 that a contact
+    # leaves, off its track crossing.
+    set half [expr {$rule(mcon.1) / 2.0}]
+    foreach pin [pins] {
+        lassign $pin net x y
+        lappend shapes [list mcon_off pin_$net [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y - $half}]] \
+            [format %.3f [expr {$x + $half}]] [format %.3f [expr {$y + $half}]] pin]
+    }
     return $shapes
 }
 

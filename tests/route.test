@@ -6,6 +6,25 @@ source [file join [file dirname [file normalize [info script]]] .. layout route.
 # lengths in 5 nm units: li1 wires are 34 wide and keep 34 apart, so a wire's
 # centre must stay 51 from another net's li1
 
+# an mcon is 34 units square and keeps 38 from another: its centre stays 55
+# from another cut, and 17 from a shape it must not overlap
+
+test cut-1.1 {an mcon centre 55 from another cut is free, 54 is not} -body {
+    set map [aglet::route::cut_map {{mcon other 100 100 134 134}} mcon 300 300]
+    list [string index [lindex $map 117] 189] [string index [lindex $map 117] 188]
+} -result {0 1}
+
+test cut-1.2 {an mcon may touch a place for no mcon, on either side, but not overlap it} -body {
+    set map [aglet::route::cut_map {{mcon_off pin 100 100 134 134}} mcon 300 300]
+    list [string index [lindex $map 117] 151] [string index [lindex $map 117] 150] \
+        [string index [lindex $map 117] 83] [string index [lindex $map 117] 84]
+} -result {0 1 0 1}
+
+test cut-1.3 {a place for no mcon does not bar a via1} -body {
+    set map [aglet::route::cut_map {{mcon_off pin 100 100 134 134}} via1 300 300]
+    string first 1 [join $map ""]
+} -result {-1}
+
 test blocked-1.1 {a wire centre 51 from another net's shape is free, 50 is not} -body {
     set board {{li other 100 100 120 180}}
     set map [aglet::route::blocked $board li mine 17 300 300]

@@ -41,6 +41,40 @@ test sync2r-1.4 {the second floorplan's shapes are shifted by its offset} -body 
     list [format %.3f [expr {[lindex $moved 2] - [lindex $first 2]}]] [expr {[lindex $moved 3] == [lindex $first 3]}]
 } -result {4.600 1}
 
+# the area, um2, in which any mcon of the given routes overlaps a pin's li1 square
+proc pin_overlap {routes pin} {
+    lassign $pin net x y
+    set area 0.0
+    foreach {route shapes} $routes {
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer ne "viali"} {
+                continue
+            }
+            set dx [expr {min($x2, $x + 0.085) - max($x1, $x - 0.085)}]
+            set dy [expr {min($y2, $y + 0.085) - max($y1, $y - 0.085)}]
+            if {$dx > 1e-9 && $dy > 1e-9} {
+                set area [expr {$area + $dx * $dy}]
+            }
+        }
+    }
+    return $area
+}
+
+test sync2r-1.5 {no mcon of the joining routes overlaps a pin's square} -body {
+    lmap pin [aglet::sync2r::pins] {pin_overlap $aglet::sync2r::routes $pin}
+} -result {0.0 0.0 0.0 0.0}
+
+test sync2r-1.6 {an mcon 5 nm into a pin's square is caught, one that touches it is not} -body {
+    set pin {CLK 9.43 3.57}
+    list [format %.4f [pin_overlap {CLK {{viali 9.18 3.555 9.35 3.725}}} $pin]] \
+        [pin_overlap {CLK {{viali 9.175 3.555 9.345 3.725}}} $pin]
+} -result {0.0005 0.0}
+
+test sync2r-1.7 {the router sees each pin square as a place for no mcon} -body {
+    lsort [lmap shape [lsearch -all -inline -index 0 -exact [aglet::sync2r::fixed_shapes] mcon_off] {lrange $shape 1 5}]
+} -result {{pin_CLK 9.345 3.485 9.515 3.655} {pin_D 6.585 1.105 6.755 1.275} {pin_Q 0.145 2.465 0.315 2.635} {pin_RESET_B 8.425 3.825 8.595 3.995}}
+
 test sync2r-2.1 {pins: D, CLK and RESET_B of the first stage, Q of the second} -body {
     aglet::sync2r::pins
 } -result {{CLK 9.43 3.57 1 input} {D 6.67 1.19 2 input} {RESET_B 8.51 3.91 3 input} {Q 0.23 2.55 8 output}}
