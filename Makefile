@@ -26,7 +26,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
 
 # DFFR_X1's and DFFRH_X1's signal routes, committed as layout/dffr_routes.tcl
 # and layout/dffrh_routes.tcl, and the nets that join them in SYNC2R_X1
-# (layout/sync2r_routes.tcl); the flops take about 25 and 45 CPU-minutes, so
+# (layout/sync2r_routes.tcl); they take about 25, 45 and 6 CPU-minutes, so
 # they run only when asked
 routes:
 	tclsh layout/route.tcl dffr

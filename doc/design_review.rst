@@ -6,17 +6,16 @@ covers it. R1 to R12 come from the first review of the plan. S1 to S5 come from 
 cases were found by reading the plan; each concerns a part that is not built yet, so none has been
 simulated, and each stands on signoff/pending with its rule. F1 to F5 come from the review of the width
 change, and W1 is that change itself. P1 was found by the project's own test of the generators at the ends
-of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's, C2 and
-C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by signoff's
-abutment check once DFFR_X1 joined the library, K1 and K2 by the
-kit-comparison benches, B1 and L2 by the first routed block, and C4, B2, B3 and L3 while the tie and
-drive cells were added and joined the block, C5 while the flop searches were made cheaper, M1 and
-M2 by the metastability bench while it was built, C6 and C7 when the flop runs were shortened and
-their time steps freed, L4 and L5 while DFFRH_X1 was drawn, L6 when the block first used DFFRH_X1, L7
-while SYNC2R_X1 was drawn,
-C8 and C9 when the characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when
-SYNC2R_X1 was characterised. G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its
-part, SYNC2R_X1's MTBF, is built.
+of their ranges. C1 was found while building the characteriser, by comparing its figures with signoff's,
+C2 and C3 while building the flip-flop's sequential characterisation, L1 while drawing DFFR_X1, A1 by
+signoff's abutment check once DFFR_X1 joined the library, K1 and K2 by the kit-comparison benches, B1 and
+L2 by the first routed block, and C4, B2, B3 and L3 while the tie and drive cells were added and joined
+the block, C5 while the flop searches were made cheaper, M1 and M2 by the metastability bench while it was
+built, C6 and C7 when the flop runs were shortened and their time steps freed, L4 and L5 while DFFRH_X1
+was drawn, L6 when the block first used DFFRH_X1, L7 while SYNC2R_X1 was drawn, C8 and C9 when the
+characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when SYNC2R_X1 was characterised.
+G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its part, SYNC2R_X1's
+MTBF, is built.
 
 A row's status says whether its test or run exists in the project yet.
 

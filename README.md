@@ -135,8 +135,10 @@ instantiates the two flops' schematics, so the netlist has no copy of either. la
 DFFRH_X1's floorplan with its committed routes 4.6 um to the right of DFFR_X1's, in 22 sites (55.05 um2,
 against 50.05 um2 for two dfrtp_1), with the rails, wells and implants drawn once across the cell. The two
 floorplans' shapes go to layout/route.tcl as fixed shapes, each stage's inner nets under their extracted
-names (x1_m1 and so on), and it routes only the nets that join the stages, q1, CLK and RESET_B, in about 5
-CPU-minutes (layout/sync2r_routes.tcl). The supplies join where the rails abut. D, CLK and RESET_B are the
+names (x1_m1 and so on), and it routes only the nets that join the stages, q1, CLK and RESET_B, in about 6
+CPU-minutes (layout/sync2r_routes.tcl). The supplies join where the rails abut. No mcon of these routes may
+overlap a pin's li1 square, because Magic then trims the pin's label off its track crossing (design review
+L7). D, CLK and RESET_B are the
 first stage's pins and Q the second's, and q1 is labelled, without a port, on x2's D pad, so that benches
 can probe it. DFFR_X1's and DFFRH_X1's GDS are the same after the draw code was split into frame and body.
 
