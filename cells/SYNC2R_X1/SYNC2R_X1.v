@@ -21,12 +21,12 @@ module SYNC2R_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
 
     // aglet__tt_025C_1v80, input slew 0.05 ns, load 0.01 pF
     specify
-        (posedge CLK => (Q +: D)) = (0.4368, 0.3978);
+        (posedge CLK => (Q +: D)) = (0.4369, 0.3977);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2365, 0.2365);
         $setuphold(posedge CLK, posedge D, 0.0503, -0.0251);
-        $setuphold(posedge CLK, negedge D, 0.1458, -0.0217);
+        $setuphold(posedge CLK, negedge D, 0.1457, -0.0217);
         $recrem(posedge RESET_B, posedge CLK, -0.1802, 0.2181);
-        $width(posedge CLK, 0.2191);
+        $width(posedge CLK, 0.2185);
         $width(negedge CLK, 0.3293);
         $width(negedge RESET_B, 0.2861);
     endspecify

@@ -251,12 +251,27 @@ reports/kit_comparison.md. The comparison is by simulation only, because the kit
 
 benches/kit_dffr.sp places DFFR_X1 and DFFRH_X1 beside sky130_fd_sc_hd__dfrtp_1 in the same way, with CLK,
 D and RESET_B each through its own inv_1. Each cell has its own D source, so that the three cells' setup and
-hold tests run in the same time slots and dfrtp_1 is simulated once for both. It prints clock-to-Q, RESET_B-to-Q, the energy of a clock cycle in which D and Q
-toggle, leakage holding Q high and low, and setup and hold of D rising and falling. The bench finds setup and
-hold by bisection in its own .control block, with the characteriser's definition, and reads the offsets at
-the cells' pins. At tt, both extracted, DFFR_X1's mean clock-to-Q is 408.5 ps against dfrtp_1's 409.1 ps, its
-setup of D rising 49 ps against 71 ps and of D falling 118 ps against 103 ps, and it leaks 14 to 56 times as
-much, because its pfets are not hvt either (reports/kit_comparison.md).
+hold tests run in the same time slots and dfrtp_1 is simulated once for both. It prints clock-to-Q,
+RESET_B-to-Q, the energy of a clock cycle in which D and Q toggle, leakage holding Q high and low, and setup
+and hold of D rising and falling. The bench finds setup and hold by bisection in its own .control block and
+reads the offsets at the cells' pins. A test passes when Q is past half supply once clock-to-Q has grown by
+10%, stays past half to the end of its slot and ends within a tenth of the supply of its rail. The bench
+steps under chgtol=1e-17, as the characteriser does, because at ngspice's default a run of largest steps
+could end 2e-22 s short of a source corner and stop the run (time step too small). A run that stops early,
+or a measure that fails, marks its searches broken, and a broken search prints an error line and no figure
+(design review K2). tests/benches.test runs the bench at tt with steps of at most 5 ps and 1 ps and holds
+every hold figure within 2 ps, and shows the bench as it was before the repair
+(tests/cases/benches/kit_dffr_unrepaired.sp) failing the same comparison. In the signoff run at 6f9106e
+(reports/kit_comparison.md), at tt, DFFR_X1's mean clock-to-Q is 408.4 ps against dfrtp_1's 409.1 ps, its
+setup of D rising 50.3 ps against 72.1 ps and of D falling 119.0 ps against 103.2 ps, its hold of D rising
+-14.9 ps against -40.7 ps, and it leaks 14 to 56 times as much, because its pfets are not hvt either.
+
+benches/kit_sync2r.sp places SYNC2R_X1 beside two dfrtp_1 in series in the same way, each flip-flop with its
+own inv_1 on CLK and RESET_B. Setup and hold are judged at the first stage's output (q1, or the first
+dfrtp_1's Q), and clock-to-Q is the second stage's, and the search and its guards are those of
+benches/kit_dffr.sp. At tt in the same run SYNC2R_X1's mean clock-to-Q is 429.0 ps against 409.1 ps, its
+setup of D rising 36.3 ps against 75.9 ps and of D falling 114.8 ps against 104.2 ps, and it draws 183.1 fJ a
+clock cycle against 183.3 fJ.
 
 benches/kit_inv4.sp and kit_buf8.sp place INV_X4 and BUF_X8 beside sky130_fd_sc_hd__inv_1 and beside the
 kit's cell of the same drive (inv_4 or buf_8), each driven as in the gate benches. Every cell is simulated
@@ -311,16 +326,16 @@ After placement the inverter on the clock is resized to INV_X4, and the clock tr
 one tree for the rising-edge flops and one behind the inverter. OpenROAD balances the two trees' latency
 with BUF_X8 delay buffers and an INV_X4 dummy load. Signals route on met1 to met4. The detailed router
 stops after 12 passes, and any violation it leaves fails the flow. FILL1 then fills every gap, so the
-N-well and implants run unbroken along each row. The figures below come from `make block` at 1fb672d
+N-well and implants run unbroken along each row. The figures below come from `make block` in `make signoff` at 6f9106e
 (build/block/summary and the router's log).
 
 | figure | value |
 |---|---|
-| logic cells | 69: 16 DFFR_X1, DFFRH_X1, 11 INV_X1, 10 NAND2_X1, 15 NOR2_X1, 2 INV_X4, 12 BUF_X8, TIEHI, TIELO |
-| TAP and FILL1 | 12 and 344 |
-| cell area | 910.87 um2, 50.6% of the core |
+| logic cells | 70: 16 DFFR_X1, DFFRH_X1, SYNC2R_X1, 12 INV_X1, 10 NAND2_X1, 15 NOR2_X1, INV_X4, 12 BUF_X8, TIEHI, TIELO |
+| TAP and FILL1 | 12 and 322 |
+| cell area | 965.93 um2, 53.6% of the core |
 | farthest point from a tap | 14.03 um |
-| signal wire | 1,427 um (469 on met1, 580 on met2, 346 on met3, 30 on met4), 484 vias |
+| signal wire | 1,346 um (560 on met1, 576 on met2, 208 on met3), 470 vias |
 
 signoff's routed check reads build/block/final.odb and final.gds. It finds every row cell in the block as
 it is now drawn, and the GDS clean in Magic's and KLayout's DRC and matching the database in LVS. It does
@@ -386,8 +401,31 @@ hand check in tests/meta.test takes DFFR_X1's master from its schematic at tt wi
 balance point (m1 at 0.866 V, m2 at 0.837 V) and solves det(G + sC) = 0 from the latch's admittances at
 10 MHz. It gives 49.4 ps (gm of 111 uS over 4.2 fF), against 63.9 ps fitted on the extracted cell (the
 figure in reports/kit_comparison.md, which the check reads), which adds the wiring capacitance. With six
-copies the bench takes about 4.3 CPU-minutes at tt in one ngspice (`signoff sim signoff/aglet.toml meta
---corner tt_025C_1v80` on the tree of 95213fc).
+copies the bench took about 4.3 CPU-minutes at tt in one ngspice (`signoff sim signoff/aglet.toml meta
+--corner tt_025C_1v80` on the tree of 95213fc), and with SYNC2R_X1's two copies it takes about 7 to 8.
+
+SYNC2R_X1's first stage is measured in the same bench at q1, with the master's difference read from x1_m1
+less x1_m2. In the signoff run at 6f9106e its tau is 49.3 ps (D rising) and 48.4 ps (D falling) at tt and
+77.8 and 80.7 ps at ss, 0.65 and 0.42 to 0.44 times dfrtp_1's, and the growth method agrees within 5%.
+char/meta.tcl also writes each side's intercept c, its nominal clock-to-Q t_cq (100 ps past t0) and its
+window T_w = 2 exp((c - t_cq) / tau), read at that t_cq and counting both sides of t0, so that it does not
+depend on the unit of d (design review G5). char/mtbf.tcl gives MTBF = exp(t_r / tau) / (T_w f_clock f_data),
+with t_r = 1 / f_clock - t_cq - t_su, where t_su is the second stage's setup from the kit benches (DFFR_X1's,
+or dfrtp_1's for two dfrtp_1 in series, the larger D edge), and takes the D edge with the lower MTBF:
+
+| corner | clock / data | SYNC2R_X1 | two dfrtp_1 |
+|---|---|---|---|
+| tt_025C_1v80 | 100 / 10 MHz | 2.90e+79 s | 2.79e+50 s |
+| tt_025C_1v80 | 50 / 1 MHz | 6.60e+168 s | 1.43e+109 s |
+| ss_100C_1v60 | 100 / 10 MHz | 8.02e+44 s | 4.45e+16 s |
+| ss_100C_1v60 | 50 / 1 MHz | 1.04e+100 s | 3.92e+41 s |
+
+tests/meta.test (meta-6.1) checks the window against a second simulation. It finds t0 for SYNC2R_X1 alone at
+tt in its own deck, fits tau, c and t_cq, and for t_r = 230 ps simulates the predicted failing offset
+d = T_w/2 exp(-t_r / tau), about 70 fs, on each side of t0. Clock-to-Q at q1 must lie within 5% of t_cq + t_r
+on both sides. On the side where q1 keeps its old value the test takes the master's resolution time plus the
+master-to-q1 delay of the other side. A window without its factor of 2 reads 5.5% off, and swapped sides
+fail the measure at t0 + d.
 
 ### DFFRH_X1 sizing study
 

@@ -66,7 +66,7 @@ Leakage of DFFRH_X1 over its kit counterpart's, from the kit-comparison benches 
 | figure | kit cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | leakage, Q high | sky130_fd_sc_hd__dfrtp_1 | 30.97 | 162.8 |
-| leakage, Q low | sky130_fd_sc_hd__dfrtp_1 | 77.89 | 373.3 |
+| leakage, Q low | sky130_fd_sc_hd__dfrtp_1 | 77.89 | 373.2 |
 
 The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.
 
@@ -76,7 +76,7 @@ Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_compa
 
 | corner | figure | DFFRH_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
 |---|---|---|---|
-| tt_025C_1v80 | tau, D rising (ps) | 48.91 | 0.6465 |
-| tt_025C_1v80 | tau, D falling (ps) | 47.77 | 0.6448 |
-| ss_100C_1v60 | tau, D rising (ps) | 77.70 | 0.4214 |
-| ss_100C_1v60 | tau, D falling (ps) | 78.59 | 0.4278 |
+| tt_025C_1v80 | tau, D rising (ps) | 48.93 | 0.6467 |
+| tt_025C_1v80 | tau, D falling (ps) | 47.79 | 0.6443 |
+| ss_100C_1v60 | tau, D rising (ps) | 77.06 | 0.4182 |
+| ss_100C_1v60 | tau, D falling (ps) | 78.62 | 0.4280 |

@@ -76,7 +76,7 @@ Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_compa
 
 | corner | figure | DFFR_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
 |---|---|---|---|
-| tt_025C_1v80 | tau, D rising (ps) | 63.86 | 0.8440 |
-| tt_025C_1v80 | tau, D falling (ps) | 62.75 | 0.8470 |
-| ss_100C_1v60 | tau, D rising (ps) | 116.6 | 0.6325 |
-| ss_100C_1v60 | tau, D falling (ps) | 121.4 | 0.6610 |
+| tt_025C_1v80 | tau, D rising (ps) | 64.08 | 0.8470 |
+| tt_025C_1v80 | tau, D falling (ps) | 62.14 | 0.8378 |
+| ss_100C_1v60 | tau, D rising (ps) | 116.7 | 0.6331 |
+| ss_100C_1v60 | tau, D falling (ps) | 126.4 | 0.6883 |

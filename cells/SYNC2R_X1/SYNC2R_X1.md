@@ -11,8 +11,8 @@ SYNC2R_X1 is a synchroniser of two D flip-flops in series, for one asynchronous 
 
 | pin | direction | function | capacitance at tt_025C_1v80 (fF) | capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
-| CLK | input | | 4.74 | 4.70 |
-| D | input | | 1.60 | 1.55 |
+| CLK | input | | 4.73 | 4.70 |
+| D | input | | 1.60 | 1.54 |
 | RESET_B | input | | 7.95 | 7.82 |
 | Q | output | IQ | | |
 
@@ -35,10 +35,10 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | setup, D rising (ps) | 50.3 | 91.4 |
 | setup, D falling (ps) | 146 | 216 |
 | hold, D rising (ps) | -25.1 | -48.0 |
-| hold, D falling (ps) | -21.7 | -19.4 |
+| hold, D falling (ps) | -21.7 | -19.3 |
 | recovery, RESET_B rising (ps) | -180 | -256 |
 | removal, RESET_B rising (ps) | 218 | 311 |
-| pulse width, CLK high (ps) | 219 | 354 |
+| pulse width, CLK high (ps) | 219 | 353 |
 | pulse width, CLK low (ps) | 329 | 503 |
 | pulse width, RESET_B low (ps) | 286 | 408 |
 | leakage, !CLK&!D&!RESET_B&!Q (pW) | 2191 | 13605 |
@@ -61,4 +61,39 @@ The internal energy excludes the load's CV2 and leakage. The delay at other load
 
 ## Against the kit
 
-The kit-comparison bench prints no leakage ratio for SYNC2R_X1, because neither it nor the kit's cell draws a current that ngspice resolves with the output unloaded.
+Leakage of SYNC2R_X1 over its kit counterpart's, from the kit-comparison benches (reports/kit_comparison.md):
+
+| figure | kit cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| leakage, Q high | two sky130_fd_sc_hd__dfrtp_1 | 22.47 | 117.8 |
+| leakage, Q low | two sky130_fd_sc_hd__dfrtp_1 | 66.8 | 326.1 |
+
+The pull-ups are sky130_fd_pr__pfet_01v8, which the template fixes for both sides, where the kit's cells use pfet_01v8_hvt, so a state that leaves a pfet off leaks far more than the kit's.
+
+## Metastability
+
+The first stage's figures, measured at q1 in signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), are its time constant tau, the slope of clock-to-Q against the log of the data-to-clock offset d past the balance point t0, and its window T_w. With the fit written t_cq(d) = c - tau ln(d), T_w = 2 exp((c - t_cq) / tau) is read at the nominal clock-to-Q t_cq, 100 ps past t0, and counts both sides of t0.
+
+| corner | figure | SYNC2R_X1 | ratio to sky130_fd_sc_hd__dfrtp_1 |
+|---|---|---|---|
+| tt_025C_1v80 | tau, D rising (ps) | 49.32 | 0.6520 |
+| tt_025C_1v80 | tau, D falling (ps) | 48.37 | 0.6522 |
+| tt_025C_1v80 | window T_w, D rising (ps) | 12.45 | 1.035 |
+| tt_025C_1v80 | window T_w, D falling (ps) | 59.55 | 2.293 |
+| tt_025C_1v80 | clock-to-Q t_cq, D rising (ps) | 392.0 | 0.9821 |
+| tt_025C_1v80 | clock-to-Q t_cq, D falling (ps) | 344.1 | 0.8204 |
+| ss_100C_1v60 | tau, D rising (ps) | 77.78 | 0.4221 |
+| ss_100C_1v60 | tau, D falling (ps) | 80.70 | 0.4394 |
+| ss_100C_1v60 | window T_w, D rising (ps) | 26.73 | 1.451 |
+| ss_100C_1v60 | window T_w, D falling (ps) | 80.40 | 1.235 |
+| ss_100C_1v60 | clock-to-Q t_cq, D rising (ps) | 621.8 | 0.9085 |
+| ss_100C_1v60 | clock-to-Q t_cq, D falling (ps) | 551.0 | 0.7525 |
+
+The mean time between failures is MTBF = exp(t_r / tau) / (T_w f_clock f_data). The resolution time t_r = 1 / f_clock - t_cq - t_su is what the first stage has to resolve, where t_su is the second stage's setup (DFFR_X1's from benches/kit_dffr.sp, the larger of its two D edges). Each MTBF is that of the D edge that gives the lower one. Two sky130_fd_sc_hd__dfrtp_1 in series, with that cell's own figures, are given for comparison:
+
+| corner | clock (MHz) | data (MHz) | SYNC2R_X1 (s) | two sky130_fd_sc_hd__dfrtp_1 (s) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 100 | 10 | 2.90e+79 | 2.79e+50 |
+| tt_025C_1v80 | 50 | 1 | 6.60e+168 | 1.43e+109 |
+| ss_100C_1v60 | 100 | 10 | 8.02e+44 | 4.45e+16 |
+| ss_100C_1v60 | 50 | 1 | 1.04e+100 | 3.92e+41 |
