@@ -300,7 +300,8 @@ proc aglet::char::meta_lines {name report} {
             "Time constant tau from signoff's runs of benches/meta_dffr.sp (reports/kit_comparison.md), the slope of clock-to-Q against the log of the data-to-clock offset past the balance point:" ""] $table]
     }
 
-    set mtbf [lsearch -all -inline -index 3 -exact [mtbf_rows $report] $name]
+    set all [mtbf_rows $report]
+    set mtbf [lsearch -all -inline -index 3 -exact $all $name]
     if {![llength $mtbf]} {
         error "$name: the kit comparison has its window but no MTBF table"
     }
@@ -311,7 +312,7 @@ proc aglet::char::meta_lines {name report} {
     lappend lines "| corner | clock (MHz) | data (MHz) | $name (s) | two $kit (s) |" "|---|---|---|---|---|"
     foreach row $mtbf {
         lassign $row corner clock data - - - - - seconds
-        set others [lmap other [mtbf_rows $report] {
+        set others [lmap other $all {
             lassign $other other_corner other_clock other_data design
             if {$other_corner ne $corner || $other_clock ne $clock || $other_data ne $data || $design ne "two $kit"} {
                 continue

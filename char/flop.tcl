@@ -193,10 +193,8 @@ proc aglet::char::flop::prepare {pins value {depth 1}} {
 proc aglet::char::flop::prepare_stages {pins values {high 0}} {
     variable quick_slew
     lassign $pins clock data reset
-    set reset_wave [list 0 [list [list 0.05e-9 $quick_slew 1]]]
     if {!$high && 1 ni $values} {
-        set waves [dict create $clock [list 0 {}] $data [list 0 {}] $reset $reset_wave]
-        return [list $waves 0.2e-9]
+        return [prepare $pins 0]
     }
     set n [llength $values]
     set level [lindex $values end]
@@ -217,7 +215,7 @@ proc aglet::char::flop::prepare_stages {pins values {high 0}} {
         }
     }
     set waves [dict create $clock [list 0 $clock_edges] $data [list [lindex $values end] $data_edges] \
-        $reset $reset_wave]
+        $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
     list $waves [expr {$rise + 1.15e-9}]
 }
 
@@ -233,12 +231,11 @@ proc aglet::char::flop::pins {cell} {
 
 # the inner nets of the stages before the last, and the number of stages
 proc aglet::char::flop::through {cell} {
-    set flop [dict get $cell flop]
-    expr {[dict exists $flop through] ? [dict get $flop through] : {}}
+    lmap stage [lrange [aglet::char::flop_stages [dict get $cell flop]] 0 end-1] {lindex $stage 2}
 }
 
 proc aglet::char::flop::depth {cell} {
-    expr {[llength [through $cell]] + 1}
+    llength [aglet::char::flop_stages [dict get $cell flop]]
 }
 
 proc aglet::char::flop::output_node {cell} {
@@ -249,7 +246,7 @@ proc aglet::char::flop::output_node {cell} {
 proc aglet::char::flop::first_node {cell} {
     set nets [through $cell]
     if {[llength $nets]} {
-        return xdut.[lindex $nets 0]
+        return [inner_node [lindex $nets 0]]
     }
     output_node $cell
 }
@@ -1156,7 +1153,7 @@ proc aglet::char::flop::state_job {cell deck vdd state nets} {
     set names {}
     set k 0
     foreach net [concat [list $output] $nets] {
-        set path [expr {$net eq $output ? [aglet::char::node $net] : "xdut.[string tolower $net]"}]
+        set path [expr {$net eq $output ? [aglet::char::node $net] : [inner_node $net]}]
         lappend commands "meas tran net$k find v($path) at=$stop"
         lappend names net$k
         incr k
@@ -1173,7 +1170,7 @@ proc aglet::char::flop::leak_job {cell deck vdd state_job values path} {
     set nodesets {}
     set k 0
     foreach net [dict get $state_job nets] {
-        set node [expr {$net eq $output ? [aglet::char::node $net] : "xdut.[string tolower $net]"}]
+        set node [expr {$net eq $output ? [aglet::char::node $net] : [inner_node $net]}]
         lappend nodesets "v($node)=[dict get $values net$k]"
         incr k
     }

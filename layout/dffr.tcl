@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 namespace eval aglet::dffr {
-    variable here [file dirname [file normalize [info script]]]
     variable sites 10
     variable routes {}
 
@@ -273,14 +272,9 @@ proc aglet::dffr::body {} {
     }
 }
 
-# a floorplan's committed routes, layout/NAME_routes.tcl, where they exist
 proc aglet::dffr::load_routes {name} {
-    variable here
     variable routes {}
-    set path [file join $here ${name}_routes.tcl]
-    if {[file exists $path]} {
-        uplevel #0 [list source $path]
-    }
+    aglet::layout::source_routes $name
 }
 
 aglet::dffr::load_routes dffr

@@ -1,11 +1,16 @@
+# A floorplan file sources this one again, so the cell being drawn, its
+# width and the x offset of the floorplan being drawn in it (a cell of two
+# floorplans draws the second one shifted) keep their values when it does.
 namespace eval aglet::layout {
     variable here [file dirname [file normalize [info script]]]
-    variable cell ""
-    variable width 0
-
-    # x of the floorplan being drawn in the cell, um; a cell of two
-    # floorplans draws the second one shifted
-    variable offset 0.0
+    variable cell
+    variable width
+    variable offset
+    if {![info exists cell]} {
+        set cell ""
+        set width 0
+        set offset 0.0
+    }
 }
 
 source [file join $aglet::layout::here .. tech template.tcl]
@@ -33,6 +38,15 @@ proc aglet::layout::paint_rect {layer x1 y1 x2 y2} {
     }
     setbox $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# a cell's committed routes, layout/NAME_routes.tcl, where they exist
+proc aglet::layout::source_routes {name} {
+    variable here
+    set path [file join $here ${name}_routes.tcl]
+    if {[file exists $path]} {
+        uplevel #0 [list source $path]
+    }
 }
 
 proc aglet::layout::round3 {value} {

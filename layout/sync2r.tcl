@@ -31,14 +31,11 @@ proc aglet::sync2r::stage {name} {
     error "no stage $name"
 }
 
-# The floorplan's procs and its committed routes in aglet::dffr. Sourcing
-# it sources layout.tcl again, which would reset the cell being drawn.
+# the floorplan's procs and its committed routes in aglet::dffr
 proc aglet::sync2r::load {floorplan} {
     variable here
     namespace eval ::aglet::dffr {variable routes {}}
-    set kept [lmap name {cell width offset} {set aglet::layout::$name}]
     uplevel #0 [list source [file join $here $floorplan.tcl]]
-    lassign $kept aglet::layout::cell aglet::layout::width aglet::layout::offset
     if {![llength $aglet::dffr::routes]} {
         error "no routes for $floorplan; make routes writes layout/${floorplan}_routes.tcl"
     }
@@ -110,17 +107,25 @@ proc aglet::sync2r::fixed_shapes {} {
     return $shapes
 }
 
-# the first stage's input pins and the second stage's Q, in the cell's um
+# a stage's pin in the cell's um, {net x y index class}
+proc aglet::sync2r::stage_pin {stage name} {
+    lassign [stage $stage] floorplan offset
+    load $floorplan
+    foreach pin [aglet::dffr::pins] {
+        lassign $pin net x y index class
+        if {$net eq $name} {
+            return [list $net [aglet::layout::round3 [expr {$x + $offset}]] $y $index $class]
+        }
+    }
+    error "$floorplan has no pin $name"
+}
+
+# the first stage's input pins and the second stage's Q
 proc aglet::sync2r::pins {} {
     set pins {}
     foreach {stage names} {x1 {CLK D RESET_B} x2 {Q}} {
-        lassign [stage $stage] floorplan offset
-        load $floorplan
-        foreach pin [aglet::dffr::pins] {
-            lassign $pin net x y index class
-            if {$net in $names} {
-                lappend pins [list $net [aglet::layout::round3 [expr {$x + $offset}]] $y $index $class]
-            }
+        foreach name $names {
+            lappend pins [stage_pin $stage $name]
         }
     }
     lsort -index 3 -integer $pins
@@ -128,15 +133,8 @@ proc aglet::sync2r::pins {} {
 
 # q1's label sits on the second stage's D pad, a label and no port
 proc aglet::sync2r::probe {} {
-    lassign [stage x2] floorplan offset
-    load $floorplan
-    foreach pin [aglet::dffr::pins] {
-        lassign $pin net x y
-        if {$net eq "D"} {
-            return [list q1 [aglet::layout::round3 [expr {$x + $offset}]] $y]
-        }
-    }
-    error "$floorplan has no D pin"
+    lassign [stage_pin x2 D] - x y
+    list q1 $x $y
 }
 
 proc aglet::sync2r::draw {name} {
@@ -171,13 +169,4 @@ proc aglet::sync2r::draw {name} {
     label $net c locali
 }
 
-proc aglet::sync2r::load_routes {} {
-    variable here
-    variable routes {}
-    set path [file join $here sync2r_routes.tcl]
-    if {[file exists $path]} {
-        uplevel #0 [list source $path]
-    }
-}
-
-aglet::sync2r::load_routes
+aglet::layout::source_routes sync2r

@@ -300,6 +300,7 @@ namespace eval kit_dffr {
     variable figures {aglet_hold_rise_ps aglet_hold_fall_ps high_hold_rise_ps high_hold_fall_ps kit_hold_rise_ps kit_hold_fall_ps}
     variable band 2.0
     variable cells {sky130_fd_sc_hd__inv_1 DFFR_X1 DFFRH_X1 sky130_fd_sc_hd__dfrtp_1}
+    variable kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfrtp_1}
     variable voiding [join {
         {^\s*(error|fatal)\M} {simulation\(s\) aborted} {interrupted due to error} {timestep too small}
         {no such command} {is not a valid .* line, ignored} {^undefined parameter} {unable to open input file}
@@ -313,17 +314,20 @@ namespace eval kit_dffr {
     }
 }
 
+# the library's flops from the project's own extraction, the kit's cells
+# extracted here
 proc kit_dffr::netlists {folder} {
     global root
     variable cells
-    exec make -s -C $root build/gds/DFFR_X1.gds build/gds/DFFRH_X1.gds
+    variable kit_cells
+    exec make -s -C $root build/extracted/DFFR_X1.spice build/extracted/DFFRH_X1.spice
     set extracted [file join $folder extracted]
     file delete -force $extracted
-    from_root signoff extract --out [file join $folder extract] --to $extracted signoff/aglet.toml {*}$cells
+    from_root signoff extract --out [file join $folder extract] --to $extracted signoff/aglet.toml {*}$kit_cells
     lmap cell $cells {
-        set netlist [file join $extracted $cell.spice]
+        set netlist [file join [expr {$cell in $kit_cells ? $extracted : [file join $root build extracted]}] $cell.spice]
         if {![file exists $netlist]} {
-            error "signoff extract wrote no $netlist"
+            error "no extracted netlist $netlist"
         }
         set netlist
     }

@@ -416,19 +416,12 @@ test mtbf-2.5 {the datasheet's table names the kit cell of its rows, and rows ag
 
 # second simulation
 
-# a command run from the project's root, as signoff expects
-proc from_root {args} {
-    global root
-    exec bash -c {cd "$1" && shift && exec "$@"} from_root $root {*}$args
-}
-
-# SYNC2R_X1 laid out and extracted here, since the tests run before the cells
+# SYNC2R_X1's netlist from signoff's extraction, made here since the tests
+# run before the cells
 proc sync_netlist {} {
-    global root work
-    exec make -s -C $root build/gds/SYNC2R_X1.gds
-    set extracted [file join $work extracted]
-    from_root signoff extract --out [file join $work extract] --to $extracted signoff/aglet.toml SYNC2R_X1
-    file join $extracted SYNC2R_X1.spice
+    global root
+    exec make -s -C $root build/extracted/SYNC2R_X1.spice
+    file join $root build extracted SYNC2R_X1.spice
 }
 
 proc window_deck {netlist} {

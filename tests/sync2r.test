@@ -106,18 +106,11 @@ foreach file {char pool arcs tables flop libread} {
     source [file join $root char $file.tcl]
 }
 
+# signoff's extraction, made here since the tests run before the cells
 proc sync_extracted {} {
     global root
-    set work [file join $root build test sync2r]
-    file mkdir $work
-    exec make -s -C $root build/gds/SYNC2R_X1.gds 2>@1
-    exec signoff extract --out [file join $work extract] --to [file join $work extracted] \
-        [file join $root signoff aglet.toml] SYNC2R_X1 >@ stdout 2>@1
-    set netlist [file join $work extracted SYNC2R_X1.spice]
-    if {![file exists $netlist]} {
-        error "signoff extract wrote no $netlist"
-    }
-    return $netlist
+    exec make -s -C $root build/extracted/SYNC2R_X1.spice
+    file join $root build extracted SYNC2R_X1.spice
 }
 
 # {kind edge type table value} for each constraint at the slews given, ns
