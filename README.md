@@ -188,8 +188,9 @@ Liberty files the same byte for byte. In the clean-clone CI run of eb3ec8a the s
 DFFR_X1 4.34, DFFRH_X1 4.57, BUF_X8 1.17 and the six other cells 2.87. The same run's signoff stage took
 12.94 CPU-min against 16.56 in the run of 5135d4e, with nothing it checks changed, so these figures move by
 a fifth or more with the machine's load. With SYNC2R_X1, the clean-clone CI run of 6e6fe33 took 8,550 runs
-and 30.36 CPU-min, over the stage's 25 (signoff/pending, ci:char_budget): SYNC2R_X1 14.21, DFFRH_X1 5.43,
-DFFR_X1 5.27 and the seven other cells 4.90. SYNC2R_X1 takes about as many runs as DFFRH_X1, each at about
+and 30.36 CPU-min, over the stage's 25: SYNC2R_X1 14.21, DFFRH_X1 5.43, DFFR_X1 5.27 and the seven other
+cells 4.90. The runs of bdbc51f and 017aa29, on a quieter machine, took 22.47 and 19.56 CPU-min (SYNC2R_X1
+10.75 and 9.21), and their signoff stages 16.89 and 14.71 CPU-min against 22.54 at 6e6fe33. SYNC2R_X1 takes about as many runs as DFFRH_X1, each at about
 0.39 CPU-s against 0.15, because its netlist holds both flops and every run that needs a value in both
 stages clocks it through both.
 Before the flop runs took `alter`, truncation-error steps and regula falsi, DFFR_X1 took 2,291 runs and
