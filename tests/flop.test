@@ -776,6 +776,59 @@ test second-2.3 {clock-to-Q and Q's slew under the deck's steps against fixed fi
     lsort -unique $report
 } -result agree
 
+# Recovery after a clock cycle in reset, in a deck of its own: CLK rises and
+# falls 2.5 ns apart while RESET_B is low, the fall starting 1 ns before the
+# measured edge does, which leaves the master's clocked NAND stack charged.
+# RESET_B then rises the Liberty's recovery before CLK at 10 ps slews, and Q
+# must cross 50% within 1.1 times the clock-to-Q of a run whose RESET_B rose
+# 1.5 ns before CLK, and end on its rail.
+test second-2.4 {DFFR_X1 recovery after a clock cycle in reset, at the committed entry} -setup {
+    exec make -s -C $root build/extracted/DFFR_X1.spice
+} -body {
+    set timing [aglet::char::libread::timing_of [aglet::char::libread::child $library cell DFFR_X1] RESET_B recovery_rising]
+    lassign [aglet::char::libread::table $timing rise_constraint] - - rows
+    set recovery [expr {[lindex $rows 0 0] * 1e-9}]
+    set netlist [file normalize [file join $root build extracted DFFR_X1.spice]]
+    set ramp [expr {10e-12 / 0.6}]
+    set cycle_ramp 50e-12
+    set clock_start 4e-9
+    set fall_start [expr {$clock_start - 1e-9}]
+    set rise_start [expr {$fall_start - 2.5e-9}]
+    set clock50 [expr {$clock_start + $ramp / 2}]
+    set stop [expr {$clock50 + 2e-9}]
+    set jobs {}
+    foreach name {settled at_recovery} offset [list 1.5e-9 $recovery] {
+        set reset_start [expr {$clock50 - $offset - $ramp / 2}]
+        set path [file join $root build test-flop recovery_$name.sp]
+        aglet::char::spit $path [join [list "* recovery after a clock cycle, $name" [aglet::char::header $corner] \
+            ".include $netlist" \
+            "xdut clk d reset_b 0 0 vdd vdd q DFFR_X1" \
+            "vdd vdd 0 1.8" \
+            "vd d 0 1.8" \
+            "vclk clk 0 pwl(0 0 $rise_start 0 [expr {$rise_start + $cycle_ramp}] 1.8 $fall_start 1.8\
+                [expr {$fall_start + $cycle_ramp}] 0 $clock_start 0 [expr {$clock_start + $ramp}] 1.8)" \
+            "vreset_b reset_b 0 pwl(0 0 $reset_start 0 [expr {$reset_start + $ramp}] 1.8)" \
+            "cq q 0 0.5f" .end] \n]
+        lappend jobs [dict create name recovery_$name deck [file normalize $path] \
+            commands [list "tran 1p [expr {$stop + 1e-11}] 0 1p" "meas tran q_end find v(q) at=$stop"] measures q_end]
+    }
+    set settled [lindex $jobs 0]
+    dict lappend settled commands "meas tran crossing when v(q)=0.9 rise=1 td=$clock_start"
+    dict lappend settled measures crossing
+    set values [on_ngspice [list $settled]]
+    set nominal [expr {[dict get [lindex $values 0] crossing] - $clock50}]
+    set late [expr {$clock50 + 1.1 * $nominal}]
+    set job [lindex $jobs 1]
+    dict lappend job commands "meas tran q_late find v(q) at=$late"
+    dict lappend job measures q_late
+    set values [lindex [on_ngspice [list $job]] 0]
+    if {[dict get $values q_late] >= 0.9 && [dict get $values q_end] >= 1.62} {
+        return "works at the entry"
+    }
+    format "fails at the entry of %.1f ps: Q at %.3f V at 1.1 times the settled %.1f ps, %.3f V at the end" \
+        [expr {$recovery * 1e12}] [dict get $values q_late] [expr {$nominal * 1e12}] [dict get $values q_end]
+} -result {works at the entry}
+
 test pool-2.1 {a worker whose CPU time cannot be read fails the stop, never a zero} -body {
     set channel [open [info script]]
     set aglet::char::pool::workers [list [dict create channel $channel deck "" cell DFFR_X1 mark 0.0]]
