@@ -34,6 +34,12 @@ namespace eval aglet::char::flop {
     # the largest step of a run, whose steps follow the truncation error
     # under aglet::char::step_options
     variable largest_step 1e-10
+
+    # A clock cycle while RESET_B is low leaves the master's clocked NAND
+    # stack charged, and the measured edge then clears the master sooner, so
+    # recovery is also searched after one: CLK high this long on ramps of
+    # this length, falling this long before the measured edge starts.
+    variable reset_cycle {high 2.5e-9 ramp 50e-12 gap 1e-9}
 }
 
 proc aglet::char::flop::ramp {slew} {
@@ -266,6 +272,7 @@ proc aglet::char::flop::plan {cell search x} {
     variable settle
     variable quick_slew
     set kind [dict get $search kind]
+    set cycled [expr {[history $search] eq "cycle"}]
     lassign [pins $cell] clock data reset
     set depth [depth $cell]
     set first [first_node $cell]
@@ -296,9 +303,19 @@ proc aglet::char::flop::plan {cell search x} {
             set parts [list [dict create node $first reference $clock50 value $value end $end after [expr {$clock50 - $related / 2}]]]
         }
         recovery {
+            variable reset_cycle
             set ready 0.2e-9
+            if {$cycled} {
+                set ready [expr {$ready + [dict get $reset_cycle high] + [dict get $reset_cycle gap]}]
+            }
             set waves [dict create $clock [list 0 {}] $data [list 1 {}] $reset [list 0 {}]]
             set clock50 [expr {$ready + 0.05e-9 + max($related / 2, $own / 2 + $x)}]
+            if {$cycled} {
+                set fall [expr {$clock50 - $related / 2 - [dict get $reset_cycle gap]}]
+                set cycle_ramp [dict get $reset_cycle ramp]
+                set waves [add_edges $waves $clock [list \
+                    [list [expr {$fall - [dict get $reset_cycle high]}] $cycle_ramp 1] [list $fall $cycle_ramp 0]]]
+            }
             set waves [add_edges $waves $clock [list [list [expr {$clock50 - $related / 2}] $related 1]]]
             set waves [add_edges $waves $reset [list [list [expr {$clock50 - $x - $own / 2}] $own 1]]]
             set end [expr {max($clock50 + $related / 2, $clock50 - $x + $own / 2) + $settle}]
@@ -378,6 +395,22 @@ proc aglet::char::flop::plan {cell search x} {
     }
     dict create waves $waves parts $parts stop [dict get [lindex $parts end] end] \
         load [dict get $search load]
+}
+
+# the reset history of a recovery search: none, or cycle for a clock cycle
+# while RESET_B is low
+proc aglet::char::flop::history {search} {
+    if {![dict exists $search history]} {
+        return ""
+    }
+    set history [dict get $search history]
+    if {$history ni {"" cycle}} {
+        error "unknown reset history '$history'"
+    }
+    if {$history ne "" && [dict get $search kind] ne "recovery"} {
+        error "a reset history belongs to a recovery search, not [dict get $search kind]"
+    }
+    return $history
 }
 
 # measures of a nominal run: the delay of each part, 50% of its edge to 50% of Q
@@ -530,7 +563,9 @@ proc aglet::char::flop::search_job {cell deck vdd search centre {width ""} {nomi
         dict set job nominal $nominal
         return [trial $job ends_low $low]
     }
-    set plan [plan $cell $search [dict get $search nominal]]
+    # RESET_B of the nominal run rises long before CLK, where a clock cycle
+    # in reset would load D early, and its delay is that of no history
+    set plan [plan $cell [dict remove $search history] [dict get $search nominal]]
     lassign [nominal_measures $cell $vdd $plan] measures names
     dict set job phase nominal
     dict set job commands [concat [run_commands $cell $vdd $plan] $measures]
@@ -542,6 +577,9 @@ proc aglet::char::flop::describe {search} {
     set text [dict get $search kind]
     if {[dict exists $search edge]} {
         append text " [dict get $search edge]"
+    }
+    if {[history $search] eq "cycle"} {
+        append text " after a clock cycle in reset"
     }
     format "%s at slews %.4g and %.4g ns" $text [expr {[dict get $search related] * 1e9}] \
         [expr {[dict get $search constrained] * 1e9}]
@@ -731,7 +769,7 @@ proc aglet::char::flop::predict {found index1 index2 i j first} {
 
 # One job for a whole table: its points searched in turn on one worker,
 # indices in ns. A pulse table has one index; its second is its first.
-proc aglet::char::flop::table_job {cell deck vdd kind edge index1 index2 load} {
+proc aglet::char::flop::table_job {cell deck vdd kind edge index1 index2 load {history ""}} {
     variable first_centre
     set points {}
     for {set i 0} {$i < [llength $index1]} {incr i} {
@@ -741,7 +779,7 @@ proc aglet::char::flop::table_job {cell deck vdd kind edge index1 index2 load} {
     }
     set job [dict create kind $kind edge $edge index1 $index1 index2 $index2 load $load \
         points $points found {} steps {} cell $cell deck $deck vdd $vdd \
-        first [dict get $first_centre $kind]]
+        first [dict get $first_centre $kind] history $history]
     start_point $job
 }
 
@@ -770,6 +808,9 @@ proc aglet::char::flop::start_point {table {wide 0}} {
         load [dict get $table load]]
     if {[dict get $table edge] ne ""} {
         dict set search edge [dict get $table edge]
+    }
+    if {[dict get $table history] ne ""} {
+        dict set search history [dict get $table history]
     }
     set centre [predict [dict get $table found] [lmap v $index1 {expr {$v * 1e-9}}] \
         [lmap v $index2 {expr {$v * 1e-9}}] $i $j [dict get $table first]]
@@ -1296,9 +1337,11 @@ proc aglet::char::flop::characterise {targets run} {
         set grids [dict get $target grids]
         lassign [dict get $grids constraint] related constrained
         set load [expr {[lindex [dict get $grids clock] 1 0] * 1e-12}]
-        foreach {kind edge} {setup rise setup fall hold rise hold fall recovery {} removal {}} {
-            lappend jobs [table_job $cell $deck $vdd $kind $edge $related $constrained $load]
-            lappend owners [list [dict get $target id] table [string trim "$kind $edge"]]
+        foreach {kind edge history} {
+            setup rise {} setup fall {} hold rise {} hold fall {} recovery {} {} recovery {} cycle removal {} {}
+        } {
+            lappend jobs [table_job $cell $deck $vdd $kind $edge $related $constrained $load $history]
+            lappend owners [list [dict get $target id] table [join [concat $kind $edge $history]]]
         }
         set pulse [lindex [dict get $grids pulse] 0]
         foreach kind {clock_high clock_low reset_low} {
@@ -1423,6 +1466,19 @@ proc aglet::char::flop::greatest {sides key} {
     return $best
 }
 
+# the worse of two tables of one constraint, point by point: the greater
+proc aglet::char::flop::worse {rows other} {
+    if {[llength $rows] != [llength $other]} {
+        error "tables of [llength $rows] and [llength $other] rows"
+    }
+    lmap row $rows other_row $other {
+        if {[llength $row] != [llength $other_row]} {
+            error "rows of [llength $row] and [llength $other_row] values"
+        }
+        lmap value $row other_value $other_row {expr {max($value, $other_value)}}
+    }
+}
+
 # the cell as the Liberty writer takes it, from one target's figures
 proc aglet::char::flop::library_cell {cell area result grids} {
     lassign [pins $cell] clock data reset
@@ -1492,6 +1548,10 @@ proc aglet::char::flop::library_cell {cell area result grids} {
         $reset removal_rising removal {}] {
         set group [dict create pin $pin related $clock type $type index1 $related index2 $constrained]
         dict set group rise [dict get $tables $rise rows]
+        # recovery takes the worse of its two reset histories
+        if {$rise eq "recovery"} {
+            dict set group rise [worse [dict get $group rise] [dict get $tables "recovery cycle" rows]]
+        }
         if {$fall ne ""} {
             dict set group fall [dict get $tables $fall rows]
         }

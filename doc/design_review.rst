@@ -13,7 +13,8 @@ L2 by the first routed block, and C4, B2, B3 and L3 while the tie and drive cell
 the block, C5 while the flop searches were made cheaper, M1 and M2 by the metastability bench while it was
 built, C6 and C7 when the flop runs were shortened and their time steps freed, L4 and L5 while DFFRH_X1
 was drawn, L6 when the block first used DFFRH_X1, L7 while SYNC2R_X1 was drawn, C8 and C9 when the
-characterisation stage ran over its budget with DFFRH_X1 in it, and C10 when SYNC2R_X1 was characterised.
+characterisation stage ran over its budget with DFFRH_X1 in it, C10 when SYNC2R_X1 was characterised,
+and C11 by a probe of the recovery tables.
 G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its part, SYNC2R_X1's
 MTBF, is built.
 
@@ -373,6 +374,13 @@ A row's status says whether its test or run exists in the project yet.
        at the committed Liberty's value and fail 30% short of it, judged at q1 as the characteriser
        judges it. The item stays open in signoff/pending as a tool: row.
      - tests/sync2r.test (sync2r-3.1 and 3.4)
+     - exists
+   * - C11
+     - high
+     - Recovery was searched with no clock edge in reset; after one, the charged NAND stack needs up to
+       43 ps more at tt, 79 at ss.
+     - Each entry is the worse of both histories.
+     - tests/flop.test (second-2.4)
      - exists
    * - G5
      - medium

@@ -163,6 +163,70 @@ test plan-1.2 {a setup trial's timeline grows with its own offset, not the brack
     format %.4g [expr {($far - $near) * 1e9}]
 } -result 0.5
 
+# reset histories of recovery
+
+proc recovery_search {history} {
+    set search [dict create kind recovery related 1e-11 constrained 1e-11 load 5e-16]
+    if {$history ne ""} {
+        dict set search history $history
+    }
+    return $search
+}
+
+test plan-2.1 {after a clock cycle in reset, CLK is high 2.5 ns and falls 1 ns before the measured edge, at any offset} -body {
+    lassign [aglet::char::flop::pins $dffr] clock data reset
+    lmap x {-0.3e-9 0.0 0.3e-9} {
+        set plan [aglet::char::flop::plan $dffr [recovery_search cycle] $x]
+        lassign [dict get $plan waves $clock] initial edges
+        lassign $edges rise fall measured
+        set reset_start [lindex [dict get $plan waves $reset] 1 0 0]
+        list $initial [llength $edges] [lmap edge [list $rise $fall] {lindex $edge 2}] \
+            [format %.4g [expr {([lindex $fall 0] - [lindex $rise 0]) * 1e9}]] \
+            [format %.4g [expr {([lindex $measured 0] - [lindex $fall 0]) * 1e9}]] \
+            [expr {[lindex $fall 0] + [lindex $fall 1] < $reset_start + 0.1e-9 + $x}]
+    }
+} -result {{0 3 {1 0} 2.5 1 1} {0 3 {1 0} 2.5 1 1} {0 3 {1 0} 2.5 1 1}}
+
+test plan-2.2 {with no history, CLK's one edge is the measured one, and the trial is as it was} -body {
+    lassign [aglet::char::flop::pins $dffr] clock data reset
+    set plain [aglet::char::flop::plan $dffr [recovery_search ""] 0.1e-9]
+    set cycled [aglet::char::flop::plan $dffr [recovery_search cycle] 0.1e-9]
+    set shift [expr {[dict get $cycled stop] - [dict get $plain stop]}]
+    list [llength [lindex [dict get $plain waves $clock] 1]] [format %.4g [expr {$shift * 1e9}]] \
+        [format %.4g [expr {([lindex [dict get $cycled waves $reset] 1 0 0] - [lindex [dict get $plain waves $reset] 1 0 0]) * 1e9}]]
+} -result {1 3.5 3.5}
+
+test plan-2.3 {a cycled search's nominal run has no clock cycle in reset} -body {
+    lassign [aglet::char::flop::pins $dffr] clock data reset
+    set job [aglet::char::flop::search_job $dffr deck.sp 1.8 [recovery_search cycle] 0.0]
+    set commands [lsearch -all -inline -glob [dict get $job commands] "alter @vclk*"]
+    set points [regexp -all -inline {[-0-9.e]+} [lindex [split [lindex $commands 0] =] 1]]
+    list [dict get $job phase] [llength $commands] [expr {[llength $points] / 2}]
+} -result {nominal 1 4}
+
+test plan-2.4 {the search names its history} -body {
+    list [aglet::char::flop::describe [recovery_search cycle]] [aglet::char::flop::describe [recovery_search ""]]
+} -result {{recovery after a clock cycle in reset at slews 0.01 and 0.01 ns} {recovery at slews 0.01 and 0.01 ns}}
+
+test plan-2.5 {an unknown history fails} -body {
+    aglet::char::flop::plan $dffr [recovery_search cycles] 0.0
+} -returnCodes error -result {unknown reset history 'cycles'}
+
+test plan-2.6 {a history on another constraint fails} -body {
+    aglet::char::flop::plan $dffr [dict create kind removal history cycle related 1e-11 constrained 1e-11 load 5e-16] 0.0
+} -returnCodes error -result {a reset history belongs to a recovery search, not removal}
+
+test worse-1.1 {the worse of two recovery tables is the greater entry, in both orders} -body {
+    set a {{-0.178 -0.101} {0.212 0.035}}
+    set b {{-0.137 -0.084} {0.211 0.036}}
+    list [aglet::char::flop::worse $a $b] [aglet::char::flop::worse $b $a]
+} -result {{{-0.137 -0.084} {0.212 0.036}} {{-0.137 -0.084} {0.212 0.036}}}
+
+test worse-1.2 {tables of other shapes fail} -body {
+    list [catch {aglet::char::flop::worse {{1 2}} {{1 2} {3 4}}} one] $one \
+        [catch {aglet::char::flop::worse {{1 2}} {{1 2 3}}} two] $two
+} -result {1 {tables of 1 and 2 rows} 1 {rows of 2 and 3 values}}
+
 test deck-1.1 {the flop's deck sets the truncation-error tolerances of its steps} -body {
     set tt [dict get [aglet::char::read_corners [file join $root signoff aglet.limits.toml]] tt_025C_1v80]
     set deck [aglet::char::flop::deck [dict replace $dffr name CELL] $tt [file join $cases netlist.spice] \

@@ -133,7 +133,8 @@ proc sync_constraints {libpath slew} {
 }
 
 # The verdicts at the value and 30% short of it, each constraint a pair of
-# passes; a run that cannot be measured fails the check.
+# passes; a run that cannot be measured fails the check. Recovery works only
+# where it works with no clock edge in reset and after a clock cycle in it.
 proc sync_verdicts {corner_name slew} {
     global root
     set netlist [sync_extracted]
@@ -172,12 +173,17 @@ proc sync_verdicts {corner_name slew} {
         foreach constraint $constraints search $searches nominal $nominals {
             lassign $constraint kind edge value
             set value [expr {$value * 1e-9}]
+            set histories [expr {$kind eq "recovery" ? {"" cycle} : {""}}]
             foreach x [list $value [expr {$value - 0.3 * abs($value)}]] {
-                set plan [aglet::char::flop::plan $cell $search $x]
-                lassign [aglet::char::flop::trial_measures $cell $vdd $plan $nominal] measures names
-                lappend jobs [dict create name "SYNC2R_X1 $kind $edge at [format %.4g $x] s" deck $deck \
-                    commands [concat [aglet::char::flop::run_commands $cell $vdd $plan] $measures] measures $names]
-                lappend plans $plan
+                set group {}
+                foreach history $histories {
+                    set plan [aglet::char::flop::plan $cell [dict replace $search history $history] $x]
+                    lassign [aglet::char::flop::trial_measures $cell $vdd $plan $nominal] measures names
+                    lappend jobs [dict create name "SYNC2R_X1 [join [concat $kind $edge $history]] at [format %.4g $x] s" deck $deck \
+                        commands [concat [aglet::char::flop::run_commands $cell $vdd $plan] $measures] measures $names]
+                    lappend group $plan
+                }
+                lappend plans $group
             }
         }
         set answers [aglet::char::pool::run $jobs]
@@ -185,10 +191,21 @@ proc sync_verdicts {corner_name slew} {
         aglet::char::pool::stop 0
     }
     set verdicts {}
-    foreach {plan_at plan_short} $plans {answer_at answer_short} $answers constraint $constraints {
+    set k 0
+    foreach constraint $constraints {at short} $plans {
+        set pair {}
+        foreach group [list $at $short] {
+            set works 1
+            foreach plan $group {
+                if {![aglet::char::flop::passed $plan $vdd [lindex $answers $k]]} {
+                    set works 0
+                }
+                incr k
+            }
+            lappend pair $works
+        }
         lassign $constraint kind edge
-        lappend verdicts [string trim "$kind $edge"] [list [aglet::char::flop::passed $plan_at $vdd $answer_at] \
-            [aglet::char::flop::passed $plan_short $vdd $answer_short]]
+        lappend verdicts [string trim "$kind $edge"] $pair
     }
     return $verdicts
 }

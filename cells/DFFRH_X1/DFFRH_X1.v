@@ -22,7 +22,7 @@ module DFFRH_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
         (negedge RESET_B => (Q +: RESET_B)) = (0.1935, 0.1935);
         $setuphold(posedge CLK, posedge D, 0.0499, -0.0243);
         $setuphold(posedge CLK, negedge D, 0.1458, -0.0240);
-        $recrem(posedge RESET_B, posedge CLK, -0.1731, 0.2153);
+        $recrem(posedge RESET_B, posedge CLK, -0.1323, 0.2153);
         $width(posedge CLK, 0.2018);
         $width(negedge CLK, 0.3292);
         $width(negedge RESET_B, 0.2446);

@@ -22,7 +22,7 @@ module DFFR_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2220, 0.2220);
         $setuphold(posedge CLK, posedge D, 0.0539, -0.0131);
         $setuphold(posedge CLK, negedge D, 0.1365, -0.0047);
-        $recrem(posedge RESET_B, posedge CLK, -0.1820, 0.2429);
+        $recrem(posedge RESET_B, posedge CLK, -0.1428, 0.2429);
         $width(posedge CLK, 0.1991);
         $width(negedge CLK, 0.3039);
         $width(negedge RESET_B, 0.2856);

@@ -25,7 +25,7 @@ module SYNC2R_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2365, 0.2365);
         $setuphold(posedge CLK, posedge D, 0.0503, -0.0251);
         $setuphold(posedge CLK, negedge D, 0.1457, -0.0217);
-        $recrem(posedge RESET_B, posedge CLK, -0.1802, 0.2181);
+        $recrem(posedge RESET_B, posedge CLK, -0.1385, 0.2181);
         $width(posedge CLK, 0.2185);
         $width(negedge CLK, 0.3293);
         $width(negedge RESET_B, 0.2861);

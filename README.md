@@ -224,6 +224,16 @@ runs at 10 ps and 0.5 fF and at 1.5 ns and 174.9 fF against the same runs with e
 | pin power | each input toggles with Q held, on the power index; the greatest over side states |
 | pin capacitance | from the same runs, at the slew nearest 50 ps, the greatest over side states |
 
+Recovery is searched under two reset histories, and each entry is the greater of the two. In the first,
+RESET_B and CLK are low from the start. In the second, CLK rises and falls once while RESET_B is low, high
+for 2.5 ns on 50 ps ramps and falling 1 ns before the measured edge starts. That cycle leaves the stack of
+the master's clocked NAND (n1 and n2) charged with no path to ground, so the measured edge clears the
+master sooner and RESET_B must rise earlier. Removal keeps the first history, which is its worse. The
+nominal run's RESET_B rises long before CLK, where a clock cycle in reset would load D early, so both
+searches take their settled clock-to-Q from the first history. tests/flop.test (second-2.4) runs DFFR_X1
+after such a cycle in a deck of its own, at tt with 10 ps slews and 0.5 fF, and Q must take D at the
+committed entry within 1.1 times its settled clock-to-Q.
+
 SYNC2R_X1's description adds `-through q1` to its flop line. Its Liberty then holds two ff groups, IQ1
 taking D and IQ taking IQ1 on the same clock edge, and its Verilog two registers, so Q follows D two rising
 edges later. Setup, hold, recovery, removal and the first pulse of each pulse-width run are judged at q1
@@ -232,8 +242,8 @@ and RESET_B-to-Q are Q's, and a set-up that needs a value in both stages gives e
 state's leakage is the mean of the state with q1 low and with q1 high. signoff's logic check follows both
 stages, but its arcs check notes that no allowed input sequence shows SYNC2R_X1's setup, hold, recovery or
 removal, and does not simulate them. tests/sync2r.test stands in at both corners, at 10 ps slews: each
-constraint must hold at the committed Liberty's value and fail 30% short of it, judged at q1 (signoff/pending,
-sync2r:constraints). A one-flop design maps to DFFR_X1 under dfflibmap, never to SYNC2R_X1
+constraint must hold at the committed Liberty's value and fail 30% short of it, judged at q1, and recovery
+holds only where it holds under both reset histories (signoff/pending, sync2r:constraints). A one-flop design maps to DFFR_X1 under dfflibmap, never to SYNC2R_X1
 (tests/block.test).
 
 A search whose bracket holds no boundary after its moves, or that finds the cell working at the low end and

@@ -36,7 +36,7 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | setup, D falling (ps) | 146 | 215 |
 | hold, D rising (ps) | -24.3 | -45.9 |
 | hold, D falling (ps) | -24.0 | -23.0 |
-| recovery, RESET_B rising (ps) | -173 | -246 |
+| recovery, RESET_B rising (ps) | -132 | -188 |
 | removal, RESET_B rising (ps) | 215 | 308 |
 | pulse width, CLK high (ps) | 202 | 328 |
 | pulse width, CLK low (ps) | 329 | 502 |

@@ -36,7 +36,7 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | setup, D falling (ps) | 136 | 214 |
 | hold, D rising (ps) | -13.1 | -24.4 |
 | hold, D falling (ps) | -4.69 | 11.1 |
-| recovery, RESET_B rising (ps) | -182 | -262 |
+| recovery, RESET_B rising (ps) | -143 | -202 |
 | removal, RESET_B rising (ps) | 243 | 354 |
 | pulse width, CLK high (ps) | 199 | 330 |
 | pulse width, CLK low (ps) | 304 | 475 |

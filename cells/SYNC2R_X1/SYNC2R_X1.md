@@ -36,7 +36,7 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 | setup, D falling (ps) | 146 | 216 |
 | hold, D rising (ps) | -25.1 | -48.0 |
 | hold, D falling (ps) | -21.7 | -19.3 |
-| recovery, RESET_B rising (ps) | -180 | -256 |
+| recovery, RESET_B rising (ps) | -138 | -197 |
 | removal, RESET_B rising (ps) | 218 | 311 |
 | pulse width, CLK high (ps) | 219 | 353 |
 | pulse width, CLK low (ps) | 329 | 503 |
