@@ -218,6 +218,55 @@ test sync2r-3.4 {ss: every constraint works at its Liberty value and is disturbe
     sync_verdicts ss_100C_1v60 0.01
 } -result {{setup rise} {1 0} {setup fall} {1 0} {hold rise} {1 0} {hold fall} {1 0} recovery {1 0} removal {1 0}}
 
+# Q's rise with q1 steady through the edge, in a deck of its own: a quick
+# clock edge takes D's 1 into the first stage, D stays high, and the measured
+# CLK edge of 1.5 ns slew moves q1's 1 to Q under 0.5 fF. Q's rise transition
+# must lie within 5% or 2 ps of the committed tt entry.
+test sync2r-4.1 {tt: Q's rise transition with D steady through the edge, against the committed entry} -body {
+    set netlist [sync_extracted]
+    set corners [aglet::char::read_corners [file join $root signoff aglet.limits.toml]]
+    set corner [dict get $corners tt_025C_1v80]
+    set work [file join $root build test sync2r steady]
+    file mkdir $work
+    set quick [expr {10e-12 / 0.6}]
+    set ramp [expr {1.5e-9 / 0.6}]
+    set clock_start 2e-9
+    set stop [expr {$clock_start + $ramp + 2e-9}]
+    set path [file join $work steady.sp]
+    aglet::char::spit $path [join [list "* SYNC2R_X1 clock to Q with q1 steady" [aglet::char::header $corner] \
+        ".include $netlist" \
+        "xdut clk d reset_b 0 0 vdd vdd q SYNC2R_X1" \
+        "vdd vdd 0 1.8" \
+        "vd d 0 1.8" \
+        "vreset_b reset_b 0 pwl(0 0 0.2n 0 [expr {0.2e-9 + $quick}] 1.8)" \
+        "vclk clk 0 pwl(0 0 0.5n 0 [expr {0.5e-9 + $quick}] 1.8 1n 1.8 [expr {1e-9 + $quick}] 0\
+            $clock_start 0 [expr {$clock_start + $ramp}] 1.8)" \
+        "cq q 0 0.5f" .end] \n]
+    aglet::char::pool::start 1 $work
+    try {
+        set values [lindex [aglet::char::pool::run [list [dict create name "SYNC2R_X1 q1 steady" \
+            deck [file normalize $path] \
+            commands [list "tran 1p [expr {$stop + 1e-11}] 0 1p" \
+                "meas tran q1_before find v(xdut.q1) at=$clock_start" \
+                "meas tran q1_after find v(xdut.q1) at=$stop" \
+                "meas tran transition trig v(q) val=0.36 rise=1 td=$clock_start targ v(q) val=1.44 rise=1 td=$clock_start"] \
+            measures {q1_before q1_after transition}]]] 0]
+    } finally {
+        aglet::char::pool::stop 0
+    }
+    if {[dict get $values q1_before] < 1.62 || [dict get $values q1_after] < 1.62} {
+        error "q1 did not stay high through the edge"
+    }
+    set library [aglet::char::libread::parse [aglet::char::slurp [file join $root lib aglet__tt_025C_1v80.lib]]]
+    set timing [aglet::char::libread::timing [aglet::char::libread::child $library cell SYNC2R_X1] Q CLK]
+    set table [expr {[aglet::char::libread::at $timing rise_transition 1.5 0.0005] * 1e-9}]
+    set simulated [dict get $values transition]
+    if {abs($table - $simulated) <= max(0.05 * $simulated, 2e-12)} {
+        return "within 5% or 2 ps"
+    }
+    format "table %.2f ps, ngspice %.2f ps" [expr {$table * 1e12}] [expr {$simulated * 1e12}]
+} -result {within 5% or 2 ps}
+
 test sync2r-3.2 {a cell the Liberty lacks fails} -body {
     sync_constraints [file join $root tests cases flop no_sync.lib] 0.01
 } -returnCodes error -result {Liberty: no cell SYNC2R_X1}
