@@ -894,41 +894,71 @@ proc aglet::char::flop::measure_window {commands_var names_var input name from t
 # Q rises on one clock edge and falls on the next; the falling clock edge
 # between them switches no output. In a flop of two stages a quick edge
 # first takes D's 1 into the first stage, and D falls before the rising Q's
-# edge, so the last stage rises and falls on the same two edges.
-proc aglet::char::flop::clock_job {cell deck vdd slew load} {
+# edge, so the last stage rises and falls on the same two edges, q1 falling
+# at the first and holding its 0 at the second. Side 1 turns this round for
+# such a flop: from q1 0 and Q 1, D rises before the first edge, so Q falls
+# as q1 rises, and Q rises on the next edge with q1 holding its 1.
+proc aglet::char::flop::clock_job {cell deck vdd slew load {side 0}} {
     variable quick_slew
     lassign [pins $cell] clock data reset
     set q [output_node $cell]
     set c [aglet::char::node $clock]
     set r [ramp $slew]
     set window [window $slew $load]
+    if {$side ni [clock_sides $cell]} {
+        error "[dict get $cell name] has no clock side state $side"
+    }
     set lead {}
     set t1 0.2e-9
-    if {[depth $cell] > 1} {
+    set data_level 1
+    set data_edges {}
+    set reset_wave [list 0 [list [list 0.05e-9 $quick_slew 1]]]
+    if {$side} {
+        lassign [prepare_stages [list $clock $data $reset] {0 1}] waves ready
+        lassign [dict get $waves $clock] - lead
+        lassign [dict get $waves $data] data_level data_edges
+        set reset_wave [dict get $waves $reset]
+        lappend data_edges [list $ready $quick_slew 1]
+        # Q must have settled high under its load before it falls
+        set t1 [expr {$ready + 0.6e-9 + 3e4 * $load}]
+    } elseif {[depth $cell] > 1} {
         set lead [list [list 0.45e-9 $quick_slew 1] [list 0.95e-9 $quick_slew 0]]
         set t1 1.65e-9
+        set data_edges [list [list 1.05e-9 $quick_slew 0]]
     }
     set t2 [expr {$t1 + $window}]
     set quiet [window $slew 0]
     set data_edge [expr {$t2 + $quiet}]
     set t3 [expr {$data_edge + 0.5e-9}]
     set stop [expr {$t3 + $window}]
-    set data_fall [expr {[llength $lead] ? 1.05e-9 : $data_edge}]
+    if {![llength $data_edges]} {
+        set data_edges [list [list $data_edge $quick_slew 0]]
+    }
     set waves [dict create \
         $clock [list 0 [concat $lead [list [list $t1 $r 1] [list $t2 $r 0] [list $t3 $r 1]]]] \
-        $data [list 1 [list [list $data_fall $quick_slew 0]]] \
-        $reset [list 0 [list [list 0.05e-9 $quick_slew 1]]]]
+        $data [list $data_level $data_edges] \
+        $reset $reset_wave]
     set commands [run_commands $cell $vdd [dict create waves $waves stop $stop load $load]]
     set names {}
-    measure_edge commands names $q $vdd rise [expr {$t1 + $r / 2}] $t1 rise
-    measure_window commands names $c rise $t1 $t2
+    lassign [expr {$side ? {fall rise} : {rise fall}}] first second
+    measure_edge commands names $q $vdd $first [expr {$t1 + $r / 2}] $t1 $first
+    measure_window commands names $c $first $t1 $t2
     measure_window commands names $c clockfall $t2 $data_edge
-    measure_edge commands names $q $vdd fall [expr {$t3 + $r / 2}] $t3 fall
-    measure_window commands names $c fall $t3 $stop
-    lappend commands "meas tran endrise find v($q) at=$t2" "meas tran endfall find v($q) at=$stop"
-    lappend names endrise endfall
-    dict create name "[dict get $cell name] $clock->Q slew [format %.4g $slew] s load [format %.4g $load] F" \
-        deck $deck commands $commands measures $names vdd $vdd load $load window $window quiet $quiet
+    measure_edge commands names $q $vdd $second [expr {$t3 + $r / 2}] $t3 $second
+    measure_window commands names $c $second $t3 $stop
+    lappend commands "meas tran end$first find v($q) at=$t2" "meas tran end$second find v($q) at=$stop"
+    lappend names end$first end$second
+    set name "[dict get $cell name] $clock->Q slew [format %.4g $slew] s load [format %.4g $load] F"
+    if {$side} {
+        append name ", Q falling first"
+    }
+    dict create name $name deck $deck commands $commands measures $names vdd $vdd load $load window $window quiet $quiet
+}
+
+# the side states of the clock runs: a flop of two stages takes both orders
+# of Q's edges, so that each edge is met with q1 changing and with q1 steady
+proc aglet::char::flop::clock_sides {cell} {
+    expr {[depth $cell] > 1 ? {0 1} : {0}}
 }
 
 # Q set high, CLK left at its side value, then RESET_B falls. The run ends
@@ -1359,8 +1389,10 @@ proc aglet::char::flop::characterise {targets run} {
         dict set results [dict get $target id] mean_leakage $mean
         foreach point [aglet::char::first_points $index1 $index2] {
             lassign $point slew load
-            lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-            lappend owners [list [dict get $target id] clock $point 0]
+            foreach side [clock_sides $cell] {
+                lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $side]
+                lappend owners [list [dict get $target id] clock $point $side]
+            }
             foreach level {0 1} {
                 lappend jobs [clear_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $level]
                 lappend owners [list [dict get $target id] clear $point $level]
@@ -1395,8 +1427,10 @@ proc aglet::char::flop::characterise {targets run} {
             foreach point $wanted {
                 lassign $point slew load
                 if {$arc eq "clock"} {
-                    lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]
-                    lappend owners [list $id clock $point 0]
+                    foreach side [clock_sides $cell] {
+                        lappend jobs [clock_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $side]
+                        lappend owners [list $id clock $point $side]
+                    }
                 } else {
                     foreach level {0 1} {
                         lappend jobs [clear_job $cell $deck $vdd [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $level]
@@ -1418,7 +1452,7 @@ proc aglet::char::flop::mean_leakage {states} {
     expr {$total / [dict size $states]}
 }
 
-# files each run's figures under its target
+# files each run's figures under its target, a point's side states in order
 proc aglet::char::flop::gather {jobs owners answers results} {
     set sides [dict create]
     foreach job $jobs owner $owners values $answers {
@@ -1429,10 +1463,10 @@ proc aglet::char::flop::gather {jobs owners answers results} {
             }
             clock {
                 set figures [clock_figures $job $values [dict get $results $id mean_leakage]]
-                dict set results $id points clock $key [list $figures]
+                dict set sides $id clock $key $side $figures
             }
             clear {
-                dict set sides $id $key $side [clear_figures $job $values [dict get $results $id mean_leakage]]
+                dict set sides $id clear $key $side [clear_figures $job $values [dict get $results $id mean_leakage]]
             }
             input {
                 set figures [input_figures $job $values [dict get $results $id mean_leakage]]
@@ -1443,9 +1477,11 @@ proc aglet::char::flop::gather {jobs owners answers results} {
             }
         }
     }
-    dict for {id points} $sides {
-        dict for {key levels} $points {
-            dict set results $id points clear $key [list [dict get $levels 0] [dict get $levels 1]]
+    dict for {id arcs} $sides {
+        dict for {arc points} $arcs {
+            dict for {key levels} $points {
+                dict set results $id points $arc $key [lmap side [lsort -integer [dict keys $levels]] {dict get $levels $side}]
+            }
         }
     }
     return $results
@@ -1477,6 +1513,22 @@ proc aglet::char::flop::worse {rows other} {
         }
         lmap value $row other_value $other_row {expr {max($value, $other_value)}}
     }
+}
+
+# The clock-to-Q arc: delay and slew from each point's slower side state,
+# with that state's own slew. The energy is side 0's at every point, because
+# which side is slower changes between points by fractions of a ps, and
+# with it the edge whose energy holds q1's switching.
+proc aglet::char::flop::clock_record {clock points index1 index2} {
+    set first [dict map {key sides} $points {lrange $sides 0 0}]
+    set record [dict create from $clock type rising_edge sense non_unate index1 $index1 index2 $index2]
+    foreach edge {rise fall} {
+        foreach quantity {delay slew} {
+            dict set record ${edge}_$quantity [aglet::char::table_of $points $index1 $index2 $edge $quantity]
+        }
+        dict set record ${edge}_energy [aglet::char::table_of $first $index1 $index2 $edge energy]
+    }
+    return $record
 }
 
 # the cell as the Liberty writer takes it, from one target's figures
@@ -1517,14 +1569,7 @@ proc aglet::char::flop::library_cell {cell area result grids} {
     # clock-to-Q and clear
     set arcs {}
     lassign [dict get $result index clock] index1 index2
-    set points [dict get $result points clock]
-    set record [dict create from $clock type rising_edge sense non_unate index1 $index1 index2 $index2]
-    foreach edge {rise fall} {
-        foreach quantity {delay slew energy} {
-            dict set record ${edge}_$quantity [aglet::char::table_of $points $index1 $index2 $edge $quantity]
-        }
-    }
-    lappend arcs $record
+    lappend arcs [clock_record $clock [dict get $result points clock] $index1 $index2]
     set max_capacitance [lindex $index2 end]
     set max_transition [lindex $index1 end]
     lassign [dict get $result index clear] index1 index2

@@ -14,7 +14,7 @@ the block, C5 while the flop searches were made cheaper, M1 and M2 by the metast
 built, C6 and C7 when the flop runs were shortened and their time steps freed, L4 and L5 while DFFRH_X1
 was drawn, L6 when the block first used DFFRH_X1, L7 while SYNC2R_X1 was drawn, C8 and C9 when the
 characterisation stage ran over its budget with DFFRH_X1 in it, C10 when SYNC2R_X1 was characterised,
-and C11 by a probe of the recovery tables.
+C11 by a probe of the recovery tables, and C12 by a probe of SYNC2R_X1's clock-to-Q tables.
 G1 to G5 come from the review of SYNC2R_X1 and Release 2; G5's row is here since its part, SYNC2R_X1's
 MTBF, is built.
 
@@ -381,6 +381,13 @@ A row's status says whether its test or run exists in the project yet.
        43 ps more at tt, 79 at ss.
      - Each entry is the worse of both histories.
      - tests/flop.test (second-2.4)
+     - exists
+   * - C12
+     - medium
+     - SYNC2R_X1's clock runs had q1 fall at Q's rise, the faster state; with q1 held, Q's rise transition
+       read 5.6% over the table.
+     - Each point takes the slower of both edge orders.
+     - tests/sync2r.test (sync2r-4.1)
      - exists
    * - G5
      - medium

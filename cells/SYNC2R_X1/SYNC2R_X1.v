@@ -21,7 +21,7 @@ module SYNC2R_X1 (Q, CLK, D, RESET_B, VPWR, VGND, VPB, VNB);
 
     // aglet__tt_025C_1v80, input slew 0.05 ns, load 0.01 pF
     specify
-        (posedge CLK => (Q +: D)) = (0.4369, 0.3977);
+        (posedge CLK => (Q +: D)) = (0.4403, 0.3977);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2365, 0.2365);
         $setuphold(posedge CLK, posedge D, 0.0503, -0.0251);
         $setuphold(posedge CLK, negedge D, 0.1457, -0.0217);

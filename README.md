@@ -238,7 +238,13 @@ SYNC2R_X1's description adds `-through q1` to its flop line. Its Liberty then ho
 taking D and IQ taking IQ1 on the same clock edge, and its Verilog two registers, so Q follows D two rising
 edges later. Setup, hold, recovery, removal and the first pulse of each pulse-width run are judged at q1
 (`v(xdut.q1)`), the first stage's output, and the second pulse of a CLK pulse-width run also at Q. Clock-to-Q
-and RESET_B-to-Q are Q's, and a set-up that needs a value in both stages gives each a clock edge. A pin
+and RESET_B-to-Q are Q's, and a set-up that needs a value in both stages gives each a clock edge. The clock
+runs take both orders of Q's edges: Q rising as q1 falls and then falling with q1 held low, and Q falling
+as q1 rises and then rising with q1 held high. Each point's delay and slew come from the slower run of each
+edge. Its energy comes from the first order, because which run is slower changes between points by
+fractions of a picosecond, and with it the edge whose energy holds q1's switching. tests/sync2r.test
+(sync2r-4.1) simulates Q's rise with q1 held high in a deck of its own, at tt with a 1.5 ns CLK slew and
+0.5 fF, and Q's slew must lie within 5% or 2 ps of the committed table. A pin
 state's leakage is the mean of the state with q1 low and with q1 high. signoff's logic check follows both
 stages, but its arcs check notes that no allowed input sequence shows SYNC2R_X1's setup, hold, recovery or
 removal, and does not simulate them. tests/sync2r.test stands in at both corners, at 10 ps slews: each

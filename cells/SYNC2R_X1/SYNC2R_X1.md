@@ -24,7 +24,7 @@ At an input slew of 50.0 ps (20% to 80%, a straight ramp) and a load of 10.0 fF,
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| CLK to Q delay, output rising (ps) | 437 | 688 |
+| CLK to Q delay, output rising (ps) | 440 | 694 |
 | CLK to Q delay, output falling (ps) | 398 | 619 |
 | CLK to Q slew, output rising (ps) | 110 | 152 |
 | CLK to Q slew, output falling (ps) | 77.2 | 114 |
