@@ -221,7 +221,7 @@ runs at 10 ps and 0.5 fF and at 1.5 ns and 174.9 fF against the same runs with e
 | trial timeline | the constrained edge as soon after the set-up as the trial's own offset lets it; in a hold trial D has settled for 1 ns before the clock edge starts |
 | nominal run | one for each related slew of a table, since the constrained input settles a whole ramp of its own slew, or the bracket's reach if longer, and 0.5 ns more before the clock |
 | leakage | each of the 12 states of CLK, D, RESET_B and Q is set by a short transient whose final node voltages become the nodesets of the state's own operating point |
-| pin power | each input toggles with Q held, on the power index; the greatest over side states |
+| pin power | each input toggles with Q held, on the power index; the greatest over side states (in SYNC2R_X1 with D equal to q1, so the energy of a capture by the first stage alone is in no table) |
 | pin capacitance | from the same runs, at the slew nearest 50 ps, the greatest over side states |
 
 Recovery is searched under two reset histories, and each entry is the greater of the two. In the first,
