@@ -244,13 +244,12 @@ as q1 rises and then rising with q1 held high. Each point's delay and slew come 
 edge. Its energy comes from the first order, because which run is slower changes between points by
 fractions of a picosecond, and with it the edge whose energy holds q1's switching. tests/sync2r.test
 (sync2r-4.1) simulates Q's rise with q1 held high in a deck of its own, at tt with a 1.5 ns CLK slew and
-0.5 fF, and Q's slew must lie within 5% or 2 ps of the committed table. A pin
-state's leakage is the mean of the state with q1 low and with q1 high. signoff's logic check follows both
+0.5 fF, and Q's slew must lie within 5% or 2 ps of the committed table. A pin state's leakage is the mean of the state with q1 low and with q1 high. signoff's logic check follows both
 stages, but its arcs check notes that no allowed input sequence shows SYNC2R_X1's setup, hold, recovery or
 removal, and does not simulate them. tests/sync2r.test stands in at both corners, at 10 ps slews: each
 constraint must hold at the committed Liberty's value and fail 30% short of it, judged at q1, and recovery
-holds only where it holds under both reset histories (signoff/pending, sync2r:constraints). A one-flop design maps to DFFR_X1 under dfflibmap, never to SYNC2R_X1
-(tests/block.test).
+holds only where it holds under both reset histories (signoff/pending, sync2r:constraints). A one-flop
+design maps to DFFR_X1 under dfflibmap, never to SYNC2R_X1 (tests/block.test).
 
 A search whose bracket holds no boundary after its moves, or that finds the cell working at the low end and
 failing at the high end, stops the run with the search named. CI prints the number of searches and their
