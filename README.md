@@ -192,7 +192,9 @@ and 30.36 CPU-min, over the stage's 25: SYNC2R_X1 14.21, DFFRH_X1 5.43, DFFR_X1 
 cells 4.90. The runs of bdbc51f and 017aa29, on a quieter machine, took 22.47 and 19.56 CPU-min (SYNC2R_X1
 10.75 and 9.21), and their signoff stages 16.89 and 14.71 CPU-min against 22.54 at 6e6fe33. SYNC2R_X1 takes about as many runs as DFFRH_X1, each at about
 0.39 CPU-s against 0.15, because its netlist holds both flops and every run that needs a value in both
-stages clocks it through both.
+stages clocks it through both. The second recovery search of each flip-flop and SYNC2R_X1's second clock run bring
+the stage to 9,287 runs, and in the clean-clone CI run of 1de0c74 it took 26.26 CPU-min, over its 25:
+SYNC2R_X1 13.85, DFFRH_X1 4.38 and DFFR_X1 4.07.
 Before the flop runs took `alter`, truncation-error steps and regula falsi, DFFR_X1 took 2,291 runs and
 30.3 CPU-min (the CI run of cdaf5de). Against the Liberty committed at a974834, 8 of DFFR_X1's 126 constraint entries
 moved by more than 2 ps or 2%, none by more than 2.7 ps: setup and hold at the 2.5 ns and 5 ns slews of
