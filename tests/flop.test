@@ -165,6 +165,19 @@ test plan-1.2 {a setup trial's timeline grows with its own offset, not the brack
 
 # reset histories of recovery
 
+# the 50% times of a pin's edges in a run's commands, and the level it starts at
+proc wave_of {job pin} {
+    set command [lsearch -inline -glob [dict get $job commands] "alter @v[string tolower $pin]*"]
+    set points [regexp -all -inline {[-0-9.e]+} [lindex [split $command =] 1]]
+    set crossings {}
+    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
+        if {$v1 != $v2} {
+            lappend crossings [list [expr {($t1 + $t2) / 2}] [expr {$v2 > $v1 ? "rise" : "fall"}]]
+        }
+    }
+    list [lindex $points 1] $crossings
+}
+
 proc recovery_search {history} {
     set search [dict create kind recovery related 1e-11 constrained 1e-11 load 5e-16]
     if {$history ne ""} {
@@ -199,10 +212,9 @@ test plan-2.2 {with no history, CLK's one edge is the measured one, and the tria
 test plan-2.3 {a cycled search's nominal run has no clock cycle in reset} -body {
     lassign [aglet::char::flop::pins $dffr] clock data reset
     set job [aglet::char::flop::search_job $dffr deck.sp 1.8 [recovery_search cycle] 0.0]
-    set commands [lsearch -all -inline -glob [dict get $job commands] "alter @vclk*"]
-    set points [regexp -all -inline {[-0-9.e]+} [lindex [split [lindex $commands 0] =] 1]]
-    list [dict get $job phase] [llength $commands] [expr {[llength $points] / 2}]
-} -result {nominal 1 4}
+    lassign [wave_of $job $clock] - edges
+    list [dict get $job phase] [lmap edge $edges {lindex $edge 1}]
+} -result {nominal rise}
 
 test plan-2.4 {the search names its history} -body {
     list [aglet::char::flop::describe [recovery_search cycle]] [aglet::char::flop::describe [recovery_search ""]]
@@ -612,19 +624,6 @@ test prepare-2.4 {a one-stage flop keeps its own set-up, whatever the depth argu
 # clock runs of a flop of two stages
 
 set sync [aglet::char::read_char [file join $root cells SYNC2R_X1 SYNC2R_X1.char]]
-
-# the 50% times of a pin's edges in a clock run, and the level it starts at
-proc wave_of {job pin} {
-    set command [lsearch -inline -glob [dict get $job commands] "alter @v[string tolower $pin]*"]
-    set points [regexp -all -inline {[-0-9.e]+} [lindex [split $command =] 1]]
-    set crossings {}
-    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
-        if {$v1 != $v2} {
-            lappend crossings [list [expr {($t1 + $t2) / 2}] [expr {$v2 > $v1 ? "rise" : "fall"}]]
-        }
-    }
-    list [lindex $points 1] $crossings
-}
 
 test clock-2.1 {a flop of two stages has two clock side states, a one-stage flop one} -body {
     list [aglet::char::flop::clock_sides $sync] [aglet::char::flop::clock_sides $dffr] \
